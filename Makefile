@@ -1,0 +1,65 @@
+# olive_ref: schematic, netlist, layout and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+BUILD := build
+
+SCHEMATIC := $(BUILD)/schematic/olive_ref.sch
+NETLIST := $(BUILD)/netlist/olive_ref.spice
+LAYOUT := $(BUILD)/layout/olive_ref.gds
+
+.PHONY: all schematic netlist layout test check review clean
+
+all: schematic netlist layout
+
+schematic: $(SCHEMATIC)
+netlist: $(NETLIST)
+layout: $(LAYOUT)
+
+$(SCHEMATIC): design/olive_ref/schematic.tcl design/olive_ref/sizes.tcl
+	mkdir -p $(dir $@)
+	tclsh design/olive_ref/schematic.tcl $@
+
+# xschem writes the absolute path of the schematic on its first line, which we drop
+$(NETLIST): $(SCHEMATIC)
+	mkdir -p $(dir $@) $(BUILD)/xschem/.xschem
+	HOME=$(abspath $(BUILD)/xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory' --command 'set lvs_netlist 1; xschem netlist' \
+	    -o $(BUILD)/xschem -N olive_ref.spice $(SCHEMATIC)
+	test -s $(BUILD)/xschem/olive_ref.spice
+	{ echo '* olive_ref netlist, written by xschem from the generated schematic'; \
+	  grep -v '^\*\* sch_path' $(BUILD)/xschem/olive_ref.spice; } > $@
+
+$(LAYOUT): layout/olive_ref.tcl layout/stack.tcl design/olive_ref/sizes.tcl
+	mkdir -p $(dir $@)
+	rm -f $@
+	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/olive_ref.tcl) < /dev/null
+	test -s $@
+
+test: $(SCHEMATIC) $(NETLIST)
+	tclsh tests/all.tcl
+
+# the sign-off runs even when a test fails, and either one fails the target
+check: all
+	tclsh tests/all.tcl; tests=$$?; \
+	signoff run signoff/olive_ref.toml; signoff=$$?; \
+	test $$tests -eq 0 && test $$signoff -eq 0
+
+# design review runs R1 and R4 on the schematic netlist
+review: $(NETLIST)
+	mkdir -p $(BUILD)/review
+	tclsh review/uncascoded.tcl > $(BUILD)/review/uncascoded.spice
+	for corner in "tt 1.2 27" "ff 1.8 85"; do \
+	    for bench in line temp; do \
+	        benches/run.sh $(BUILD)/review/uncascoded.spice benches/$$bench.sp $$corner | sed 's/^/uncascoded /'; \
+	        benches/run.sh $(NETLIST) benches/$$bench.sp $$corner | sed 's/^/cascoded /'; \
+	    done; \
+	done
+	benches/run.sh $(NETLIST) benches/startup.sp ss 1.0 -40
+	benches/run.sh $(NETLIST) review/kick.sp ss 1.0 -40
+	benches/run.sh $(NETLIST) review/kick.sp tt 1.2 27
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,16 @@
+* olive_ref operating point with the standard loads
+vsup vdd 0 {vdd}
+xdut vdd 0 vref iout olive_ref
+cload vref 0 1p
+vmeas iout load 0
+xload load load 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20
+
+.control
+op
+let supply = -i(vsup) * 1e9
+let iref = i(vmeas) * 1e9
+echo "supply_current_na = $&supply"
+echo "iref_na = $&iref"
+echo "vref_v = $&v(vref)"
+.endc
+.end

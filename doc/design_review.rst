@@ -1,0 +1,109 @@
+Design review
+=============
+
+This table carries the findings of the review of the architecture (the olive-bias
+design review, R1 to R9) and the cases found since. Each row gives the failing case,
+its severity, the fix or the reason there is none, and the test or run that covers
+it. Figures name the run that made them. ``make review`` repeats the review runs on
+the schematic netlist; the sign-off figures come from ``signoff run
+signoff/olive_ref.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The uncascoded core moves with VDD: M8's drain follows the supply and the
+       self-cascode multiplies the error in K I9/I8 by its gain. The review saw
+       17.6 %/V on VREF and 144 %/V on IREF at tt. Our uncascoded variant of the
+       first sizing (``review/uncascoded.tcl``, ``make review``) gives 12.0 %/V
+       and 91 %/V at tt, 11.1 %/V and 64 %/V at ff with 1.8 V and 85 C, and a
+       VREF TC of 107 ppm/C and 246 ppm/C, so the case holds.
+     - high
+     - NMOS cascode M8C with its gate on VREF, low-voltage PMOS cascodes on every
+       mirror, biased by MBN and MBP. The same runs on the cascoded schematic give
+       0.30 %/V and 2.3 %/V at tt, 0.25 %/V and 1.5 %/V at ff, 85 C, and
+       20 ppm/C and 38 ppm/C.
+     - ``make review``; line and temp benches in the sign-off at all five
+       corners. The tool's prediction of line sensitivity comes with the sizing
+       issue.
+   * - R2
+     - 2/20 mirrors give 2.7 % to 6 % sigma on VREF through the gain of the
+       self-cascode.
+     - high
+     - Not built in this slice: the mirrors and the pair are sized from the
+       kit's mismatch coefficients with the sweep.
+     - The 40-seed run comes with the sizing and trim issues
+       (olive:sizing, olive:trim in signoff/pending).
+   * - R3
+     - A binary width trim of M2 about code 8 cannot reach the spread and breaks
+       the 40-segment rule.
+     - high
+     - Not built in this slice: the trim is sized inside the sweep.
+     - The trim issue (olive:trim, olive:calibration).
+   * - R4
+     - The loop gain near 0.8 makes the slow mode 5 to 10 times C/g_m; the first
+       core had not settled after 10 ms with a crude injector.
+     - high
+     - Start-up injects into VREF and NG from a MIM-held node until the mirrors
+       conduct. The PMOS mirror gate area is kept to 20 um2 per device and M8,
+       M9 to 8 um2 per unit, because the PG and NG capacitances set the slow
+       mode. At ss_cold the schematic starts in 1256 us (10 us ramp) and
+       1184 us (1 ms ramp), and a 2 mV kick on VREF decays with 301 us
+       (126 us at tt), so t99 is about 4.2 slow time constants.
+     - ``make review`` (startup bench and ``review/kick.sp`` at ss_cold);
+       startup bench in the sign-off at all five corners; tests kick-rc and
+       kick-rc-slower hold the kick measurement to an RC of known time constant.
+   * - R5
+     - A bit-reversal fault planted in the schematic writer only breaks LVS.
+     - medium
+     - Not built in this slice: one trim map in sizes.tcl for schematic and
+       layout.
+     - The trim issue (fault:trim_bits_reversed).
+   * - R6
+     - V_T(V_DS) fitted from unsaturated points hides M8's DIBL.
+     - medium
+     - Fit on saturated points only.
+     - Issue 3 (olive:acm_extraction).
+   * - R7
+     - Segments of different length differ by 6 % in I_SQ and 1 mV to 2 mV in
+       V_T0. Our first sizing lands 7 % low on IREF and 11 mV high on VREF, from
+       the narrow 0.5 um segment against the 2 um estimate (doc/first_sizing.rst).
+     - high
+     - One segment shape for M1, M2 and M3 (done here); extraction at that
+       segment with its source near 0.1 V.
+     - Tests sizing-expand and sizing-schematic hold the stacks to the table;
+       the agreement test comes with issue 3 and the sizing issue.
+   * - R8
+     - ``alterparam`` with ``reset`` draws a new mismatch sample.
+     - medium
+     - Not built in this slice: codes are switched with ``alter``.
+     - The calibration issue (olive:calibration).
+   * - R9
+     - The trim row and its fault may bring CI near 60 minutes.
+     - medium
+     - One model load per sample, at most six operating points per calibration.
+     - The CI log's wall time, read at every landing.
+   * - R10
+     - Calibration moves IREF and the start-up time away from the nominal code:
+       trimming M2 down 28 mV at i_f1 = 3 leaves IREF at 0.64 of its nominal
+       value and the slow mode 1.55 times longer, yet every row but the supply
+       current and the trim runs at the nominal code.
+     - high
+     - Not built yet: the op, line and startup benches must also run at the code
+       that calibration picks at each process corner, against the same limits.
+     - Listed in signoff/pending under olive:trim and olive:calibration.
+   * - R11
+     - The start-up figure can pass when the block never starts or has not
+       settled, if the final values are read at the end of the transient.
+     - high
+     - The startup bench takes its final values from the operating point at the
+       same corner and supply, and a ramp that does not end within 1 % of it is
+       given the whole run (6000 us) as its time.
+     - Tests startup-end-past-limit, startup-end-under-limit,
+       startup-fast-worse and startup-slow-worse on a stand-in block.

@@ -1,0 +1,55 @@
+# Runs every tests/*.test file and ends with "N passed, N failed".
+# A failing test listed in signoff/pending as miss:NAME is still run and counted, but does not fail the run.
+
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+file mkdir [file join $root build tests]
+set report [file join $root build tests report.txt]
+close [open $report w]
+configure -testdir [file join $root tests] -outfile $report -errfile $report -verbose {body error}
+
+set listed {}
+set pending [open [file join $root signoff pending]]
+foreach line [split [read $pending] \n] {
+    if {[regexp {^miss:(\S+)} $line -> name]} {
+        lappend listed $name
+    }
+}
+close $pending
+
+set files [lsort [glob -directory [file join $root tests] *.test]]
+if {[llength $files] == 0} {
+    puts "no test files"
+    exit 1
+}
+foreach file $files {
+    if {[catch {source $file} message]} {
+        puts "$file: $message"
+        exit 1
+    }
+}
+set passed $::tcltest::numTests(Passed)
+set failed $::tcltest::numTests(Failed)
+set skipped $::tcltest::numTests(Skipped)
+cleanupTests
+
+set channel [open $report]
+set text [read $channel]
+close $channel
+puts -nonewline $text
+
+set unlisted {}
+foreach {match name} [regexp -all -inline -line {^==== (\S+) .*FAILED} $text] {
+    if {$name ni $listed} {
+        lappend unlisted $name
+    } else {
+        puts "$name: a listed miss"
+    }
+}
+if {$skipped > 0} {
+    puts "$skipped tests were skipped, which this project does not allow"
+}
+puts "$passed passed, $failed failed"
+exit [expr {[llength $unlisted] > 0 || $skipped > 0 || $passed + $failed == 0}]

@@ -1,0 +1,43 @@
+# olive-bias
+
+olive-bias retargets the resistorless nanowatt reference of the dissertation "Low Power
+Circuit Design Methodology with Layout Dependent Effect-aware Leakage Current Reduction"
+(chapter 3) to SKY130. Its first block, `olive_ref`, is a self-biased current and voltage
+reference for a wearable sensor whose coin cell sags to 1.0 V. A self-cascode MOSFET takes
+the place of the resistor, and VREF is taken from its gate.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 1.0 V to 1.8 V |
+| VSS | ground | substrate and NMOS bulks |
+| VREF | output | reference voltage, about 0.53 V at tt, drives gates only |
+| IOUT | output | reference current IREF, about 2.5 nA at tt, sourced from VDD |
+
+The first sizing is worked by hand in doc/first_sizing.rst. The design review table is
+doc/design_review.rst.
+
+## Building and checking
+
+Two commands, from a clone:
+
+    make          # schematic, netlist and layout, built from source on sky130A
+    make check    # the project's tests, then the whole sign-off
+
+`make` needs tclsh, xschem and Magic, with the sky130A kit under `$PDK_ROOT` (default
+/opt/pdk). `make check` also needs ngspice and the `signoff` command, the sign-off tool
+that the project relies on; it runs the kit's DRC, LVS with Magic and netgen, extraction and
+every bench on the extracted netlist at the five corners of the specification. Only a last
+line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every open item is listed, with
+its reason, in signoff/pending.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| design/olive_ref/ | sizes.tcl, the schematic generator and the generated schematic |
+| layout/ | Magic Tcl layout scripts |
+| benches/ | ngspice decks of the specification's benches |
+| review/ | runs of the design review that are not benches |
+| signoff/ | olive_ref.toml, the locked specification table and the pending list |
+| doc/ | design notes and the design review table |
+| tests/ | tcltest suites; tests/cases/ for our own inputs |
