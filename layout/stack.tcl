@@ -65,6 +65,10 @@ proc stack::draw {cell model w l n {tie none}} {
     if {![dict exists $types $model]} {
         error "stack: no layers for $model"
     }
+    if {![string is integer -strict $n] || $n < 1 || !([string is double -strict $w] && $w > 0)
+            || !([string is double -strict $l] && $l > 0)} {
+        error "stack: $n gates of $w by $l"
+    }
     lassign [lmap key {diff diff_contact gate well} {dict get $types $model $key}] \
         diff diff_contact gate well
     set half_contact [expr {$contact / 2.0}]

@@ -1,17 +1,25 @@
-# Runs every tests/*.test file and ends with "N passed, N failed".
+# Runs every tests/*.test file and ends with "N passed, N failed":
+#   tclsh tests/all.tcl [TESTDIR PENDING]
 # A failing test listed in signoff/pending as miss:NAME is still run and counted, but does not fail the run.
 
 package require tcltest 2
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+lassign [list [file join $root tests] [file join $root signoff pending]] testdir pendingfile
+if {[llength $argv] == 2} {
+    lassign [lmap path $argv {file normalize $path}] testdir pendingfile
+} elseif {[llength $argv] != 0} {
+    puts "usage: tclsh tests/all.tcl \[TESTDIR PENDING\]"
+    exit 2
+}
 file mkdir [file join $root build tests]
-set report [file join $root build tests report.txt]
+set report [file join $root build tests report_[pid].txt]
 close [open $report w]
-configure -testdir [file join $root tests] -outfile $report -errfile $report -verbose {body error}
+configure -testdir $testdir -outfile $report -errfile $report -verbose {body error}
 
 set listed {}
-set pending [open [file join $root signoff pending]]
+set pending [open $pendingfile]
 foreach line [split [read $pending] \n] {
     if {[regexp {^miss:(\S+)} $line -> name]} {
         lappend listed $name
@@ -19,7 +27,7 @@ foreach line [split [read $pending] \n] {
 }
 close $pending
 
-set files [lsort [glob -directory [file join $root tests] *.test]]
+set files [lsort [glob -nocomplain -directory $testdir *.test]]
 if {[llength $files] == 0} {
     puts "no test files"
     exit 1
@@ -40,12 +48,13 @@ set text [read $channel]
 close $channel
 puts -nonewline $text
 
+set failures [lsort -unique [lmap {match name} [regexp -all -inline -line {^==== (\S+) .*FAILED} $text] {set name}]]
 set unlisted {}
-foreach {match name} [regexp -all -inline -line {^==== (\S+) .*FAILED} $text] {
-    if {$name ni $listed} {
-        lappend unlisted $name
-    } else {
+foreach name $failures {
+    if {$name in $listed} {
         puts "$name: a listed miss"
+    } else {
+        lappend unlisted $name
     }
 }
 if {$skipped > 0} {
