@@ -2,6 +2,7 @@
 
 PDK_ROOT ?= /opt/pdk
 PDK ?= sky130A
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
@@ -47,7 +48,7 @@ check: all
 	signoff run signoff/olive_ref.toml; signoff=$$?; \
 	test $$tests -eq 0 && test $$signoff -eq 0
 
-# design review runs R1 and R4 on the schematic netlist
+# design review runs on the schematic netlist
 review: $(NETLIST)
 	mkdir -p $(BUILD)/review
 	tclsh review/uncascoded.tcl > $(BUILD)/review/uncascoded.spice
@@ -60,6 +61,8 @@ review: $(NETLIST)
 	benches/run.sh $(NETLIST) benches/startup.sp ss 1.0 -40
 	benches/run.sh $(NETLIST) review/kick.sp ss 1.0 -40
 	benches/run.sh $(NETLIST) review/kick.sp tt 1.2 27
+	benches/run.sh $(NETLIST) review/source_slope.sp tt 1.2 27
+	benches/run.sh $(NETLIST) review/gmid.sp tt 1.2 27
 
 clean:
 	rm -rf $(BUILD)

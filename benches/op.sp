@@ -12,5 +12,9 @@ let iref = i(vmeas) * 1e9
 echo "supply_current_na = $&supply"
 echo "iref_na = $&iref"
 echo "vref_v = $&v(vref)"
+let vn1 = v(xdut.n1) * 1000
+let vn2 = v(xdut.n2) * 1000
+echo "vn1_mv = $&vn1"
+echo "vn2_mv = $&vn2"
 .endc
 .end

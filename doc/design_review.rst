@@ -55,7 +55,9 @@ signoff/olive_ref.toml``.
        M9 to 8 um2 per unit, because the PG and NG capacitances set the slow
        mode. At ss_cold the schematic starts in 1256 us (10 us ramp) and
        1184 us (1 ms ramp), and a 2 mV kick on VREF decays with 301 us
-       (126 us at tt), so t99 is about 4.2 slow time constants.
+       (126 us at tt), so t99 is about 4.2 slow time constants. On the
+       extracted layout the sign-off gives 1485 us at ss_cold, the worst of the
+       five corners, against 2000 us.
      - ``make review`` (startup bench and ``review/kick.sp`` at ss_cold);
        startup bench in the sign-off at all five corners; tests kick-rc and
        kick-rc-slower hold the kick measurement to an RC of known time constant.

@@ -10,9 +10,12 @@ Inputs
 
 The ACM parameters are the planning estimates of the architecture ("How it works"
 and "Extraction"), read from a gm/ID sweep of nfet_01v8_lvt at tt and 27 C:
-n = 1.27, V_T0 = 0.46 V, I_SQ = 141 nA, U_T = 25.85 mV. For pfet_01v8_lvt we
-used I_SQ = 22 nA from the same kind of sweep at W = 2 um, L = 10 um. The target
-is IREF of about 2.5 nA at tt, N = M = 1 and K = 2.5.
+n = 1.27, V_T0 = 0.46 V, I_SQ = 141 nA, U_T = 25.85 mV. The plan gives no
+estimate for pfet_01v8_lvt, so we took I_SQ = 23 nA from the same method at
+W = 2 um, L = 10 um (``review/gmid.sp`` in ``make review``). The same run gives
+n = 1.23, V_T0 = 0.45 V and I_SQ = 116 nA for the nfet, 18 % below the plan's
+I_SQ, which we keep as the input here and leave to the extraction. The target is
+IREF of about 2.5 nA at tt, N = M = 1 and K = 2.5.
 
 Self-cascode
 ------------
@@ -40,14 +43,14 @@ Other devices
 
 M8 and M9 are units of 1 um by 8 um, five for M8 and two for M9, so K = 2.5 and
 both stay in weak inversion. The PMOS mirrors are two segments of 0.5 um by 20 um
-in series (S = 0.0125). We put them in moderate inversion on purpose: at fs with
-85 C the kit's pfet_01v8_lvt is about 150 mV faster than at tt, and a weakly
-inverted mirror left V_SG6 near 80 mV, too little for M6 and its cascode
-together, which broke the temperature curve at that corner. M8C takes its gate
-from VREF, so its source, and with it V_DS8, sits a few U_T above N1 and follows
-the same PTAT term as VREF. MBN, gated from NG with its source on VSS, sinks
-about 3.6 nA into the diode MBP, which sets PC about one saturation voltage below
-the mirror gates.
+in series (S = 0.0125). We put them in moderate inversion on purpose. The kit's
+fs section makes pfet_01v8_lvt about 149 mV faster than tt (the architecture,
+"Benches"), and at 85 C a weakly inverted mirror leaves too little V_SG6 for M6
+and its cascode together. A draft with 4 um by 8 um mirrors, not kept, bent the
+temperature curve at fs for that reason. M8C takes its gate from VREF, so its
+source, and with it V_DS8, follows the same PTAT term as VREF. MBN, gated from NG
+with its source on VSS, is predicted to sink 3.6 nA into the diode MBP, which
+sets PC about one saturation voltage below the mirror gate line PG.
 
 The start-up holds SX low on the MIM capacitor CS while VDD ramps, so MSI1 and
 MSI2 inject into VREF and NG. Once the mirrors conduct, MSP charges SX to VDD and
@@ -69,14 +72,14 @@ M3      nfet_01v8_lvt  0.5     10      3         1      9.00
 M8      nfet_01v8_lvt  1       8       1         5      0.031
 M9      nfet_01v8_lvt  1       8       1         2      0.078
 M8C     nfet_01v8_lvt  4       4       1         1      0.020
-M6      pfet_01v8_lvt  0.5     20      2         1      10
-M7      pfet_01v8_lvt  0.5     20      2         1      10
-M4      pfet_01v8_lvt  0.5     20      2         1      10
-M11     pfet_01v8_lvt  0.5     20      2         1      10
-M6C     pfet_01v8_lvt  4       2       1         1      0.063
-M7C     pfet_01v8_lvt  4       2       1         1      0.063
-M4C     pfet_01v8_lvt  4       2       1         1      0.063
-M11C    pfet_01v8_lvt  4       2       1         1      0.063
+M6      pfet_01v8_lvt  0.5     20      2         1      9.5
+M7      pfet_01v8_lvt  0.5     20      2         1      9.5
+M4      pfet_01v8_lvt  0.5     20      2         1      9.5
+M11     pfet_01v8_lvt  0.5     20      2         1      9.5
+M6C     pfet_01v8_lvt  4       2       1         1      0.059
+M7C     pfet_01v8_lvt  4       2       1         1      0.059
+M4C     pfet_01v8_lvt  4       2       1         1      0.059
+M11C    pfet_01v8_lvt  4       2       1         1      0.059
 MBN     nfet_01v8_lvt  1       8       1         1      0.20
 MBP     pfet_01v8_lvt  0.42    20      2         1      15
 MSI1    pfet_01v8      1       0.5     1         1      -
@@ -88,9 +91,30 @@ CS      cap_mim_m3_1   10      10      1         1      -
 Where it lands
 --------------
 
-The schematic at tt, 1.2 V and 27 C (``signoff sim signoff/olive_ref.toml op
---schematic``) gives IREF = 2.556 nA and VREF = 0.5348 V, against the predicted
-2.76 nA and 0.5235 V. The current is 7 % low and the voltage 11 mV high. The
-narrow 0.5 um segment has a lower I_SQ and a slightly higher V_T0 than the
-2 um by 10 um device behind the estimates, which is the effect that finding R7
-of the design review asks the extraction to measure at the real segment.
+The op bench at tt, 1.2 V and 27 C gives the figures below, on the schematic
+(``signoff sim signoff/olive_ref.toml op --schematic --corner tt``) and on the
+extracted layout (``signoff run signoff/olive_ref.toml``).
+
+=============  ==========  =========  =========
+Figure         Predicted   Schematic  Extracted
+=============  ==========  =========  =========
+IREF (nA)      2.76        2.556      2.556
+VREF (V)       0.5235      0.5348     0.5348
+V(N1) (mV)     48.3        52.2       52.2
+V(N2) (mV)     24.6        26.4       26.4
+=============  ==========  =========  =========
+
+The current is 7 % low and the voltage 11 mV high. A likely cause is the narrow
+0.5 um segment, whose I_SQ and V_T0 differ from those of the 2 um by 10 um device
+behind the estimates; finding R7 of the design review asks the extraction to
+measure them at the real segment.
+
+V_DS2 = V(N1) - V(N2) is 25.8 mV against U_T ln K = 23.7 mV, so the pair behaves
+as if K were 2.7. The bulk-referenced ACM form takes the whole slope factor n
+from the body effect, so that a source shift moves the weak-inversion current by
+exactly 1/U_T per volt. In the kit's models it does not: one 1 um by 8 um unit
+with its gate at 0.35 V gives U_T d ln I / d V_S = 0.88 (``review/source_slope.sp``
+in ``make review``), and V_DS2 grows to about U_T ln K / 0.88 = 26.9 mV, which
+covers the whole difference. The extraction must measure this slope too.
+
+The wiring adds 428 fF in all and moves none of these figures by more than 0.1 %.

@@ -28,8 +28,9 @@ proc near {value expected tolerance} {
 test op-currents {supply current counts the output, IREF is the load current} -body {
     set figures [standin op i0=3n isup=7n v0=0.53]
     list [near [dict get $figures supply_current_na] 10 1e-6] [near [dict get $figures iref_na] 3 1e-6] \
-        [near [dict get $figures vref_v] 0.53 1e-9]
-} -result {near near near}
+        [near [dict get $figures vref_v] 0.53 1e-9] [near [dict get $figures vn1_mv] 50 1e-6] \
+        [near [dict get $figures vn2_mv] 25 1e-6]
+} -result {near near near near near}
 
 # line: (VREF(1.8) - VREF(1.0)) / (VREF(1.2) 0.8 V) on either side of 1 %/V, and either slope
 test line-past-limit {a slope of 5.05 mV/V on 0.5 V reads 1.01 %/V} -body {
@@ -130,3 +131,16 @@ test kick-rc {100 Mohm on 1 pF decays with 100 us} -body {
 test kick-rc-slower {300 Mohm on 1 pF decays with 300 us} -body {
     near [dict get [bench review/kick.sp tests/cases/rc_standin.spice rhold=300meg] slow_tau_us] 300 6
 } -result near
+
+# gm/ID estimate against the plan's hand figures for nfet_01v8_lvt 2/10 at tt, 27 C:
+# n = 1.27, V_T0 = 0.46 V, I_SQ = 141 nA
+test gmid-nfet-plan {the gm/ID run lands near the plan's estimate} -body {
+    set figures [bench review/gmid.sp build/netlist/olive_ref.spice]
+    list [near [dict get $figures n_nfet] 1.27 0.07] [near [dict get $figures vt0_nfet] 0.46 0.02] \
+        [near [dict get $figures isq_nfet_na] 141 35]
+} -result {near near near}
+
+test gmid-pfet-sense {the pfet run reads a negative gate threshold and a positive current} -body {
+    set figures [bench review/gmid.sp build/netlist/olive_ref.spice]
+    list [expr {[dict get $figures vt0_pfet] < -0.3}] [expr {[dict get $figures isq_pfet_na] > 5}]
+} -result {1 1}

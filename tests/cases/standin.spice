@@ -9,4 +9,7 @@ bref VREF VSS v = (v0 + line * (v(VDD) - 1.2) + tcoef * (temper - 27) + curve * 
 * IREF is low by iramp per volt while VDD is under 1.2 V
 biout VDD IOUT i = i0 * (1 + iline * (v(VDD) - 1.2) - iramp * max(1.2 - v(VDD), 0))
 bsup VDD VSS i = isup
+* inner nodes that the op bench reads
+vn1 N1 VSS 0.05
+vn2 N2 VSS 0.025
 .ends
