@@ -11,7 +11,7 @@ SCHEMATIC := $(BUILD)/schematic/olive_ref.sch
 NETLIST := $(BUILD)/netlist/olive_ref.spice
 LAYOUT := $(BUILD)/layout/olive_ref.gds
 
-.PHONY: all schematic netlist layout test check review clean
+.PHONY: all schematic netlist layout test check review ramps clean
 
 all: schematic netlist layout
 
@@ -63,6 +63,15 @@ review: $(NETLIST)
 	benches/run.sh $(NETLIST) review/kick.sp tt 1.2 27
 	benches/run.sh $(NETLIST) review/source_slope.sp tt 1.2 27
 	benches/run.sh $(NETLIST) review/gmid.sp tt 1.2 27
+
+# start-up from ramps between the bench's two, on the extracted layout
+ramps: $(NETLIST) $(LAYOUT)
+	signoff extract signoff/olive_ref.toml olive_ref
+	for corner in "tt 1.2 27" "ss 1.0 -40" "ff 1.8 85" "fs 1.0 -40" "sf 1.0 85"; do \
+	    for ramp in 10u 30u 100u 300u 1m; do \
+	        benches/run.sh $(BUILD)/extracted/olive_ref.spice review/ramp.sp $$corner ramp=$$ramp | sed "s/^/$$ramp /"; \
+	    done; \
+	done
 
 clean:
 	rm -rf $(BUILD)

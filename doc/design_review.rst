@@ -109,3 +109,15 @@ signoff/olive_ref.toml``.
        given the whole run (6000 us) as its time.
      - Tests startup-end-past-limit, startup-end-under-limit,
        startup-fast-worse and startup-slow-worse on a stand-in block.
+   * - R12
+     - The plan asks the start-up to work for every ramp from 10 us to 1 ms, but
+       the startup bench tries only the two ends. In a draft run, not kept, an
+       earlier start-up failed at ff with the 1 ms ramp and passed with 10 us.
+     - medium
+     - None needed so far: on the extracted layout all 25 runs of five ramps
+       (10 us, 30 us, 100 us, 300 us, 1 ms) at the five corners start and end
+       within 1 % of the operating point. The slowest is 1500 us at ss, -40 C
+       with the 10 us ramp. These runs use the kit's nominal resistor and
+       capacitor sections, not the corner's high or low ones.
+     - ``make ramps`` (``review/ramp.sp`` on the extracted netlist); tests
+       ramp-iref-late, ramp-short, ramp-end-past-limit and ramp-no-length.

@@ -144,3 +144,20 @@ test gmid-pfet-sense {the pfet run reads a negative gate threshold and a positiv
     set figures [bench review/gmid.sp build/netlist/olive_ref.spice]
     list [expr {[dict get $figures vt0_pfet] < -0.3}] [expr {[dict get $figures isq_pfet_na] > 5}]
 } -result {1 1}
+
+# ramp: the startup bench's measurement on one ramp of any length
+test ramp-iref-late {a 1 ms ramp with IREF low under 1.18 V settles 150 us after 1.0 V} -body {
+    near [dict get [bench review/ramp.sp tests/cases/standin.spice ramp=1m iramp=0.5] t99_us] 150 1
+} -result near
+
+test ramp-short {a 100 us ramp with IREF low under 1.18 V settles 15 us after 1.0 V} -body {
+    near [dict get [bench review/ramp.sp tests/cases/standin.spice ramp=100u iramp=0.5] t99_us] 15 0.5
+} -result near
+
+test ramp-end-past-limit {a run that ends 1.1 % from the operating point has not settled} -body {
+    dict get [bench review/ramp.sp tests/cases/standin.spice ramp=100u endoff=0.011] t99_us
+} -result 6000
+
+test ramp-no-length {a ramp without a length fails} -body {
+    bench review/ramp.sp tests/cases/standin.spice
+} -returnCodes error -match glob -result {*ngspice*}
