@@ -10,6 +10,7 @@ BUILD := build
 SCHEMATIC := $(BUILD)/schematic/olive_ref.sch
 NETLIST := $(BUILD)/netlist/olive_ref.spice
 LAYOUT := $(BUILD)/layout/olive_ref.gds
+EXTRACTED := $(BUILD)/extracted/olive_ref.spice
 
 .PHONY: all schematic netlist layout test check review ramps clean
 
@@ -39,11 +40,15 @@ $(LAYOUT): layout/olive_ref.tcl layout/stack.tcl design/olive_ref/sizes.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/olive_ref.tcl) < /dev/null
 	test -s $@
 
-test: $(SCHEMATIC) $(NETLIST)
+$(EXTRACTED): $(NETLIST) $(LAYOUT)
+	signoff extract signoff/olive_ref.toml olive_ref
+	test -s $@
+
+test: $(SCHEMATIC) $(NETLIST) $(EXTRACTED)
 	tclsh tests/all.tcl
 
 # the sign-off runs even when a test fails, and either one fails the target
-check: all
+check: all $(EXTRACTED)
 	tclsh tests/all.tcl; tests=$$?; \
 	signoff run signoff/olive_ref.toml; signoff=$$?; \
 	test $$tests -eq 0 && test $$signoff -eq 0
@@ -65,8 +70,7 @@ review: $(NETLIST)
 	benches/run.sh $(NETLIST) review/gmid.sp tt 1.2 27
 
 # start-up from ramps between the bench's two, on the extracted layout
-ramps: $(NETLIST) $(LAYOUT)
-	signoff extract signoff/olive_ref.toml olive_ref
+ramps: $(EXTRACTED)
 	for corner in "tt 1.2 27" "ss 1.0 -40" "ff 1.8 85" "fs 1.0 -40" "sf 1.0 85"; do \
 	    for ramp in 10u 30u 100u 300u 1m; do \
 	        benches/run.sh $(BUILD)/extracted/olive_ref.spice review/ramp.sp $$corner ramp=$$ramp | sed "s/^/$$ramp /"; \

@@ -2,7 +2,12 @@ Design review
 =============
 
 This table carries the findings of the review of the architecture (the olive-bias
-design review, R1 to R9) and the cases found since. Each row gives the failing case,
+design review, R1 to R9) and the cases found since. The start-up of this slice, the
+cascode gate of M8C taken from VREF and the PC bias were not in the plan; they were
+put through a second pass after they were built, working only from the
+requirements and the change, with 348 ngspice runs on the extracted layout. Its
+decks were not kept in the project; R13 to R17 come from it, and the project's own
+decks repeat the failing cases. Each row gives the failing case,
 its severity, the fix or the reason there is none, and the test or run that covers
 it. Figures name the run that made them. ``make review`` repeats the review runs on
 the schematic netlist; the sign-off figures come from ``signoff run
@@ -121,3 +126,55 @@ signoff/olive_ref.toml``.
        capacitor sections, not the corner's high or low ones.
      - ``make ramps`` (``review/ramp.sp`` on the extracted netlist); tests
        ramp-iref-late, ramp-short, ramp-end-past-limit and ramp-no-length.
+   * - R13
+     - A short power-off at a cold corner: the block does not restart. SX keeps
+       0.25 V to 0.39 V when VDD has gone, because it drains only through MSP
+       into the well, and the regular-threshold injectors (about 1.05 V at
+       -40 C) no longer conduct on the next ramp. At ss_cold, 10 us off and a
+       10 us ramp leave the block off; at fs_cold, 100 us off and a 1 ms ramp
+       do the same. The startup bench starts from 0 V with SX discharged, so it
+       does not see this. tt, sf_hot and ff_hot restart within 1375 us.
+     - high
+     - Open. Draft runs, not kept, tried three changes. A discharge PMOS from SX
+       to VSS gated by VDD clears SX too slowly at -40 C for a 10 us gap.
+       Low-threshold injectors leak about 1 nA into VREF and NG at ff, 85 C.
+       NMOS injectors on PG and PC, with a gate coupled to VDD and released by
+       VREF, reset on power-off but left other power cycles at 2.1 ms to 2.8 ms.
+       The redesign goes with the start-up leakage compensation
+       (olive:startup_leakage).
+     - Tests startup-power-cycle-ss-cold and startup-power-cycle-fs-cold
+       (``review/supply_drop.sp`` on the extracted netlist), listed as misses;
+       startup-power-cycle-tt passes.
+   * - R14
+     - Once SX is charged the zero-current state is stable. With VDD held and
+       the core discharged, all of seven initial states but one stay off for
+       20 ms at tt, ss_cold and fs_cold. A dip of VDD to 0.4 V to 0.6 V for 1 ms at the
+       cold corners reaches this state or creeps for 2.5 ms to 5 ms; the
+       dip is below the 1.0 V of the supply range.
+     - high
+     - Open, with R13: it needs a start-up that senses the core's current rather
+       than a charge stored at power-up.
+     - Test startup-dip-ss-cold, listed as a miss.
+   * - R15
+     - Ramps longer than 1 ms at 85 C: at ff, a 2 ms ramp to 1.0 V lets SX
+       follow VDD by leakage before the core can start, and the block starts
+       late from its own leakage (7.7 ms in the second pass).
+     - medium
+     - Open: outside the 10 us to 1 ms of the startup row, and it goes with R13.
+     - Test startup-ramp-2ms-ff-hot (``review/ramp.sp``), listed as a miss.
+   * - R16
+     - The injectors' off-state leakage into VREF and NG.
+     - low
+     - None needed: at 85 C it moves IREF by 0.10 % to 0.28 %, and at most by
+       1.15 % (ss, -40 C, 1.8 V). Most of it is the drain junction, not the
+       channel.
+     - The second pass only; leakage compensation comes with
+       olive:startup_leakage.
+   * - R17
+     - M8C, gated from VREF, keeps M8 saturated everywhere (V_DS8 132 mV to
+       212 mV) but is itself down to 82 mV at sf, -40 C, 1.0 V, where IREF moves
+       6.4 %/V between 1.0 V and 1.2 V against 4.9 %/V above.
+     - low
+     - None needed now: the line rows hold at every corner. Worth a wider M8C
+       when the mirrors are resized for matching.
+     - Line bench in the sign-off.

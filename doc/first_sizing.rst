@@ -54,7 +54,9 @@ sets PC about one saturation voltage below the mirror gate line PG.
 
 The start-up holds SX low on the MIM capacitor CS while VDD ramps, so MSI1 and
 MSI2 inject into VREF and NG. Once the mirrors conduct, MSP charges SX to VDD and
-the injectors turn off. In operation they carry only their off-state leakage.
+the injectors turn off. In operation they carry only their off-state leakage. It
+is a first start-up: it counts on SX starting discharged, which a short power-off
+does not give at the cold corners (design review R13).
 
 Sizes and predictions
 ---------------------

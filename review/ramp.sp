@@ -1,15 +1,17 @@
-* olive_ref start-up from one supply ramp of length {ramp}, judged as in the startup bench
+* olive_ref start-up from one supply ramp of length {ramp}, judged as in the startup bench;
+* a ramp that does not end within 1 % of the operating point 6 ms after it ends counts 6000 us
 vramp vddr 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 xramp vddr 0 vrefr ioutr olive_ref
 cloadr vrefr 0 1p
 vmeasr ioutr loadr 0
 xloadr loadr loadr 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20
+.csparam t_stop = {ramp + 6m}
 
 .control
 op
 
 option method=gear
-tran 2u 6m 0 5u uic
+tran 2u $&t_stop 0 5u uic
 
 let err = abs(v(vrefr) / op1.v(vrefr) - 1)
 let err_i = abs(i(vmeasr) / op1.i(vmeasr) - 1)
