@@ -1,6 +1,7 @@
 # Runs every tests/*.test file and ends with "N passed, N failed":
 #   tclsh tests/all.tcl [TESTDIR PENDING]
-# A failing test listed in signoff/pending as miss:NAME is still run and counted, but does not fail the run.
+# A failing test listed in signoff/pending as miss:NAME is still run and counted, but does not fail the run;
+# a listed test that passes fails it, so that its row is removed.
 
 package require tcltest 2
 namespace import ::tcltest::*
@@ -16,7 +17,7 @@ if {[llength $argv] == 2} {
 file mkdir [file join $root build tests]
 set report [file join $root build tests report_[pid].txt]
 close [open $report w]
-configure -testdir $testdir -outfile $report -errfile $report -verbose {body error}
+configure -testdir $testdir -outfile $report -errfile $report -verbose {pass body error}
 
 set listed {}
 set pending [open $pendingfile]
@@ -46,7 +47,7 @@ cleanupTests
 set channel [open $report]
 set text [read $channel]
 close $channel
-puts -nonewline $text
+puts -nonewline [regsub -all -line {^\+\+\+\+ \S+ PASSED\n} $text {}]
 
 set failures [lsort -unique [lmap {match name} [regexp -all -inline -line {^==== (\S+) .*FAILED} $text] {set name}]]
 set unlisted {}
@@ -57,8 +58,15 @@ foreach name $failures {
         lappend unlisted $name
     }
 }
+set stale {}
+foreach {match name} [regexp -all -inline -line {^\+\+\+\+ (\S+) PASSED} $text] {
+    if {$name in $listed} {
+        puts "$name passes: remove its miss row"
+        lappend stale $name
+    }
+}
 if {$skipped > 0} {
     puts "$skipped tests were skipped, which this project does not allow"
 }
 puts "$passed passed, $failed failed"
-exit [expr {[llength $unlisted] > 0 || $skipped > 0 || $passed + $failed == 0}]
+exit [expr {[llength $unlisted] + [llength $stale] > 0 || $skipped > 0 || $passed + $failed == 0}]

@@ -31,3 +31,7 @@ test runner-missing-pending {a missing pending list fails} -body {
 test runner-usage {a single argument is refused} -body {
     runner $cases
 } -result {2 {usage: tclsh tests/all.tcl [TESTDIR PENDING]}}
+
+test runner-stale-row {a listed test that passes fails the run} -body {
+    runner $cases [file join $cases pending_stale]
+} -result {1 {1 passed, 2 failed}}
