@@ -11,10 +11,24 @@ SCHEMATIC := $(BUILD)/schematic/olive_ref.sch
 NETLIST := $(BUILD)/netlist/olive_ref.spice
 LAYOUT := $(BUILD)/layout/olive_ref.gds
 EXTRACTED := $(BUILD)/extracted/olive_ref.spice
+ACM := $(BUILD)/acm/params.csv
 
-.PHONY: all schematic netlist layout test check review ramps clean
+.PHONY: all acm acm-doc acm-timing schematic netlist layout test check review ramps clean
 
-all: schematic netlist layout
+all: acm schematic netlist layout
+
+# ACM parameters of every device, corner and temperature, one ngspice run per corner
+acm: $(ACM)
+
+$(ACM): tool/olive.tcl tool/acm.tcl tool/deck.tcl tool/parse.tcl tool/run.tcl tool/extract.tcl tool/report.tcl design/olive_ref/spec.tcl
+	tclsh tool/olive.tcl extract
+
+acm-doc: $(ACM)
+	cp $(BUILD)/acm/acm_parameters.rst doc/acm_parameters.rst
+
+# the same sweeps once per corner and once per device and temperature, timed side by side
+acm-timing:
+	tclsh tool/olive.tcl timing
 
 schematic: $(SCHEMATIC)
 netlist: $(NETLIST)
@@ -44,7 +58,7 @@ $(EXTRACTED): $(NETLIST) $(LAYOUT)
 	signoff extract signoff/olive_ref.toml olive_ref
 	test -s $@
 
-test: $(SCHEMATIC) $(NETLIST) $(EXTRACTED)
+test: $(ACM) $(SCHEMATIC) $(NETLIST) $(EXTRACTED)
 	tclsh tests/all.tcl
 
 # the sign-off runs even when a test fails, and either one fails the target
@@ -54,7 +68,7 @@ check: all $(EXTRACTED)
 	test $$tests -eq 0 && test $$signoff -eq 0
 
 # design review runs on the schematic netlist
-review: $(NETLIST)
+review: $(NETLIST) $(ACM)
 	mkdir -p $(BUILD)/review
 	tclsh review/uncascoded.tcl > $(BUILD)/review/uncascoded.spice
 	for corner in "tt 1.2 27" "ff 1.8 85"; do \
@@ -68,6 +82,7 @@ review: $(NETLIST)
 	benches/run.sh $(NETLIST) review/kick.sp tt 1.2 27
 	benches/run.sh $(NETLIST) review/source_slope.sp tt 1.2 27
 	benches/run.sh $(NETLIST) review/gmid.sp tt 1.2 27
+	tclsh review/acm_window.tcl tt
 
 # start-up from ramps between the bench's two, on the extracted layout
 ramps: $(EXTRACTED)

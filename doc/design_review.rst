@@ -75,17 +75,25 @@ signoff/olive_ref.toml``.
    * - R6
      - V_T(V_DS) fitted from unsaturated points hides M8's DIBL.
      - medium
-     - Fit on saturated points only.
-     - Issue 3 (olive:acm_extraction).
+     - The extraction fits V_T(V_DS) on saturated sweeps only, at V_DS of 0.2 V
+       to 1.2 V, with n and I_SQ held (doc/acm_extraction.rst). At tt and 27 C
+       Beta is 8.3 mV/V for the M8/M9 unit and 1.0 mV/V for the mirror segment,
+       and the output conductance of M8 is 24.6 %/V alone and 0.17 %/V under
+       its cascode (``make acm``).
+     - Tests acm-beta-second-reading (Beta against the gate shift at constant
+       current) and acm-output-second-simulation (against ngspice's gds/I_D);
+       the line prediction comes with the sizing issue.
    * - R7
      - Segments of different length differ by 6 % in I_SQ and 1 mV to 2 mV in
        V_T0. Our first sizing lands 7 % low on IREF and 11 mV high on VREF, from
        the narrow 0.5 um segment against the 2 um estimate (doc/first_sizing.rst).
      - high
-     - One segment shape for M1, M2 and M3 (done here); extraction at that
-       segment with its source near 0.1 V.
+     - One segment shape for M1, M2 and M3 (done in the first slice). The
+       extraction sweeps that segment, 0.5 um by 10 um, with its source at
+       0.1 V at every corner and temperature (``make acm``).
      - Tests sizing-expand and sizing-schematic hold the stacks to the table;
-       the agreement test comes with issue 3 and the sizing issue.
+       acm-complete holds the extraction to every device, corner and
+       temperature. The agreement test comes with the sizing issue.
    * - R8
      - ``alterparam`` with ``reset`` draws a new mismatch sample.
      - medium
@@ -178,3 +186,29 @@ signoff/olive_ref.toml``.
      - None needed now: the line rows hold at every corner. Worth a wider M8C
        when the mirrors are resized for matching.
      - Line bench in the sign-off.
+   * - R18
+     - The two fits of the extraction disagree. On every device the gm/ID fit
+       gives n 11 % to 20 % and I_SQ 39 % to 74 % below the primary fit at tt
+       and 27 C, against 5 % and 10 % asked. The kit's gm/ID peaks near
+       i_f = 3e-4 and falls more gently than a constant-n ACM curve, so the
+       primary n depends on its window: 1.27 from 0.001 to 0.1, 1.43 from 0.01
+       to 20 and 1.44 from 1 to 10 for the stack segment at tt and 27 C.
+     - high
+     - Open. The fits are right for what they measure (both recover synthetic
+       ACM curves to 0.1 %), but no single parameter set describes a device
+       from weak to moderate inversion. The sizing step must take each
+       device's parameters at the inversion level where it works, and its
+       agreement test decides (olive:model_agreement).
+     - Tests acm-agree-DEVICE-CORNER (25 cases) and acm-hand-point-primary,
+       listed as misses; ``tclsh review/acm_window.tcl tt`` in ``make review``.
+   * - R19
+     - The gm/ID of pfet_01v8_lvt at -40 C stays between 0.65 and 0.69 of its
+       peak from i_f = 1 to 7, so the 2/3 reading lands on a shoulder: I_SQ
+       3.8 nA at -40 C against 14.7 nA at 27 C for the mirror segment at tt.
+       A one-off run at 2 um width (not kept) showed the same.
+     - medium
+     - Open. The gm/ID I_SQ of pfet_01v8_lvt must not be used at -40 C. The
+       sizing issue takes the mirrors' parameters from a fit at their own
+       inversion level.
+     - Test acm-agree-mirror-tt and the others of the mirror, listed as
+       misses.

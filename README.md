@@ -13,18 +13,22 @@ the place of the resistor, and VREF is taken from its gate.
 | VREF | output | reference voltage, about 0.53 V at tt, drives gates only |
 | IOUT | output | reference current IREF, about 2.5 nA at tt, sourced from VDD |
 
-The first sizing is worked by hand in doc/first_sizing.rst. The design review table is
+The first sizing is worked by hand in doc/first_sizing.rst. The sizing tool, run as
+`tclsh tool/olive.tcl COMMAND`, has its first command so far: `extract` (`make acm`)
+measures the ACM parameters of the devices at every corner and temperature with ngspice
+(doc/acm_extraction.rst, results in doc/acm_parameters.rst), and `make acm-timing`
+times it against one ngspice run for each device and temperature. The design review table is
 doc/design_review.rst.
 
 ## Building and checking
 
 Two commands, from a clone:
 
-    make          # schematic, netlist and layout, built from source on sky130A
+    make          # ACM parameters, schematic, netlist and layout, built from source on sky130A
     make check    # the project's tests, then the whole sign-off
 
-`make` needs tclsh, xschem and Magic, with the sky130A kit under `$PDK_ROOT` (default
-/opt/pdk). `make check` also needs ngspice and the `signoff` command, the sign-off tool
+`make` needs tclsh, ngspice, xschem and Magic, with the sky130A kit under `$PDK_ROOT`
+(default /opt/pdk). `make check` also needs the `signoff` command, the sign-off tool
 that the project relies on; it runs the kit's DRC, LVS with Magic and netgen, extraction and
 every bench on the extracted netlist at the five corners of the specification. Only a last
 line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every open item is listed, with
@@ -34,10 +38,11 @@ its reason, in signoff/pending.
 
 | Path | Contents |
 |---|---|
-| design/olive_ref/ | sizes.tcl, the schematic generator and the generated schematic |
+| tool/ | the sizing tool, olive.tcl and its modules |
+| design/olive_ref/ | spec.tcl (the tool's base conditions), sizes.tcl, the schematic generator and the generated schematic |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice decks of the specification's benches |
-| review/ | runs of the design review that are not benches |
+| review/ | runs of the design review that are not benches, `make review` |
 | signoff/ | olive_ref.toml, the locked specification table and the pending list |
 | doc/ | design notes and the design review table |
 | tests/ | tcltest suites; tests/cases/ for our own inputs |
