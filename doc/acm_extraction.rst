@@ -152,7 +152,8 @@ combined  5             5            27.1
 split     75            75           53.0
 ========  ============  ===========  =============
 
-Both gave the same 525 sweeps, within 6e-6 of each current (the last printed digit,
+A second run, while two other ngspice runs shared the machine for part of it, gave
+27.3 s and 60.3 s. Both modes gave the same 525 sweeps, within 6e-6 of each current (the last printed digit,
 where the matrix holds other devices). A model load takes about 3.5 s, so the split
 runs spend about 260 s of their CPU time loading the library 75 times. A combined
 deck pays for it in another way, because every sweep point solves all the devices of

@@ -88,6 +88,12 @@ foreach device [dict keys [dict get $spec extraction devices]] {
     }
 }
 
+# the plan's -0.22 mV/K to -0.25 mV/K for nfet_01v8_lvt, within a factor of 2 and of the same sign
+test acm-vt0-temperature-slope {dV_T0/dT of the stack segment at tt against the plan's estimate} -body {
+    set slope [extract::vt0_slope $acm tt stack [dict get $spec temps]]
+    expr {$slope < -0.235e-3 / 2 && $slope > -0.235e-3 * 2}
+} -result 1
+
 # DIBL read a second way: the gate shift at a constant current of I_S between 0.2 V and 1.2 V
 test acm-beta-second-reading {Beta of the stack segment at tt, 27 C against the gate shift at constant current} -body {
     set result [dict get $acm tt devices stack 27]

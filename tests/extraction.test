@@ -49,6 +49,10 @@ test parse-garbled-point {a garbled number fails with its line number} -body {
     read_output garbled_point tt
 } -returnCodes error -match regexp -result {garbled_point\.log:\d+: "\d+x\.\S+" is not a number}
 
+test parse-nan-point {a current that is not a finite number fails with its line number} -body {
+    read_output nan_point tt
+} -returnCodes error -match regexp -result {nan_point\.log:\d+: "nan" is not a number}
+
 test parse-garbled-line {an unknown ngspice line fails with its line number} -body {
     read_output garbled_line tt
 } -returnCodes error -match regexp -result {:\d+: unrecognised line "Doing analysys at TEMP}
@@ -155,3 +159,16 @@ test extract-no-pdk-root {a missing PDK_ROOT fails with a clear message} -body {
     set result
 } -result {1 {olive extract: PDK_ROOT is not set
 child process exited abnormally}}
+
+test extract-compare {two readings of the same sweeps agree to 1e-5 of each current, and nothing may be missing} -body {
+    set first {tt {27 {{plan idvg 0.2} {{0 0.1} {1e-12 2e-12}}}}}
+    set close {tt {27 {{plan idvg 0.2} {{0 0.1} {1.000009e-12 2e-12}}}}}
+    set apart {tt {27 {{plan idvg 0.2} {{0 0.1} {1e-12 2.000022e-12}}}}}
+    set shifted {tt {27 {{plan idvg 0.2} {{0 0.11} {1e-12 2e-12}}}}}
+    set missing {tt {27 {}}}
+    set short {tt {27 {{plan idvg 0.2} {{0} {1e-12}}}}}
+    list [lindex [extract::compare $first $close] 0] [catch {extract::compare $first $apart}] \
+        [catch {extract::compare $apart $first}] [catch {extract::compare $first $shifted}] \
+        [catch {extract::compare $first $missing}] [catch {extract::compare $missing $first}] \
+        [catch {extract::compare $first $short}] [catch {extract::compare $first {ss {}}}]
+} -result {1 1 1 1 1 1 1 1}

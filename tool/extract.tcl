@@ -148,6 +148,12 @@ proc extract::analyse {spec data} {
     return $acm
 }
 
+# dV_T0/dT of the primary fit over the temperatures, in V/K
+proc extract::vt0_slope {acm corner device temps} {
+    set values [lmap temp $temps {dict get $acm $corner devices $device $temp vt0}]
+    dict get [acm::fit_line $temps $values] slope
+}
+
 # Differences of the gm/ID fit from the primary fit beyond the limits: a list of messages
 proc extract::disagreements {result} {
     variable n_limit
@@ -241,6 +247,42 @@ proc extract::run {spec build jobs} {
     return $acm
 }
 
+# Compares two readings of the same sweeps; returns {sweeps worst}, the worst being the largest
+# relative difference of a current. The last printed digit may differ where a deck's matrix
+# holds other devices, so currents may differ by 1e-5.
+proc extract::compare {first second} {
+    set count 0
+    set worst 0.0
+    if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
+        error "the runs hold other corners: [dict keys $first] and [dict keys $second]"
+    }
+    dict for {corner temps} $first {
+        if {[lsort [dict keys $temps]] ne [lsort [dict keys [dict get $second $corner]]]} {
+            error "the runs hold other temperatures at $corner"
+        }
+        dict for {temp sweeps} $temps {
+            if {[lsort [dict keys $sweeps]] ne [lsort [dict keys [dict get $second $corner $temp]]]} {
+                error "the runs hold other sweeps at $corner, $temp C"
+            }
+            dict for {key curve} $sweeps {
+                lassign $curve x1 y1
+                lassign [dict get $second $corner $temp $key] x2 y2
+                if {[llength $x1] != [llength $x2]} {
+                    error "sweep $key at $corner, $temp C has [llength $x1] and [llength $x2] points"
+                }
+                foreach a $x1 b $x2 c $y1 d $y2 {
+                    set worst [expr {max($worst, abs($c - $d) / $d)}]
+                    if {abs($a - $b) > 1e-9 || abs($c - $d) > 1e-5 * $d} {
+                        error "sweep $key at $corner, $temp C differs between the runs at $a V"
+                    }
+                }
+                incr count
+            }
+        }
+    }
+    return [list $count $worst]
+}
+
 # The same sweeps once per corner and once per device and temperature, side by side
 proc extract::timing {spec build jobs} {
     set models [models]
@@ -254,29 +296,7 @@ proc extract::timing {spec build jobs} {
         lappend lines [format "%-9s %3d ngspice runs, %3d model loads, %7.1f s wall time" \
             $mode [llength $decks] [llength $decks] $seconds]
     }
-    # the last printed digit may differ where the matrix holds other devices
-    set combined [dict get $results combined]
-    set split [dict get $results split]
-    set count 0
-    set worst 0.0
-    dict for {corner temps} $combined {
-        dict for {temp sweeps} $temps {
-            if {[lsort [dict keys $sweeps]] ne [lsort [dict keys [dict get $split $corner $temp]]]} {
-                error "the split runs hold other sweeps than the combined ones at $corner, $temp C"
-            }
-            dict for {key curve} $sweeps {
-                lassign $curve x1 y1
-                lassign [dict get $split $corner $temp $key] x2 y2
-                foreach a $x1 b $x2 c $y1 d $y2 {
-                    set worst [expr {max($worst, abs($c - $d) / $d)}]
-                    if {abs($a - $b) > 1e-9 || abs($c - $d) > 1e-5 * $d} {
-                        error "sweep $key at $corner, $temp C differs between the combined and the split runs"
-                    }
-                }
-                incr count
-            }
-        }
-    }
+    lassign [compare [dict get $results combined] [dict get $results split]] count worst
     lappend lines [format "both gave the same %d sweeps within %.1e of the current, with at most %d ngspice runs at a time" \
         $count $worst $jobs]
     set channel [open [file join $folder timing.txt] w]

@@ -6,8 +6,9 @@ proc parse::fail {path number message} {
     error "$path:$number: $message"
 }
 
+# Tcl reads nan and inf as doubles; both hold an n, which no finite number does
 proc parse::number {path number text} {
-    if {![string is double -strict $text]} {
+    if {![string is double -strict $text] || [string match -nocase *n* $text]} {
         fail $path $number "\"$text\" is not a number"
     }
     return $text

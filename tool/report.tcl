@@ -52,8 +52,7 @@ proc report::write {path spec acm} {
     set rows {}
     foreach device $devices {
         foreach corner $corners {
-            set values [lmap temp $temps {dict get $acm $corner devices $device $temp vt0}]
-            set slope [dict get [acm::fit_line $temps $values] slope]
+            set slope [extract::vt0_slope $acm $corner $device $temps]
             set low [dict get $acm $corner devices $device [lindex $temps 0] isq]
             set high [dict get $acm $corner devices $device [lindex $temps end] isq]
             set result [dict get $acm $corner devices $device $nominal]

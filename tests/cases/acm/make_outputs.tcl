@@ -28,6 +28,7 @@ proc replace_first {text pattern replacement} {
 # damaged copies, each with one kind of fault
 set outputs [dict create tt $clean(tt) ss $clean(ss)]
 dict set outputs garbled_point [replace_first $clean(tt) {^(olive point \S+) (\d)\.} {\1 \2x.}]
+dict set outputs nan_point [replace_first $clean(tt) {^(olive point 0\.3) \S+$} {\1 nan}]
 dict set outputs garbled_line [replace_first $clean(tt) {^Doing analysis at TEMP} {Doing analysys at TEMP}]
 dict set outputs ngspice_error [replace_first $clean(tt) {^(olive temp 85)$} "Error: no such vector v(plan_g)\n\\1"]
 if {![regexp {^(.*?)olive corner ss\n.*?(Note: Simulation executed.*)$} $clean(ss) -> head tail]} {

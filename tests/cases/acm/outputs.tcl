@@ -398,6 +398,139 @@ olive point 1 5.07203E-10
 olive end
 olive done
 Note: Simulation executed from .control section 
+} nan_point {
+Note: No compatibility mode selected!
+
+
+Circuit: * acm extraction at corner tt, written by tclsh tool/olive.tcl
+
+olive corner tt
+olive temp 27
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+ Reference value :  0.00000e+00
+No. of Data Rows : 13
+olive sweep plan idvg 0.2 13
+olive point 0 1.58483E-13
+olive point 0.1 3.45763E-12
+olive point 0.2 7.70961E-11
+olive point 0.3 nan
+olive point 0.4 2.05736E-08
+olive point 0.5 1.70464E-07
+olive point 0.6 6.76821E-07
+olive point 0.7 1.54819E-06
+olive point 0.8 2.56991E-06
+olive point 0.9 3.61326E-06
+olive point 1 4.6478E-06
+olive point 1.1 5.64967E-06
+olive point 1.2 6.60973E-06
+olive end
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 13
+olive sweep plan idvg 0.6 13
+olive point 0 1.74707E-13
+olive point 0.1 3.82524E-12
+olive point 0.2 8.52967E-11
+olive point 0.3 1.6404E-09
+olive point 0.4 2.23048E-08
+olive point 0.5 1.79229E-07
+olive point 0.6 7.07408E-07
+olive point 0.7 1.69233E-06
+olive point 0.8 3.11668E-06
+olive point 0.9 4.96679E-06
+olive point 1 7.22477E-06
+olive point 1.1 9.83956E-06
+olive point 1.2 1.26741E-05
+olive end
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 4
+olive sweep M8 idvd plain 4
+olive point 0.25 4.98443E-10
+olive point 0.5 5.30749E-10
+olive point 0.75 5.62508E-10
+olive point 1 5.93938E-10
+olive end
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 3
+olive sweep M8 idvd cascode 3
+olive point 0.5 4.98209E-10
+olive point 0.75 4.9844E-10
+olive point 1 4.98626E-10
+olive end
+olive temp 85
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 13
+olive sweep plan idvg 0.2 13
+olive point 0 2.9978E-12
+olive point 0.1 4.09602E-11
+olive point 0.2 5.25547E-10
+olive point 0.3 5.75325E-09
+olive point 0.4 4.94009E-08
+olive point 0.5 2.67508E-07
+olive point 0.6 7.95408E-07
+olive point 0.7 1.52664E-06
+olive point 0.8 2.30344E-06
+olive point 0.9 3.07717E-06
+olive point 1 3.83432E-06
+olive point 1.1 4.56742E-06
+olive point 1.2 5.27086E-06
+olive end
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 13
+olive sweep plan idvg 0.6 13
+olive point 0 3.26974E-12
+olive point 0.1 4.46793E-11
+olive point 0.2 5.72906E-10
+olive point 0.3 6.23571E-09
+olive point 0.4 5.2446E-08
+olive point 0.5 2.79163E-07
+olive point 0.6 8.44577E-07
+olive point 0.7 1.76073E-06
+olive point 0.8 2.99843E-06
+olive point 0.9 4.54302E-06
+olive point 1 6.37436E-06
+olive point 1.1 8.42844E-06
+olive point 1.2 1.05724E-05
+olive end
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 4
+olive sweep M8 idvd plain 4
+olive point 0.25 5.06404E-10
+olive point 0.5 5.34421E-10
+olive point 0.75 5.61828E-10
+olive point 1 5.88879E-10
+olive end
+Doing analysis at TEMP = 85.000000 and TNOM = 27.000000
+
+Using SPARSE 1.3 as Direct Linear Solver
+
+No. of Data Rows : 3
+olive sweep M8 idvd cascode 3
+olive point 0.5 5.06834E-10
+olive point 0.75 5.07041E-10
+olive point 1 5.07203E-10
+olive end
+olive done
+Note: Simulation executed from .control section 
 } garbled_line {
 Note: No compatibility mode selected!
 
