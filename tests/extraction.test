@@ -152,10 +152,10 @@ test acm-primary-alternating {a window that alternates is fitted on the union of
 } -result {88 0.365 0.8}
 
 test extract-no-pdk-root {a missing PDK_ROOT fails with a clear message} -body {
-    set saved $env(PDK_ROOT)
-    unset env(PDK_ROOT)
+    set saved [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : ""}]
+    unset -nocomplain env(PDK_ROOT)
     set result [olive extract --build $scratch]
-    set env(PDK_ROOT) $saved
+    if {$saved ne ""} {set env(PDK_ROOT) $saved}
     set result
 } -result {1 {olive extract: PDK_ROOT is not set
 child process exited abnormally}}
