@@ -1,7 +1,7 @@
 # The extracted ACM parameters (make acm) against a hand point, against each other and against second simulations
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {acm deck parse extract} {
+foreach module {acm deck parse run extract} {
     source [file join $root tool $module.tcl]
 }
 source [file join $root design olive_ref spec.tcl]
@@ -118,7 +118,10 @@ test acm-output-second-simulation {the M8 conductance at tt, 27 C against the mo
         .control op "let ratio = 100 * @m.xdut.msky130_fd_pr__nfet_01v8_lvt\[gds\] / @m.xdut.msky130_fd_pr__nfet_01v8_lvt\[id\]" \
         {echo "ratio = $&ratio"} .endc .end] \n]
     close $channel
-    set log [exec sh -c {cd "$1" && OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1} sh $folder]
+    run::ngspice [list [list gds $folder]] 1
+    set channel [open [file join $folder run.log]]
+    set log [read $channel]
+    close $channel
     if {![regexp -line {^ratio = (\S+)$} $log -> ratio] || ![string is double -strict $ratio]} {
         error "no ratio in the ngspice output"
     }

@@ -12,6 +12,12 @@ proc run::ngspice {runs jobs {progress ""}} {
     if {[auto_execok ngspice] eq ""} {
         error "ngspice is not installed"
     }
+    foreach run $runs {
+        lassign $run name folder
+        if {![file exists [file join $folder deck.sp]]} {
+            error "$name: no deck in $folder"
+        }
+    }
     set state(queue) $runs
     set state(active) 0
     set state(failed) {}
@@ -33,9 +39,6 @@ proc run::ngspice {runs jobs {progress ""}} {
 
 proc run::start {name folder} {
     variable state
-    if {![file exists [file join $folder deck.sp]]} {
-        error "$name: no deck in $folder"
-    }
     # the output comes back through the pipe, so that its end is the end of the run
     set script {cd "$1" && OMP_NUM_THREADS=1 exec ngspice -b deck.sp 2>&1}
     set channel [open [list | sh -c $script sh $folder] r]
