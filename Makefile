@@ -12,10 +12,13 @@ NETLIST := $(BUILD)/netlist/olive_ref.spice
 LAYOUT := $(BUILD)/layout/olive_ref.gds
 EXTRACTED := $(BUILD)/extracted/olive_ref.spice
 ACM := $(BUILD)/acm/params.csv
+SWEEP := $(BUILD)/sweep/sizes.tcl
+AGREE := $(BUILD)/agree/results.tcl
+TOOL := $(wildcard tool/*.tcl)
 
-.PHONY: all acm acm-doc acm-timing schematic netlist layout test check review ramps clean
+.PHONY: all acm acm-doc acm-timing sweep sizes sweep-timing agree schematic netlist layout test check review ramps clean
 
-all: acm schematic netlist layout
+all: acm sweep schematic netlist layout
 
 # ACM parameters of every device, corner and temperature, one ngspice run per corner
 acm: $(ACM)
@@ -29,6 +32,25 @@ acm-doc: $(ACM)
 # the same sweeps once per corner and once per device and temperature, timed side by side
 acm-timing:
 	tclsh tool/olive.tcl timing
+
+# the K sweep: every point predicted, the feasible ones simulated at tt, ss_cold and ff_hot
+sweep: $(SWEEP)
+
+$(SWEEP): $(ACM) $(TOOL) design/olive_ref/spec.tcl design/olive_ref/schematic.tcl signoff/olive_ref.limits.toml
+	tclsh tool/olive.tcl sweep
+
+# the schematic and the layout read the committed sizes, which the sign-off holds equal to the sweep's
+sizes: $(SWEEP)
+	cp $(SWEEP) design/olive_ref/sizes.tcl
+
+sweep-timing: $(ACM)
+	tclsh tool/olive.tcl sweep-timing
+
+# the sizes' predictions against the operating point of the schematic netlist
+agree: $(AGREE)
+
+$(AGREE): $(NETLIST) design/olive_ref/sizes.tcl $(TOOL)
+	tclsh tool/olive.tcl agree
 
 schematic: $(SCHEMATIC)
 netlist: $(NETLIST)
@@ -58,11 +80,11 @@ $(EXTRACTED): $(NETLIST) $(LAYOUT)
 	signoff extract signoff/olive_ref.toml olive_ref
 	test -s $@
 
-test: $(ACM) $(SCHEMATIC) $(NETLIST) $(EXTRACTED)
+test: $(ACM) $(SWEEP) $(SCHEMATIC) $(NETLIST) $(EXTRACTED) $(AGREE)
 	tclsh tests/all.tcl
 
 # the sign-off runs even when a test fails, and either one fails the target
-check: all $(EXTRACTED)
+check: all $(EXTRACTED) $(AGREE)
 	tclsh tests/all.tcl; tests=$$?; \
 	signoff run signoff/olive_ref.toml; signoff=$$?; \
 	test $$tests -eq 0 && test $$signoff -eq 0

@@ -40,9 +40,13 @@ Every device is swept in V_G at V_DS of 0.2 V to 1.2 V in steps of 0.2 V, all
 saturated. For the output conductance, a diode-connected copy fed by the operating
 current sets the gate, and the drain of a second copy is swept from 0.2 V to 1.2 V.
 A third copy sits under its cascode, whose gate follows the mirror gate at a fixed
-offset, and the cascode's drain is swept from 0.5 V to 1.2 V. The cases are M8
-(0.5 nA a unit, with an NMOS cascode 4/4), M9 (1.25 nA a unit) and the mirror
-stack of two segments (2.5 nA, with a PMOS cascode 4/2).
+offset, and the cascode's drain is swept from 0.5 V to 1.2 V. The offsets are those
+of the first slice at tt, 1.2 V and 27 C: M8C's gate (VREF) sits 0.19 V above NG,
+and PC sits 0.04 V below PG. The cases are M8 (0.5 nA a unit, with an NMOS cascode
+4/4), M9 (1.25 nA a unit) and the mirror stack of two segments (2.5 nA, with a PMOS
+cascode 4/2). For M8 the slope is also taken locally at 0.2 V, near its working
+V_DS of 0.14 V to 0.2 V, where it is 31 %/V at tt and 27 C against 24.6 %/V over
+the whole sweep (build/acm/output.csv, column local_pct_per_v).
 
 Reading the output
 ------------------

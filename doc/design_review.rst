@@ -35,16 +35,21 @@ signoff/olive_ref.toml``.
        0.30 %/V and 2.3 %/V at tt, 0.25 %/V and 1.5 %/V at ff, 85 C, and
        20 ppm/C and 38 ppm/C.
      - ``make review``; line and temp benches in the sign-off at all five
-       corners. The tool's prediction of line sensitivity comes with the sizing
-       issue.
+       corners. The tool's prediction of the line sensitivities and the TC is
+       compared with the line and temperature sweeps at tt by the tests
+       sense-tt-FIGURE (doc/sizing.rst); four of six miss (R20, R21).
    * - R2
      - 2/20 mirrors give 2.7 % to 6 % sigma on VREF through the gain of the
        self-cascode.
      - high
-     - Not built in this slice: the mirrors and the pair are sized from the
-       kit's mismatch coefficients with the sweep.
-     - The 40-seed run comes with the sizing and trim issues
-       (olive:sizing, olive:trim in signoff/pending).
+     - The sweep predicts the VREF sigma of every point from the kit's
+       coefficients (5.46 mV um and 10.89 mV um) for the pair and the mirror
+       ratios M7:M6 and M4:M6, through the core's own sensitivities
+       (build/sweep/table.csv). The chosen point predicts 2.9 % at every corner,
+       against the 1.3 % that the trim absorbs. Not yet sized for it: the sweep
+       does not constrain the sigma so far.
+     - Not yet compared with a seeded mismatch run; that comparison and the
+       constraint come with the matching work (olive:trim, olive:mc_target).
    * - R3
      - A binary width trim of M2 about code 8 cannot reach the spread and breaks
        the 40-segment rule.
@@ -93,7 +98,10 @@ signoff/olive_ref.toml``.
        0.1 V at every corner and temperature (``make acm``).
      - Tests sizing-expand and sizing-schematic hold the stacks to the table;
        acm-complete holds the extraction to every device, corner and
-       temperature. The agreement test comes with the sizing issue.
+       temperature. The predictions stored in sizes.tcl agree with the op bench
+       on the schematic within 6.0 % at tt, 18.8 % at ss_cold and 3.2 % at
+       ff_hot for IREF, VREF and i_f1 to i_f9 (``make agree``, tests
+       agree-CORNER-FIGURE, limit 20 %). ss_cold has little room left.
    * - R8
      - ``alterparam`` with ``reset`` draws a new mismatch sample.
      - medium
@@ -197,8 +205,10 @@ signoff/olive_ref.toml``.
      - Open. The fits are right for what they measure (both recover synthetic
        ACM curves to 0.1 %), but no single parameter set describes a device
        from weak to moderate inversion. The sizing step must take each
-       device's parameters at the inversion level where it works, and its
-       agreement test decides (olive:model_agreement).
+       device's parameters at the inversion level where it works. It now takes
+       the gm/ID fit for the stack and the pair and the primary fit for the
+       mirrors, and its agreement test holds within 20 % at tt, ss_cold and
+       ff_hot (R7).
      - Tests acm-agree-DEVICE-CORNER (25 cases) and acm-hand-point-primary,
        listed as misses; ``tclsh review/acm_window.tcl tt`` in ``make review``.
    * - R19
@@ -212,3 +222,66 @@ signoff/olive_ref.toml``.
        inversion level.
      - Test acm-agree-mirror-tt and the others of the mirror, listed as
        misses.
+   * - R20
+     - The predicted line sensitivities at tt are half the simulated ones on
+       the sweep's point (VREF 0.158 %/V against 0.350 %/V, IREF 1.26 %/V
+       against 2.70 %/V) and four times low at ss_cold. On the first slice at
+       tt, V(N1) - V(N2) moves 0.10 mV from 1.0 V to 1.8 V, and M8's
+       conductance with the mirror ratio explains 0.06 mV. The M8 and M9 units
+       alone at the core's node voltages show I9/I8 moving 0.12 % while I7/I6
+       moves 0.03 %, so current outside the mirrors reaches NG or D8 and grows
+       with VDD. The start-up injector MSI2 on NG is the likely source.
+     - medium
+     - Open. The prediction leaves out the injectors' off-state current. It
+       goes with the leakage compensation (olive:startup_leakage); the
+       ss_cold part is not explained yet. The line rows are judged by
+       simulation in the sweep and by the sign-off, so no design rests on
+       this prediction.
+     - Tests sense-tt-vref_ls and sense-tt-iref_ls, listed as misses.
+   * - R21
+     - The predicted VREF TC misses by a steady -30 uV/K: on the first slice
+       +32 ppm/C predicted against -17 ppm/C simulated at tt, on the sweep's
+       point +3 ppm/C against -61 ppm/C. The zero-TC level of the sweep is
+       therefore too low, and the chosen point's VREF TC on the extracted layout
+       is 83 ppm/C at ff_hot against 41 ppm/C for the first slice.
+     - medium
+     - Open. The extracted V_T0 of the gm/ID fit falls 0.19 mV/K, the primary
+       fit's 0.29 mV/K, and neither gives the core's slope. Still inside the
+       specification's 150 ppm/C, and the sweep rejects by simulation the
+       points that miss it (15 of 36).
+     - Tests sense-tt-vref_tc and sense-tt-vref_slope, listed as misses.
+   * - R22
+     - The plan asked for all candidates of a corner in one ngspice run. ngspice's
+       subcircuit expansion grows faster than the instance count: 0.11 s for one
+       candidate, 26 s for 24 and about 75 s for 36, against 0.8 s of analysis.
+       A sweep that starts from scratch at 1.0 V or -40 C also sent the whole
+       deck into gmin stepping.
+     - medium
+     - Batches of eight candidates flattened to kit devices, the predicted node
+       voltages as ``.nodeset``, and every sweep starting at the op's supply
+       and temperature. The operating points and sweeps take 18.4 s in 15
+       runs against 59.0 s in 108 runs for the naive flow (doc/sizing.rst).
+     - ``make sweep-timing``; test sweeps-* on the sweep order.
+   * - R23
+     - At tt, five of fifteen candidates crawled through the 1 ms ramp of the
+       start-up bench near VDD = 0.4 V for over ten minutes, with time steps of
+       a few nanoseconds. A chosen point with this behaviour would stall the
+       sign-off.
+     - medium
+     - The sweep runs the start-up bench on every candidate that meets the
+       other rows, stops a run after 12000 time points and counts it as not
+       started; normal runs need 1300 to 6100 points. The cause in the
+       start-up circuit is not known and goes with the new start-up
+       (olive:startup_leakage).
+     - Test startup-read-stopped on the reader.
+   * - R24
+     - The layout placed M3 and M2 side by side under M1 and ended there when
+       M3 and M2 were longer than M1. With M3 of one segment the VREF via to
+       M8C's gate fell between the M3 and M2 gate bars and broke the metal1
+       spacing (KLayout m1.2, Magic met1.2).
+     - low
+     - M1 moves right when the lower row is longer, and the via lands on the
+       gate bar on the same side of the N2 riser as M8C's gate. DRC and LVS are
+       clean on the sweep's point.
+     - DRC and LVS in the sign-off.
+

@@ -1,9 +1,10 @@
 First sizing of olive_ref
 =========================
 
-This is the hand-worked sizing of the first slice of ``olive_ref``. The sizing tool
-will replace it; until then the numbers here are the reference that
-``design/olive_ref/sizes.tcl`` and the schematic are tested against.
+This is the hand-worked sizing of the first slice of ``olive_ref``. The K sweep of
+the sizing tool has replaced it (doc/sizing.rst), and design/olive_ref/sizes.tcl is
+now written by the sweep. The note is kept for its hand calculation, which a test of
+the tool's core solver repeats.
 
 Inputs
 ------

@@ -245,8 +245,10 @@ foreach name [dict keys $sizes] {
 }
 
 # nmos rows inside the p-tap ring, whose inner corner is (0, 0): M1, then M3 and M2
+# M1 ends over M2 so that N1 drops straight down; when M3 and M2 are longer, M1 moves right
 set yA [expr {$margin + [size M1 w] / 2.0 + $stack::poly_endcap}]
-set M1 [series M1 $margin $yA left]
+set x1 [expr {$margin + max(0.0, [series_length M3] + $stripe_clear + [series_length M2] - [series_length M1])}]
+set M1 [series M1 $x1 $yA left]
 set yB [expr {[dict get $M1 top] + $margin + [size M3 w] / 2.0 + $stack::poly_endcap}]
 set M3 [series M3 $margin $yB]
 set M2 [series M2 [expr {$margin + [series_length M3] + $stripe_clear}] $yB]
@@ -352,7 +354,13 @@ set ring_right [expr {$inner_right + $tap_width / 2.0}]
 set vdd_ring_bottom [expr {$pmos_bottom - $tap_width / 2.0}]
 
 # M1, M3, M2: gate bars, N2, VSS
-vwire m1 [expr {[dict get $M3 gate_left] + $pad}] [dict get $M1 bar] [dict get $M3 bar] $wire
+# VREF joins the M1 gate bar to whichever lower bar lies under it
+if {[dict get $M1 gate_left] + 2 * $pad <= [dict get $M3 gate_right]} {
+    set x [expr {max([dict get $M1 gate_left], [dict get $M3 gate_left]) + $pad}]
+} else {
+    set x [expr {max([dict get $M1 gate_left], [dict get $M2 gate_left]) + $pad}]
+}
+vwire m1 $x [dict get $M1 bar] [dict get $M3 bar] $wire
 hwire m1 [dict get $M3 gate_right] [dict get $M2 gate_left] [dict get $M3 bar] $stripe
 hwire m1 [dict get $M3 right] [dict get $M2 left] $yB $wire
 hwire m1 $ring_left [dict get $M3 left] $yB $wire
@@ -418,8 +426,17 @@ set nmos_ng $x
 set x [lindex [dict get $M8C contacts] 0]
 riser $x [expr {$yNC + [size M8C w] / 2.0}] [dict get $tracks PG]
 dict lappend vias PG $x
+# the via lands on a gate bar on the same side of the N2 riser as the M8C gate
 set x [gate_centre $M8C]
-via via1 $x [dict get $M3 bar]
+if {$x > $n2} {
+    set landing [expr {min(max($x, [dict get $M2 gate_left] + $pad), [dict get $M2 gate_right] - $pad)}]
+} else {
+    set landing [expr {max(min($x, [dict get $M3 gate_right] - $pad), [dict get $M3 gate_left] + $pad)}]
+}
+via via1 $landing [dict get $M3 bar]
+if {$landing != $x} {
+    hwire m2 $landing $x [dict get $M3 bar] $pad
+}
 vwire m2 $x [dict get $M3 bar] [dict get $M8C gate] $pad
 riser $x [dict get $M8C gate] [dict get $tracks VREF]
 dict lappend vias VREF $x

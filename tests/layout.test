@@ -58,8 +58,9 @@ test stack-pmos-two {two PMOS gates extract as two series devices} -body {
 test stack-m1 {the M1 stack of sizes.tcl extracts with its segment count} -body {
     source [file join $root design olive_ref sizes.tcl]
     set size [dict get $sizes M1]
-    llength [extract_stack [dict get $size model] [dict get $size w] [dict get $size l] [dict get $size series]]
-} -result 8
+    expr {[llength [extract_stack [dict get $size model] [dict get $size w] [dict get $size l] [dict get $size series]]]
+        == [dict get $size series]}
+} -result 1
 
 test stack-zero-gates {a stack of no gates is refused} -body {
     extract_stack nfet_01v8_lvt 0.5 10 0

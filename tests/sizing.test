@@ -1,4 +1,4 @@
-# The sizes, the schematic and the netlist against the table of doc/first_sizing.rst
+# The sizes, the schematic and the netlist against the table of doc/sizing.rst
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root design olive_ref schematic.tcl]
@@ -113,7 +113,7 @@ proc same_groups {left right} {
     return same
 }
 
-set doc [file join $root doc first_sizing.rst]
+set doc [file join $root doc sizing.rst]
 
 test sizing-table-read {the sizing table has every device of sizes.tcl} -body {
     lsort [dict keys [sizing_table $doc]]
@@ -176,7 +176,17 @@ test sizing-missing-table {a document without the table is refused} -body {
 } -returnCodes error -match glob -result {*: no sizing table}
 
 test sizing-unequal-groups {a changed segment count is found in either direction} -body {
-    set table [table_groups [sizing_table $doc]]
+    set table {M1 {nfet_01v8_lvt 0.5 10 8}}
     set fewer [dict replace $table M1 {nfet_01v8_lvt 0.5 10 7}]
     list [same_groups $fewer $table] [same_groups $table $fewer]
 } -result {{M1: nfet_01v8_lvt 0.5 10 7 against nfet_01v8_lvt 0.5 10 8} {M1: nfet_01v8_lvt 0.5 10 8 against nfet_01v8_lvt 0.5 10 7}}
+
+test sizing-doc-generated {the table of doc/sizing.rst is the one the sweep writes} -body {
+    set channel [open [file join $root build sweep sizes.rst]]
+    set built [string trim [read $channel]]
+    close $channel
+    set channel [open $doc]
+    set text [read $channel]
+    close $channel
+    expr {[string first $built $text] >= 0}
+} -result 1

@@ -120,8 +120,29 @@ proc extract::output {spec data corner temp case} {
         }
         lassign [curve $data $corner $temp "$case idvd $kind"] vd id
         dict set result $kind [expr {100 * [acm::rel_slope $vd $id]}]
+        if {$kind eq "plain" && [dict exists $output at]} {
+            dict set result local [expr {100 * [local_slope $vd $id [dict get $output at]]}]
+        }
     }
     return $result
+}
+
+# Relative slope of the points within one step either side of a drain voltage. A weakly inverted
+# device is far steeper near its saturation edge than the regression over the whole sweep says.
+proc extract::local_slope {vd id at} {
+    set x {}
+    set y {}
+    set step [expr {[lindex $vd 1] - [lindex $vd 0]}]
+    foreach v $vd i $id {
+        if {abs($v - $at) <= 1.01 * $step} {
+            lappend x $v
+            lappend y $i
+        }
+    }
+    if {[llength $x] < 2} {
+        error "no two points of the sweep lie within $step V of $at V"
+    }
+    acm::rel_slope $x $y
 }
 
 proc extract::analyse {spec data} {
@@ -204,13 +225,14 @@ proc extract::write_csv {folder acm} {
     close $channel
 
     set channel [open [file join $folder output.csv] w]
-    puts $channel "case,device,corner,temp_c,current_na,plain_pct_per_v,cascode_pct_per_v"
+    puts $channel "case,device,corner,temp_c,current_na,plain_pct_per_v,cascode_pct_per_v,local_pct_per_v"
     dict for {corner parameters} $acm {
         dict for {case temps} [dict get $parameters output] {
             dict for {temp result} $temps {
                 set cascode [expr {[dict exists $result cascode] ? [figure [dict get $result cascode]] : ""}]
+                set local [expr {[dict exists $result local] ? [figure [dict get $result local]] : ""}]
                 puts $channel [join [list $case [dict get $result device] $corner $temp \
-                    [figure [expr {[dict get $result current] * 1e9}]] [figure [dict get $result plain]] $cascode] ,]
+                    [figure [expr {[dict get $result current] * 1e9}]] [figure [dict get $result plain]] $cascode $local] ,]
             }
         }
     }

@@ -2,13 +2,49 @@
 
 set tool [file dirname [file normalize [info script]]]
 set root [file dirname $tool]
-foreach module {acm deck parse run report extract} {
+foreach module {acm deck parse run report extract limits core size sweep agree} {
     source [file join $tool $module.tcl]
 }
+source [file join $root design olive_ref schematic.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh tool/olive.tcl extract|timing \[--jobs N\] \[--spec FILE\] \[--build DIR\]"
+    puts stderr "usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree \[--jobs N\] \[--spec FILE\] \[--build DIR\] \[--limits FILE\] \[--k K\]"
     exit 2
+}
+
+# the extraction's results of every corner
+proc load_acm {spec build} {
+    set acm {}
+    foreach corner [dict get $spec corners] {
+        set path [file join $build acm $corner.tcl]
+        if {![file readable $path]} {
+            error "no ACM parameters $path: run tclsh tool/olive.tcl extract first"
+        }
+        source $path
+    }
+    return $acm
+}
+
+# olive size: one point, printed
+proc size_command {spec limits acm k} {
+    if {![string is double -strict $k]} {
+        error "size needs --k K"
+    }
+    set result [size::candidate $acm $spec $limits $k]
+    if {[dict exists $result counts]} {
+        puts "counts: [dict get $result counts]"
+    }
+    if {[dict exists $result predictions]} {
+        dict for {corner prediction} [dict get $result predictions] {
+            puts [format "%-8s IREF %.3f nA, VREF %.4f V, if1 %.2f, if2 %.2f, if3 %.2f, if8 %.3f, if9 %.3f" $corner \
+                [expr {[dict get $prediction iref] * 1e9}] [dict get $prediction vref] [dict get $prediction if1] \
+                [dict get $prediction if2] [dict get $prediction if3] [dict get $prediction if8] [dict get $prediction if9]]
+        }
+        puts [format "worst predicted margin %.1f %% on %s" [expr {100 * [dict get $result margin]}] [dict get $result worst]]
+    }
+    foreach reason [dict get $result reasons] {
+        puts "infeasible: $reason"
+    }
 }
 
 proc cores {} {
@@ -19,7 +55,8 @@ proc cores {} {
 }
 
 set arguments [lassign $argv command]
-set options [dict create --jobs "" --spec [file join $root design olive_ref spec.tcl] --build [file join $root build]]
+set options [dict create --jobs "" --spec [file join $root design olive_ref spec.tcl] --build [file join $root build] \
+    --limits [file join $root signoff olive_ref.limits.toml] --k ""]
 if {[llength $arguments] % 2} {
     usage
 }
@@ -36,9 +73,14 @@ if {[catch {
     if {$jobs eq ""} {
         set jobs [expr {min([cores], [llength [dict get $spec corners]])}]
     }
+    set build [dict get $options --build]
     switch -- $command {
-        extract {extract::run $spec [dict get $options --build] $jobs}
-        timing {extract::timing $spec [dict get $options --build] $jobs}
+        extract {extract::run $spec $build $jobs}
+        timing {extract::timing $spec $build $jobs}
+        size {size_command $spec [limits::read [dict get $options --limits]] [load_acm $spec $build] [dict get $options --k]}
+        sweep {sweep::run $spec [limits::read [dict get $options --limits]] [load_acm $spec $build] $build $jobs}
+        sweep-timing {sweep::timing $spec [limits::read [dict get $options --limits]] [load_acm $spec $build] $build $jobs}
+        agree {agree::run $spec $build $jobs}
         default usage
     }
 } message]} {

@@ -22,11 +22,58 @@ set spec {
         }
 
         output {
-            M8     {device pair   series 1 current 0.5e-9  vd {0.2 1.2}
-                    cascode {model nfet_01v8_lvt w 4 l 4 offset 0.25 vd {0.5 1.2}}}
+            M8     {device pair   series 1 current 0.5e-9  vd {0.2 1.2} at 0.2
+                    cascode {model nfet_01v8_lvt w 4 l 4 offset 0.19 vd {0.5 1.2}}}
             M9     {device pair   series 1 current 1.25e-9 vd {0.2 1.2}}
             mirror {device mirror series 2 current 2.5e-9  vd {0.2 1.2}
-                    cascode {model pfet_01v8_lvt w 4 l 2 offset 0.2 vd {0.5 1.2}}}
+                    cascode {model pfet_01v8_lvt w 4 l 2 offset 0.04 vd {0.5 1.2}}}
+        }
+    }
+
+    sizing {
+        k {2 6 40}
+        corners {tt ss_cold ff_hot}
+        iref_window {2e-9 3e-9}
+        max_segments 40
+        max_units {M8 32 M9 8}
+        q_range {0.04 0.06}
+        pair_levels {0 0.1}
+        saturation 4
+        line_vdd {1.0 1.2 1.8}
+        op_vdd 1.2
+        temp_step 5
+        batch 8
+        startup_points 12000
+        load {w 1 l 20}
+        mirror_drop 0.25
+        cascode_offset 0.04
+
+        models {
+            stack  {device stack  fit gmid}
+            pair   {device pair   fit gmid}
+            mirror {device mirror fit primary}
+        }
+
+        mismatch {nfet_01v8_lvt 5.46e-3 pfet_01v8_lvt 10.89e-3}
+
+        area_factor 9.66
+
+        fixed {
+            M8C  {model nfet_01v8_lvt w 4    l 4   series 1 parallel 1}
+            M6   {model pfet_01v8_lvt w 0.5  l 20  series 2 parallel 1}
+            M7   {model pfet_01v8_lvt w 0.5  l 20  series 2 parallel 1}
+            M4   {model pfet_01v8_lvt w 0.5  l 20  series 2 parallel 1}
+            M11  {model pfet_01v8_lvt w 0.5  l 20  series 2 parallel 1}
+            M6C  {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
+            M7C  {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
+            M4C  {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
+            M11C {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
+            MBN  {model nfet_01v8_lvt w 1    l 8   series 1 parallel 1}
+            MBP  {model pfet_01v8_lvt w 0.42 l 20  series 2 parallel 1}
+            MSI1 {model pfet_01v8     w 1    l 0.5 series 1 parallel 1}
+            MSI2 {model pfet_01v8     w 1    l 0.5 series 1 parallel 1}
+            MSP  {model pfet_01v8_lvt w 0.5  l 20  series 1 parallel 1}
+            CS   {model cap_mim_m3_1  w 10   l 10  series 1 parallel 1}
         }
     }
 }

@@ -1,0 +1,16 @@
+kind = "analog"
+
+[[corner]]
+name = "tt"
+process = "tt"
+temp = 27
+
+[[spec]]
+name = "supply_current"
+figure = "op.supply_current_na"
+max = 50
+
+[[spce]]
+name = "reference_current"
+figure = "op.iref_na"
+min = 0.7

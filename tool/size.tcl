@@ -1,0 +1,428 @@
+# olive size: the series and unit counts of the core for one K, and the predictions at the corners
+
+namespace eval size {
+    # figure of the specification -> key of a prediction, and its scale to the row's unit
+    variable figures {
+        op.supply_current_na          {supply 1e9}
+        op.iref_na                    {iref 1e9}
+        line.vref_ls_pct_per_v        {vref_ls 1}
+        line.iref_ls_pct_per_v        {iref_ls 1}
+        temp.vref_tc_ppm_per_c        {vref_tc 1}
+        temp.iref_tc_ppm_per_c        {iref_tc 1}
+        startup.t99_us                {t99_us 1}
+    }
+}
+
+proc size::segment {spec} {
+    set device [dict get $spec extraction devices [dict get $spec sizing models stack device]]
+    return [dict merge $device [dict create ratio [expr {double([dict get $device w]) / [dict get $device l]}]]]
+}
+
+proc size::unit {spec} {
+    set device [dict get $spec extraction devices [dict get $spec sizing models pair device]]
+    return [dict merge $device [dict create ratio [expr {double([dict get $device w]) / [dict get $device l]}]]]
+}
+
+# M8 and M9 units a and b with a / b nearest K and at least min_b units of M9; ties go to fewer units
+proc size::realize_k {k max_a max_b {min_b 1}} {
+    set best {}
+    for {set b $min_b} {$b <= $max_b} {incr b} {
+        set a [expr {round($k * $b)}]
+        if {$a < 1 || $a > $max_a} {
+            continue
+        }
+        set error [expr {abs(double($a) / $b - $k)}]
+        if {$best eq "" || $error < [lindex $best 2] - 1e-12} {
+            set best [list $a $b $error]
+        }
+    }
+    if {$best eq ""} {
+        error "no unit counts up to $max_a and $max_b give K = $k"
+    }
+    return [lrange $best 0 1]
+}
+
+proc size::conditions {acm spec limits corner {temp ""} {vdd ""}} {
+    set entry [dict get $limits corners $corner]
+    if {$temp eq ""} {
+        set temp [dict get $entry temp]
+    }
+    core::conditions $acm [dict get $spec sizing] [dict get $entry process] $temp
+}
+
+# F(i_f3) at which VREF is equal at -40 C and 85 C, from the stack at tt
+proc size::zero_tc_level {acm spec} {
+    set models [dict get $spec sizing models]
+    set cold [core::device $acm tt [dict get $models stack device] [dict get $models stack fit] -40]
+    set hot [core::device $acm tt [dict get $models stack device] [dict get $models stack fit] 85]
+    set slope [expr {[dict get $hot n] * [core::thermal_voltage 85] - [dict get $cold n] * [core::thermal_voltage -40]}]
+    set f3 [expr {-([dict get $hot vt0] - [dict get $cold vt0]) / $slope}]
+    return [acm::Finv $f3]
+}
+
+# Series counts k1, k2, k3 of the stack segment and pair units a, b for one K. Among the counts
+# that put IREF at tt inside the target window, the one nearest the zero-TC level of M3 wins,
+# then the highest i_f1. Returns {counts reason}, with counts empty when none fits.
+proc size::counts {acm spec k} {
+    set sizing [dict get $spec sizing]
+    set max [dict get $sizing max_segments]
+    set tt [core::conditions $acm $sizing tt 27]
+    set isegment [expr {[dict get $tt stack isq] * [dict get [segment $spec] ratio]}]
+    set target [zero_tc_level $acm $spec]
+    lassign [dict get $sizing iref_window] low high
+
+    # enough M9 units to keep the pair weakly inverted at the top of the window
+    set iunit [expr {[dict get $tt pair isq] * [dict get [unit $spec] ratio]}]
+    set min_b [expr {int(ceil($high / ($iunit * [lindex [dict get $sizing pair_levels] 1])))}]
+    lassign [realize_k $k [dict get $sizing max_units M8] [dict get $sizing max_units M9] $min_b] a b
+    set lnk [expr {log(double($a) / $b)}]
+
+    set best {}
+    for {set k1 1} {$k1 <= $max} {incr k1} {
+        set guess [expr {sqrt($low * $high) * $k1 / $isegment}]
+        set g1 [expr {[acm::Finv [expr {$lnk + [acm::F $guess]}]] / $guess}]
+        set k2_real [expr {$k1 * ($g1 - 1.0) / 2.0}]
+        foreach k2 [lsort -unique [list [expr {int(floor($k2_real))}] [expr {int(ceil($k2_real))}]]] {
+            if {$k2 < 1 || $k2 > $max} {
+                continue
+            }
+            set g1 [expr {1.0 + 2.0 * $k2 / $k1}]
+            set if1 [core::first_level $lnk $g1]
+            if {$if1 eq ""} {
+                continue
+            }
+            set g2 [expr {$target / $if1}]
+            if {$g2 <= $g1} {
+                continue
+            }
+            set k3_real [expr {$k1 * ($g2 - $g1) / 3.0}]
+            foreach k3 [lsort -unique [list [expr {int(floor($k3_real))}] [expr {int(ceil($k3_real))}]]] {
+                if {$k3 < 1 || $k3 > $max} {
+                    continue
+                }
+                set iref [expr {$isegment / $k1 * $if1}]
+                if {$iref < $low || $iref > $high} {
+                    continue
+                }
+                set if3 [expr {($g1 + 3.0 * $k3 / $k1) * $if1}]
+                set score [list [expr {abs(log($if3 / $target))}] [expr {-$if1}]]
+                if {$best eq "" || [lindex $score 0] < [lindex $best 0 0] - 1e-9
+                        || (abs([lindex $score 0] - [lindex $best 0 0]) <= 1e-9 && [lindex $score 1] < [lindex $best 0 1])} {
+                    set best [list $score [dict create k1 $k1 k2 $k2 k3 $k3 a $a b $b]]
+                }
+            }
+        }
+    }
+    if {$best eq ""} {
+        return [list {} "no series counts from 1 to $max put IREF at tt within $low A to $high A"]
+    }
+    return [list [lindex $best 1] ""]
+}
+
+# the whole sizes table of a candidate: the fixed devices and the core
+proc size::sizes {spec counts} {
+    set segment [segment $spec]
+    set unit [unit $spec]
+    dict with counts {}
+    set core [dict create \
+        M1 [list model [dict get $segment model] w [dict get $segment w] l [dict get $segment l] series $k1 parallel 1] \
+        M2 [list model [dict get $segment model] w [dict get $segment w] l [dict get $segment l] series $k2 parallel 1] \
+        M3 [list model [dict get $segment model] w [dict get $segment w] l [dict get $segment l] series $k3 parallel 1] \
+        M8 [list model [dict get $unit model] w [dict get $unit w] l [dict get $unit l] series 1 parallel $a] \
+        M9 [list model [dict get $unit model] w [dict get $unit w] l [dict get $unit l] series 1 parallel $b]]
+    return [dict merge $core [dict get $spec sizing fixed]]
+}
+
+proc size::gate_area {sizes} {
+    set total 0.0
+    dict for {name size} $sizes {
+        dict with size {
+            set total [expr {$total + $w * $l * $series * $parallel}]
+        }
+    }
+    return $total
+}
+
+# W/L of a whole device of the sizes table
+proc size::ratio {size} {
+    dict with size {
+        return [expr {double($w) * $parallel / ($l * $series)}]
+    }
+}
+
+proc size::solve {conditions counts spec {r4 1.0} {r7 1.0} {d8 1.0}} {
+    core::solve $conditions $counts [dict get [segment $spec] ratio] [dict get [unit $spec] ratio] $r4 $r7 $d8
+}
+
+# gate-source voltage of a device of ratio S carrying I with its source at vs, bulk at the rail
+proc size::gate_voltage {device ut current ratio vs} {
+    set level [expr {$current / ([dict get $device isq] * $ratio)}]
+    expr {[dict get $device vt0] + [dict get $device n] * ($vs + $ut * [acm::F $level])}
+}
+
+# the source voltage at which a device with its gate at vg carries I
+proc size::source_voltage {device ut current ratio vg} {
+    set level [expr {$current / ([dict get $device isq] * $ratio)}]
+    expr {($vg - [dict get $device vt0]) / [dict get $device n] - $ut * [acm::F $level]}
+}
+
+# headroom of M8 and its cascode at the lowest supply: the smaller of V_DS8 and V_DS of M8C
+# above their saturation voltage. PG sits V_SG6 below VDD, and M8C's source follows VREF.
+proc size::headroom {spec conditions point sizes vdd} {
+    set ut [dict get $conditions ut]
+    set saturation [expr {[dict get $spec sizing saturation] * $ut}]
+    set i8 [dict get $point i8]
+    set vsg6 [gate_voltage [dict get $conditions mirror] $ut $i8 [ratio [dict get $sizes M6]] 0.0]
+    set pg [expr {$vdd - $vsg6}]
+    set d8 [source_voltage [dict get $conditions pair] $ut $i8 [ratio [dict get $sizes M8C]] [dict get $point vref]]
+    set vds8 [expr {$d8 - [dict get $point vn1]}]
+    return [dict create pg $pg d8 $d8 vds8 $vds8 \
+        headroom [expr {min($vds8 - $saturation, $pg - $d8 - $saturation)}]]
+}
+
+# Pelgrom sigma of ln(I_a / I_b) for two devices at one inversion level, in the weak-to-strong
+# ACM form of gm / I_D
+proc size::ratio_sigma {coefficient area_a area_b n ut level} {
+    set sigma_vt [expr {$coefficient * sqrt(0.5 / $area_a + 0.5 / $area_b)}]
+    expr {$sigma_vt * 2.0 / ($n * $ut * (1.0 + sqrt(1.0 + $level)))}
+}
+
+proc size::area_of {size} {
+    dict with size {
+        return [expr {$w * $l * $series * $parallel}]
+    }
+}
+
+# Predictions at one corner of the specification
+proc size::predict {acm spec limits counts corner} {
+    set sizing [dict get $spec sizing]
+    set entry [dict get $limits corners $corner]
+    set process [dict get $entry process]
+    set temp [dict get $entry temp]
+    set vdd [dict get $entry vdd]
+    set sizes [sizes $spec $counts]
+    set conditions [core::conditions $acm $sizing $process $temp]
+    set ut [dict get $conditions ut]
+
+    # operating point at the specification's op supply
+    set op_vdd [dict get $sizing op_vdd]
+    set point [solve $conditions $counts $spec]
+
+    # supply current: the four mirror branches and the PC bias, MBN mirrored from M9 with its
+    # source N2 lower by V(N2)
+    set ibias [expr {[dict get $point i9] * [ratio [dict get $sizes MBN]] / [ratio [dict get $sizes M9]] \
+        * exp([dict get $point vn2] / $ut)}]
+    set supply [expr {[dict get $point iref] * 2.0 + [dict get $point i8] + [dict get $point i9] + $ibias}]
+
+    # line: the drain voltages that follow VDD move the mirror ratios and M8's current
+    set g8 [expr {[dict get $conditions g8_local] * [dict get $conditions pair beta] / [dict get $conditions pair n]}]
+    set gmirror [dict get $conditions gmirror]
+    lassign [dict get $sizing line_vdd] low middle high
+    foreach supply_vdd [list $low $high] {
+        set delta [expr {$supply_vdd - $op_vdd}]
+        set ratio_change [expr {1.0 + $gmirror * $delta}]
+        set line($supply_vdd) [solve $conditions $counts $spec $ratio_change $ratio_change [expr {1.0 + $g8 * $delta}]]
+    }
+    set line_scale [expr {100.0 / ($high - $low)}]
+    set vref_ls [expr {$line_scale * ([dict get $line($high) vref] - [dict get $line($low) vref]) / [dict get $point vref]}]
+    set iref_ls [expr {$line_scale * ([dict get $line($high) iref] - [dict get $line($low) iref]) / [dict get $point iref]}]
+
+    # temperature: box method over -40 C to 85 C, and the signed end-point slopes
+    set vrefs {}
+    set irefs {}
+    for {set t -40} {$t <= 85} {incr t [dict get $sizing temp_step]} {
+        set at_t [solve [core::conditions $acm $sizing $process $t] $counts $spec]
+        lappend vrefs [dict get $at_t vref]
+        lappend irefs [dict get $at_t iref]
+    }
+    foreach {name values} [list vref $vrefs iref $irefs] {
+        set mean [expr {[tcl::mathop::+ {*}$values] / [llength $values]}]
+        set tc($name) [expr {1e6 * ([tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]) / ($mean * 125.0)}]
+        set slope($name) [expr {1e6 * ([lindex $values end] - [lindex $values 0]) / ($mean * 125.0)}]
+    }
+
+    # mismatch: the pair and the mirror ratios M7:M6 and M4:M6 through the core's sensitivities
+    set nfet [dict get $sizing mismatch [dict get $sizes M8 model]]
+    set pfet [dict get $sizing mismatch [dict get $sizes M6 model]]
+    set pair [dict get $conditions pair]
+    set mirror [dict get $conditions mirror]
+    set level8 [expr {sqrt([dict get $point if8] * [dict get $point if9])}]
+    set sigma_pair [ratio_sigma $nfet [area_of [dict get $sizes M8]] [area_of [dict get $sizes M9]] \
+        [dict get $pair n] $ut $level8]
+    set level6 [expr {[dict get $point i8] / ([dict get $mirror isq] * [ratio [dict get $sizes M6]])}]
+    set sigma_67 [ratio_sigma $pfet [area_of [dict get $sizes M6]] [area_of [dict get $sizes M7]] \
+        [dict get $mirror n] $ut $level6]
+    set sigma_46 [ratio_sigma $pfet [area_of [dict get $sizes M4]] [area_of [dict get $sizes M6]] \
+        [dict get $mirror n] $ut $level6]
+    set step 0.01
+    set shifted_k [solve $conditions $counts $spec 1.0 [expr {exp($step)}]]
+    set shifted_4 [solve $conditions $counts $spec [expr {exp($step)}] 1.0]
+    set dv_k [expr {([dict get $shifted_k vref] - [dict get $point vref]) / $step}]
+    set dv_4 [expr {([dict get $shifted_4 vref] - [dict get $point vref]) / $step}]
+    set di_k [expr {log([dict get $shifted_k iref] / [dict get $point iref]) / $step}]
+    set di_4 [expr {log([dict get $shifted_4 iref] / [dict get $point iref]) / $step}]
+    set sigma_vref [expr {sqrt(pow($dv_k, 2) * (pow($sigma_pair, 2) + pow($sigma_67, 2)) + pow($dv_4 * $sigma_46, 2))}]
+    set sigma_lniref [expr {sqrt(pow($di_k, 2) * (pow($sigma_pair, 2) + pow($sigma_67, 2)) + pow($di_4 * $sigma_46, 2))}]
+
+    set room [headroom $spec $conditions [solve $conditions $counts $spec \
+        [expr {1.0 + $gmirror * ($low - $op_vdd)}] [expr {1.0 + $gmirror * ($low - $op_vdd)}] \
+        [expr {1.0 + $g8 * ($low - $op_vdd)}]] $sizes $low]
+
+    set segment_ratio [dict get [segment $spec] ratio]
+    set unit_ratio [dict get [unit $spec] ratio]
+    set isegment [expr {[dict get $conditions stack isq] * $segment_ratio}]
+    set iunit [expr {[dict get $pair isq] * $unit_ratio}]
+    dict with counts {}
+    set specific [dict create M1 [expr {$isegment / $k1}] M2 [expr {$isegment / $k2}] M3 [expr {$isegment / $k3}] \
+        M8 [expr {$iunit * $a}] M9 [expr {$iunit * $b}]]
+
+    # node voltages at the op supply, for the simulator's first guess
+    set op_room [headroom $spec $conditions $point $sizes $op_vdd]
+    set load [dict get $sizing load]
+    set mirror_drain [expr {$op_vdd - [dict get $sizing mirror_drop]}]
+    set nodes [dict create vref [dict get $point vref] n1 [dict get $point vn1] n2 [dict get $point vn2] \
+        ng [gate_voltage $pair $ut [dict get $point i9] [ratio [dict get $sizes M9]] [dict get $point vn2]] \
+        pg [dict get $op_room pg] d8 [dict get $op_room d8] pc [expr {[dict get $op_room pg] - [dict get $sizing cascode_offset]}] \
+        x6 $mirror_drain x7 $mirror_drain x4 $mirror_drain x11 $mirror_drain sx $op_vdd \
+        iout [gate_voltage $pair $ut [dict get $point iref] [expr {double([dict get $load w]) / [dict get $load l]}] 0.0]]
+
+    set vds2 [expr {[dict get $point vn1] - [dict get $point vn2]}]
+    return [dict create process $process vdd $vdd temp $temp \
+        iref [dict get $point iref] vref [dict get $point vref] vn1 [dict get $point vn1] vn2 [dict get $point vn2] \
+        if1 [dict get $point if1] if2 [dict get $point if2] if3 [dict get $point if3] \
+        if8 [dict get $point if8] if9 [dict get $point if9] is $specific \
+        supply $supply vref_ls $vref_ls iref_ls $iref_ls \
+        vref_tc $tc(vref) iref_tc $tc(iref) vref_slope $slope(vref) iref_slope $slope(iref) \
+        sigma_vref [expr {100.0 * $sigma_vref / [dict get $point vref]}] sigma_lniref $sigma_lniref \
+        gain [dict get $point gain] g1 [dict get $point g1] g2 [dict get $point g2] \
+        q [expr {$vds2 / ([dict get $point vref] - [dict get $point vn2])}] \
+        headroom [dict get $room headroom] vds8 [dict get $room vds8] nodes $nodes]
+}
+
+# Relative margins of the predicted rows; stretch rows and rows without a prediction are left out
+proc size::margins {limits predictions area} {
+    variable figures
+    set margins {}
+    dict for {name row} [dict get $limits specs] {
+        if {[dict exists $row stretch] && [dict get $row stretch]} {
+            continue
+        }
+        set figure [dict get $row figure]
+        if {$figure eq "olive_ref.area_um2"} {
+            set values [list all $area]
+        } elseif {[dict exists $figures $figure]} {
+            lassign [dict get $figures $figure] key scale
+            set values {}
+            set missing {}
+            dict for {corner prediction} $predictions {
+                if {[dict exists $prediction $key]} {
+                    lappend values $corner [expr {abs([dict get $prediction $key]) * $scale}]
+                } else {
+                    lappend missing $corner
+                }
+            }
+            if {[llength $missing] > 0 && [llength $values] > 0} {
+                error "$key is missing at [join $missing {, }]"
+            }
+        } else {
+            continue
+        }
+        foreach {corner value} $values {
+            set margin Inf
+            if {[dict exists $row max]} {
+                set margin [expr {min($margin, ([dict get $row max] - $value) / abs(double([dict get $row max])))}]
+            }
+            if {[dict exists $row min]} {
+                set margin [expr {min($margin, ($value - [dict get $row min]) / abs(double([dict get $row min])))}]
+            }
+            dict set margins "$name $corner" $margin
+        }
+    }
+    return $margins
+}
+
+# worst entry of a margins dict: {key margin}
+proc size::worst {margins} {
+    set worst {}
+    dict for {key margin} $margins {
+        if {$worst eq "" || $margin < [lindex $worst 1]} {
+            set worst [list $key $margin]
+        }
+    }
+    if {$worst eq ""} {
+        error "no margins to compare"
+    }
+    return $worst
+}
+
+# One point of the sweep: counts, sizes, predictions at every corner, margins and the reasons
+# that make it infeasible
+proc size::candidate {acm spec limits k} {
+    set sizing [dict get $spec sizing]
+    set result [dict create k $k reasons {}]
+    lassign [counts $acm $spec $k] counts reason
+    if {$counts eq ""} {
+        dict lappend result reasons $reason
+        return $result
+    }
+    dict set result counts $counts
+    dict set result k_real [expr {double([dict get $counts a]) / [dict get $counts b]}]
+    set sizes [sizes $spec $counts]
+    dict set result sizes $sizes
+    dict set result area [expr {[dict get $sizing area_factor] * [gate_area $sizes]}]
+
+    set predictions {}
+    foreach corner [dict get $sizing corners] {
+        if {[catch {predict $acm $spec $limits $counts $corner} prediction]} {
+            dict lappend result reasons "$corner: $prediction"
+            return $result
+        }
+        dict set predictions $corner $prediction
+    }
+    dict set result predictions $predictions
+
+    set max [dict get $sizing max_segments]
+    dict for {name count} $counts {
+        if {$count < 1 || ($name in {k1 k2 k3} && $count > $max)} {
+            dict lappend result reasons "$name = $count is outside 1 to $max"
+        }
+    }
+    lassign [dict get $spec extraction window] low high
+    lassign [dict get $sizing pair_levels] pair_low pair_high
+    dict for {corner prediction} $predictions {
+        if {[dict get $prediction g2] <= [dict get $prediction g1]} {
+            dict lappend result reasons "$corner: G2 is not above G1"
+        }
+        foreach level {if1 if2 if3} {
+            set value [dict get $prediction $level]
+            if {$value < $low || $value > $high} {
+                dict lappend result reasons [format "%s: %s = %.3g is outside the fitted %g to %g" $corner $level $value $low $high]
+            }
+        }
+        foreach level {if8 if9} {
+            set value [dict get $prediction $level]
+            if {$value <= $pair_low || $value > $pair_high} {
+                dict lappend result reasons [format "%s: %s = %.3g is not in weak inversion (at most %g)" $corner $level $value $pair_high]
+            }
+        }
+        if {[dict get $prediction headroom] < 0} {
+            dict lappend result reasons [format "%s: headroom of M8 and M8C at %g V is %.0f mV short" \
+                $corner [lindex [dict get $sizing line_vdd] 0] [expr {-1000 * [dict get $prediction headroom]}]]
+        }
+    }
+    set margins [margins $limits $predictions [dict get $result area]]
+    dict set result margins $margins
+    lassign [worst $margins] key margin
+    dict set result worst $key
+    dict set result margin $margin
+    dict for {key value} $margins {
+        if {$value < 0} {
+            dict lappend result reasons "row $key missed by [format %.1f [expr {-100 * $value}]] %"
+        }
+    }
+    set q [dict get $predictions tt q]
+    lassign [dict get $sizing q_range] q_low q_high
+    dict set result q $q
+    dict set result dissertation [expr {$q >= $q_low && $q <= $q_high}]
+    return $result
+}

@@ -1,0 +1,747 @@
+# olive sweep: K over its range, every point predicted, the feasible ones simulated, the best written
+
+namespace eval sweep {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable order {M1 M2 M3 M8 M9 M8C M6 M7 M4 M11 M6C M7C M4C M11C MBN MBP MSI1 MSI2 MSP CS}
+}
+
+proc sweep::points {spec} {
+    lassign [dict get $spec sizing k] low high count
+    if {$count < 2} {
+        error "the sweep needs at least two points, not $count"
+    }
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend points [expr {$low + ($high - $low) * $index / ($count - 1.0)}]
+    }
+    return $points
+}
+
+# The devices of one candidate, flattened with its nets prefixed. ngspice's subcircuit
+# expansion grows faster than the instance count, and a second level of subcircuits around the
+# kit's own tripled the load time of a sweep deck.
+proc sweep::devices {index sizes} {
+    global nets
+    set ports [dict create VDD vdd_$index VSS 0 VREF vref_$index IOUT iout_$index]
+    set lines {}
+    foreach device [expand $sizes $nets] {
+        lassign $device instance size terminals
+        set nodes [lmap net $terminals {
+            expr {[dict exists $ports $net] ? [dict get $ports $net] : "c${index}_[string tolower $net]"}
+        }]
+        lappend lines "x${instance}_$index [join $nodes] sky130_fd_pr__[dict get $size model] w=[dict get $size w] l=[dict get $size l]"
+    }
+    return $lines
+}
+
+# the same devices inside a subcircuit olive_ref, for the benches
+proc sweep::subcircuit {sizes} {
+    global nets
+    set lines {}
+    foreach device [expand $sizes $nets] {
+        lassign $device instance size terminals
+        lappend lines "x$instance [join $terminals] sky130_fd_pr__[dict get $size model] w=[dict get $size w] l=[dict get $size l]"
+    }
+    return $lines
+}
+
+# whole number of steps from one value to another, or an error
+proc sweep::steps {from to step} {
+    set count [expr {round(($to - $from) / $step)}]
+    if {$count < 0 || abs($from + $count * $step - $to) > 1e-9} {
+        error "$from to $to is not a whole number of $step steps"
+    }
+    return $count
+}
+
+# The sweeps of a deck as {name variable from to step}. Each sweep starts where the op was
+# solved, so that no sweep has to find its first point from scratch: a first point at -40 C
+# or 1.0 V fell back to gmin stepping over the whole deck.
+proc sweep::sweeps {spec limits corner} {
+    set sizing [dict get $spec sizing]
+    set entry [dict get $limits corners $corner]
+    lassign [dict get $sizing line_vdd] low middle high
+    set op_vdd [dict get $sizing op_vdd]
+    set step [expr {($high - $low) / 4.0}]
+    steps $low $middle $step
+    if {abs($op_vdd - $middle) > 1e-9} {
+        error "the op supply $op_vdd V is not the line's middle supply $middle V"
+    }
+    steps $op_vdd $high $step
+    steps $low $op_vdd $step
+    set sweeps {}
+    lappend sweeps [list line_up vsup $op_vdd $high $step] [list line_down vsup $op_vdd $low [expr {-$step}]]
+    set temp_step [dict get $sizing temp_step]
+    set start [expr {-40 + $temp_step * round(([dict get $entry temp] + 40.0) / $temp_step)}]
+    steps -40 85 $temp_step
+    if {$start < 85} {
+        lappend sweeps [list temp_up temp $start 85 $temp_step]
+    }
+    if {$start > -40} {
+        lappend sweeps [list temp_down temp $start -40 [expr {-$temp_step}]]
+    }
+    return $sweeps
+}
+
+# One deck for one corner and a list of {index sizes predictions}: an op at the op supply, then
+# the line and temperature sweeps, every candidate on its own supply ammeter and standard loads.
+# Returns {text manifest}; the manifest is {indices {kind count}}.
+proc sweep::deck {spec limits models corner candidates} {
+    set sizing [dict get $spec sizing]
+    set entry [dict get $limits corners $corner]
+    set op_vdd [dict get $sizing op_vdd]
+    set lines [list "* sweep candidates at $corner, written by tclsh tool/olive.tcl sweep" \
+        ".lib $models [dict get $entry process]" ".temp [dict get $entry temp]" \
+        "vsup vdd 0 $op_vdd"]
+    set indices {}
+    foreach candidate $candidates {
+        lassign $candidate index sizes predictions
+        set nodes [dict get $predictions $corner nodes]
+        set guesses [list "v(vref_$index)=[number [dict get $nodes vref]]" "v(iout_$index)=[number [dict get $nodes iout]]" \
+            "v(load_$index)=[number [dict get $nodes iout]]"]
+        foreach node {n1 n2 ng pg d8 pc x6 x7 x4 x11 sx} {
+            lappend guesses "v(c${index}_$node)=[number [dict get $nodes $node]]"
+        }
+        lappend lines "* candidate $index" {*}[devices $index $sizes] ".nodeset [join $guesses]" \
+            "vsupply_$index vdd vdd_$index 0" \
+            "cload_$index vref_$index 0 1p" \
+            "vmeas_$index iout_$index load_$index 0" \
+            "xload_$index load_$index load_$index 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20"
+        lappend indices $index
+    }
+
+    set kinds [dict create op 3]
+    lappend lines .control op
+    foreach index $indices {
+        lappend lines \
+            "let olive_a = i(vmeas_$index)" "let olive_b = v(vref_$index)" "let olive_c = i(vsupply_$index)" \
+            "echo olive op $index \$&olive_a \$&olive_b \$&olive_c"
+    }
+    foreach sweep [sweeps $spec $limits $corner] {
+        lassign $sweep name variable from to step
+        if {$name eq "temp_up" || $name eq "temp_down"} {
+            lappend lines "alter vsup dc = [dict get $entry vdd]"
+        }
+        lappend lines "dc $variable $from $to $step"
+        dict set kinds ${name}_vref [expr {[steps $from $to $step] + 1}]
+        dict set kinds ${name}_iref [expr {[steps $from $to $step] + 1}]
+        foreach index $indices {
+            lappend lines "let olive_v = v(vref_$index)" "let olive_i = i(vmeas_$index)" \
+                "echo olive ${name}_vref $index \$&olive_v" "echo olive ${name}_iref $index \$&olive_i"
+        }
+    }
+    lappend lines "echo olive done" .endc .end
+    return [list "[join $lines \n]\n" [list $indices $kinds]]
+}
+
+# Strict reader of one run: every candidate of the manifest prints every kind once, with its
+# count of values. Returns {index {kind values}}.
+proc sweep::read {path manifest} {
+    lassign $manifest indices kinds
+    if {![file readable $path]} {
+        error "no output $path"
+    }
+    set channel [open $path]
+    set lines [split [::read $channel] \n]
+    close $channel
+    set result {}
+    set done 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trimright $line \r]
+        if {[regexp {^\s*(Error|ERROR|error)\y} $line] || [string match "*fatal*" [string tolower $line]]} {
+            error "$path:$number: ngspice: $line"
+        }
+        if {![string match "olive *" $line]} {
+            continue
+        }
+        if {$line eq "olive done"} {
+            set done 1
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words -> kind index
+        if {![dict exists $kinds $kind] || $index ni $indices} {
+            error "$path:$number: cannot read \"$line\""
+        }
+        set values [lrange $words 3 end]
+        if {[llength $values] != [dict get $kinds $kind]} {
+            error "$path:$number: $kind of candidate $index has [llength $values] values, not [dict get $kinds $kind]"
+        }
+        foreach value $values {
+            if {![string is double -strict $value] || [catch {expr {abs($value) < Inf}} finite] || !$finite} {
+                error "$path:$number: \"$value\" is not a number"
+            }
+        }
+        if {[dict exists $result $index $kind]} {
+            error "$path:$number: $kind of candidate $index is printed twice"
+        }
+        dict set result $index $kind $values
+    }
+    if {!$done} {
+        error "$path: the run did not finish"
+    }
+    foreach index $indices {
+        foreach kind [dict keys $kinds] {
+            if {![dict exists $result $index $kind]} {
+                error "$path: no $kind of candidate $index"
+            }
+        }
+    }
+    return $result
+}
+
+# The project's start-up bench on one candidate, composed as benches/run.sh does
+proc sweep::startup_deck {spec limits models corner netlist bench} {
+    set entry [dict get $limits corners $corner]
+    set channel [open $bench]
+    set lines [split [string trimright [::read $channel] \n] \n]
+    close $channel
+    return [join [list "* [file tail $bench] on [file tail $netlist] at $corner, written by tclsh tool/olive.tcl sweep" \
+        ".lib $models [dict get $entry process]" ".include $netlist" ".param vdd=[dict get $entry vdd]" \
+        ".temp [dict get $entry temp]" {*}[lrange $lines 1 end]] \n]\n
+}
+
+# t99 of a start-up run, the only figure it must print once
+proc sweep::read_startup {path} {
+    if {![file readable $path]} {
+        error "no output $path"
+    }
+    set channel [open $path]
+    set lines [split [::read $channel] \n]
+    close $channel
+    set found {}
+    set stopped 0
+    set count {}
+    set number 0
+    foreach line $lines {
+        incr number
+        # a run stopped by the point limit cannot measure the late ramp, which is expected
+        if {[regexp {^\s*(Error|ERROR|error)\y} $line] && !($stopped && [regexp {^Error: measure } $line])} {
+            error "$path:$number: ngspice: $line"
+        }
+        if {[string match "*condition met: stop*" $line]} {
+            set stopped 1
+        }
+        if {[regexp {^olive points (\d+)\s*$} $line -> points]} {
+            set count $points
+        }
+        if {[regexp {^t99_us = (\S+)\s*$} $line -> value]} {
+            if {$found ne ""} {
+                error "$path:$number: t99_us is printed twice"
+            }
+            if {![string is double -strict $value] || $value < 0} {
+                error "$path:$number: \"$value\" is not a time"
+            }
+            set found $value
+        }
+    }
+    if {$found eq ""} {
+        error "$path: no t99_us"
+    }
+    if {$stopped && $found < 6000} {
+        error "$path: the run stopped early but gives t99 $found us"
+    }
+    if {$count eq ""} {
+        error "$path: no count of time points"
+    }
+    return [list $found $stopped $count]
+}
+
+# a temperature curve from -40 C up, joined from the sweeps that start at the op's temperature
+proc sweep::curve {values quantity} {
+    set up [expr {[dict exists $values temp_up_$quantity] ? [dict get $values temp_up_$quantity] : {}}]
+    set down [expr {[dict exists $values temp_down_$quantity] ? [lreverse [dict get $values temp_down_$quantity]] : {}}]
+    if {[llength $up] > 0 && [llength $down] > 0} {
+        return [concat $down [lrange $up 1 end]]
+    }
+    return [concat $down $up]
+}
+
+# Figures of one candidate at one corner in the units of the predictions
+proc sweep::figures {values line_span} {
+    lassign [dict get $values op] iref vref supply
+    set vref_middle [lindex [dict get $values line_up_vref] 0]
+    set iref_middle [lindex [dict get $values line_up_iref] 0]
+    set vref_high [lindex [dict get $values line_up_vref] end]
+    set iref_high [lindex [dict get $values line_up_iref] end]
+    set vref_low [lindex [dict get $values line_down_vref] end]
+    set iref_low [lindex [dict get $values line_down_iref] end]
+    set vrefs [curve $values vref]
+    set irefs [curve $values iref]
+    foreach value [concat $iref $vref $vref_middle $iref_middle $vrefs $irefs] {
+        if {$value <= 0} {
+            error "no operating point (IREF $iref A, VREF $vref V)"
+        }
+    }
+    set result [dict create iref $iref vref $vref supply $supply \
+        vref_ls [expr {100.0 * ($vref_high - $vref_low) / ($vref_middle * $line_span)}] \
+        iref_ls [expr {100.0 * ($iref_high - $iref_low) / ($iref_middle * $line_span)}]]
+    foreach {name curve} [list vref $vrefs iref $irefs] {
+        set mean [expr {[tcl::mathop::+ {*}$curve] / [llength $curve]}]
+        dict set result ${name}_tc [expr {1e6 * ([tcl::mathfunc::max {*}$curve] - [tcl::mathfunc::min {*}$curve]) / ($mean * 125.0)}]
+        dict set result ${name}_slope [expr {1e6 * ([lindex $curve end] - [lindex $curve 0]) / ($mean * 125.0)}]
+    }
+    return $result
+}
+
+# Writes the decks of the candidates in batches of at most batch candidates a corner, runs them
+# and returns {index {corner figures}} with the wall time
+proc sweep::simulate {spec limits models folder candidates jobs batch progress} {
+    if {![string is integer -strict $batch] || $batch < 1} {
+        error "the batch must be a positive count, not \"$batch\""
+    }
+    set groups {}
+    for {set first 0} {$first < [llength $candidates]} {incr first $batch} {
+        lappend groups [lrange $candidates $first [expr {$first + $batch - 1}]]
+    }
+    set runs {}
+    set decks {}
+    foreach corner [dict get $spec sizing corners] {
+        foreach group $groups {
+            set name "$corner-[lindex $group 0 0]"
+            set run_folder [file join $folder $name]
+            file delete -force $run_folder
+            file mkdir $run_folder
+            lassign [deck $spec $limits $models $corner $group] text manifest
+            set channel [open [file join $run_folder deck.sp] w]
+            puts -nonewline $channel $text
+            close $channel
+            lappend runs [list $name $run_folder]
+            lappend decks [list $name $run_folder $corner $manifest]
+        }
+    }
+    set seconds [run::ngspice $runs $jobs [corner_progress $spec [llength $groups] "operating points and sweeps of every candidate" $progress]]
+    lassign [dict get $spec sizing line_vdd] low middle high
+    set results {}
+    foreach deck $decks {
+        lassign $deck name run_folder corner manifest
+        dict for {index values} [read [file join $run_folder run.log] $manifest] {
+            if {[catch {figures $values [expr {$high - $low}]} figures]} {
+                dict set results $index $corner [dict create error $figures]
+            } else {
+                dict set results $index $corner $figures
+            }
+        }
+    }
+    return [list $results $seconds]
+}
+
+# The start-up bench of the specification on each candidate at each corner, one run each.
+# A run stops after max_points time points and then counts as not started, because a few
+# candidates crawl through their slow ramp near 0.4 V for hours. Returns {{index {corner t99}} seconds}.
+proc sweep::simulate_startup {spec limits models folder candidates jobs progress} {
+    variable root
+    set runs {}
+    set starts {}
+    set limit [dict get $spec sizing startup_points]
+    foreach candidate $candidates {
+        lassign $candidate index sizes
+        set netlist [file join $folder candidates olive_ref_$index.spice]
+        file mkdir [file dirname $netlist]
+        set channel [open $netlist w]
+        puts $channel [join [list "* candidate $index of the K sweep, written by tclsh tool/olive.tcl sweep" \
+            ".subckt olive_ref VDD VSS VREF IOUT" {*}[subcircuit $sizes] .ends] \n]
+        close $channel
+        foreach corner [dict get $spec sizing corners] {
+            set name "$corner-startup-$index"
+            set run_folder [file join $folder $name]
+            file delete -force $run_folder
+            file mkdir $run_folder
+            set text [startup_deck $spec $limits $models $corner [file normalize $netlist] [file join $root benches startup.sp]]
+            if {![regexp -line {^tran .*$} $text tran]} {
+                error "the start-up bench has no tran line"
+            }
+            set text [string map [list $tran [join [list "stop after $limit" $tran \
+                "let olive_points = length(time)" {echo olive points $&olive_points}] \n]] $text]
+            set channel [open [file join $run_folder deck.sp] w]
+            puts -nonewline $channel $text
+            close $channel
+            lappend runs [list $name $run_folder]
+            lappend starts [list $run_folder $corner $index]
+        }
+    }
+    set seconds [run::ngspice $runs $jobs [corner_progress $spec [llength $candidates] "start-up of [llength $candidates] candidates" $progress]]
+    set results {}
+    foreach start $starts {
+        lassign $start run_folder corner index
+        dict set results $index $corner [read_startup [file join $run_folder run.log]]
+    }
+    return [list $results $seconds]
+}
+
+proc sweep::number {value} {
+    if {[string is double -strict $value]} {
+        return [format %.6g $value]
+    }
+    return $value
+}
+
+proc sweep::table {path results} {
+    set corners {tt ss_cold ff_hot}
+    set header {k k_real k1 k2 k3 m8_units m9_units q dissertation_q area_um2}
+    foreach corner $corners {
+        foreach key {iref_na vref_v if1 if2 if3 if8 if9 supply_na vref_ls iref_ls vref_tc sigma_vref_pct headroom_mv} {
+            lappend header ${corner}_$key
+        }
+    }
+    foreach corner $corners {
+        foreach key {iref_na vref_v vref_tc iref_ls t99_us points} {
+            lappend header ${corner}_simulated_$key
+        }
+    }
+    lappend header predicted_margin predicted_worst simulated_margin simulated_worst feasible chosen reasons
+    set channel [open $path w]
+    puts $channel [join $header ,]
+    foreach result $results {
+        set row [list [number [dict get $result k]]]
+        if {[dict exists $result counts]} {
+            dict with result counts {
+                lappend row [number [dict get $result k_real]] $k1 $k2 $k3 $a $b
+            }
+        } else {
+            lappend row {} {} {} {} {} {}
+        }
+        foreach key {q dissertation area} {
+            lappend row [expr {[dict exists $result $key] ? [number [dict get $result $key]] : ""}]
+        }
+        foreach corner $corners {
+            if {[dict exists $result predictions $corner]} {
+                set prediction [dict get $result predictions $corner]
+                dict with prediction {
+                    lappend row [number [expr {$iref * 1e9}]] [number $vref] [number $if1] [number $if2] [number $if3] \
+                        [number $if8] [number $if9] [number [expr {$supply * 1e9}]] [number $vref_ls] [number $iref_ls] \
+                        [number $vref_tc] [number $sigma_vref] [number [expr {$headroom * 1000}]]
+                }
+            } else {
+                lappend row {*}[lrepeat 13 {}]
+            }
+        }
+        foreach corner $corners {
+            foreach {key scale} {iref 1e9 vref 1 vref_tc 1 iref_ls 1 t99_us 1 points 1} {
+                lappend row [expr {[dict exists $result simulated $corner $key]
+                    ? [number [expr {[dict get $result simulated $corner $key] * $scale}]] : ""}]
+            }
+        }
+        foreach key {margin worst simulated_margin simulated_worst} {
+            lappend row [expr {[dict exists $result $key] ? [number [dict get $result $key]] : ""}]
+        }
+        lappend row [expr {[llength [dict get $result reasons]] == 0}] \
+            [expr {[dict exists $result chosen] && [dict get $result chosen]}] \
+            "\"[string map {\" '} [join [dict get $result reasons] {; }]]\""
+        puts $channel [join $row ,]
+    }
+    close $channel
+}
+
+proc sweep::format_dict {value} {
+    set lines {}
+    dict for {key entry} $value {
+        set words {}
+        dict for {name item} $entry {
+            if {$name in {is nodes}} {
+                lappend words $name "{[join [lmap {field amount} $item {list $field [number $amount]}]]}"
+            } else {
+                lappend words $name [number $item]
+            }
+        }
+        lappend lines "    [format %-8s $key] {[join $words]}"
+    }
+    return [join $lines \n]
+}
+
+proc sweep::write_sizes {path result command} {
+    variable order
+    set sizes [dict get $result sizes]
+    set lines [list "# Generated by $command: the point of the K sweep with the largest worst-corner margin" \
+        "# Each device: model, W and L of one segment in um, segments in series, units in parallel." \
+        "" "set sizes \{"]
+    foreach name $order {
+        if {![dict exists $sizes $name]} {
+            error "the sizes have no $name"
+        }
+        dict with sizes $name {
+            lappend lines [format "    %-4s {model %-13s w %-4s l %-3s series %d parallel %d}" \
+                $name $model $w $l $series $parallel]
+        }
+    }
+    if {[dict size $sizes] != [llength $order]} {
+        error "the sizes hold devices outside [join $order {, }]"
+    }
+    lappend lines "\}" "" "# predicted before simulation, at each corner's temperature; IREF and VREF at the op supply" \
+        "set predictions \{" [format_dict [dict get $result predictions]] "\}" "" \
+        "set choice {k [number [dict get $result k]] k_real [number [dict get $result k_real]] margin [number [dict get $result simulated_margin]] worst {[dict get $result simulated_worst]}}"
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# the chosen sizes as the reStructuredText table of doc/sizing.rst, with i_f at tt
+proc sweep::write_rst {path result} {
+    variable order
+    set sizes [dict get $result sizes]
+    set prediction [dict get $result predictions tt]
+    set levels [dict create M1 if1 M2 if2 M3 if3 M8 if8 M9 if9]
+    set rows [list {Device Model {W (um)} {L (um)} Segments Units i_f}]
+    foreach name $order {
+        dict with sizes $name {
+            set level [expr {[dict exists $levels $name] ? [format %.3g [dict get $prediction [dict get $levels $name]]] : "-"}]
+            lappend rows [list $name $model $w $l $series $parallel $level]
+        }
+    }
+    set widths {}
+    foreach column [lindex $rows 0] {
+        lappend widths 0
+    }
+    foreach row $rows {
+        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    foreach row $rows {
+        lappend lines [string trimright [join [lmap width $widths cell $row {format %-*s $width $cell}] "  "]]
+        if {[llength $lines] == 2} {
+            lappend lines $rule
+        }
+    }
+    lappend lines $rule
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+# Candidates of every point, the feasible ones simulated; returns {results seconds}
+proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
+    set results {}
+    set index 0
+    foreach k [points $spec] {
+        set result [size::candidate $acm $spec $limits $k]
+        dict set result index $index
+        lappend results $result
+        incr index
+    }
+
+    # operating points and sweeps of every candidate that the predictions let through
+    set candidates [feasible $results]
+    set seconds [dict create dc 0.0 startup 0.0 dc_runs 0 startup_runs 0]
+    if {[llength $candidates] > 0} {
+        lassign [simulate $spec $limits $models $folder $candidates $jobs $batch $progress] simulated dc
+        dict set seconds dc $dc
+        dict set seconds dc_runs [expr {[llength [dict get $spec sizing corners]] * int(ceil([llength $candidates] / double($batch)))}]
+        set results [lmap result $results {
+            set index [dict get $result index]
+            if {[dict exists $simulated $index]} {
+                set figures {}
+                dict for {corner values} [dict get $simulated $index] {
+                    if {[dict exists $values error]} {
+                        dict lappend result reasons "$corner: simulated: [dict get $values error]"
+                    } else {
+                        dict set figures $corner $values
+                    }
+                }
+                dict set result simulated $figures
+                if {[llength [dict get $result reasons]] == 0} {
+                    set result [score $result $limits]
+                }
+            }
+            set result
+        }]
+    }
+
+    # The start-up bench in rounds, best margin first: a candidate's margin can only fall when
+    # its start-up is added, so the rounds stop once no candidate left can beat the best one.
+    set rounds [expr {max(1, $jobs)}]
+    set best -Inf
+    while 1 {
+        set waiting [lsort -real -decreasing -index 1 [lmap result $results {
+            if {[llength [dict get $result reasons]] > 0 || [dict exists $result complete]
+                    || [dict get $result simulated_margin] <= $best} continue
+            list [dict get $result index] [dict get $result simulated_margin]
+        }]]
+        if {[llength $waiting] == 0} {
+            break
+        }
+        set chosen [lmap entry [lrange $waiting 0 [expr {$rounds - 1}]] {lindex $entry 0}]
+        set candidates [lmap candidate [feasible $results] {
+            if {[lindex $candidate 0] ni $chosen} continue
+            set candidate
+        }]
+        lassign [simulate_startup $spec $limits $models $folder $candidates $jobs $progress] starts more
+        dict set seconds startup [expr {[dict get $seconds startup] + $more}]
+        dict incr seconds startup_runs [expr {[llength $candidates] * [llength [dict get $spec sizing corners]]}]
+        set results [lmap result $results {
+            set index [dict get $result index]
+            if {[dict exists $starts $index]} {
+                dict for {corner start} [dict get $starts $index] {
+                    lassign $start t99 stopped points
+                    dict set result simulated $corner t99_us $t99
+                    dict set result simulated $corner points $points
+                    if {$stopped} {
+                        dict lappend result reasons "$corner: the start-up run reached [dict get $spec sizing startup_points] time points"
+                    }
+                }
+                dict set result complete 1
+                set result [score $result $limits]
+                if {[llength [dict get $result reasons]] == 0} {
+                    set best [expr {max($best, [dict get $result simulated_margin])}]
+                }
+            }
+            set result
+        }]
+    }
+    return [list $results $seconds]
+}
+
+proc sweep::feasible {results} {
+    set candidates {}
+    foreach result $results {
+        if {[llength [dict get $result reasons]] == 0} {
+            lappend candidates [list [dict get $result index] [dict get $result sizes] [dict get $result predictions]]
+        }
+    }
+    return $candidates
+}
+
+# margins of the simulated figures; a missed row makes the point infeasible
+proc sweep::score {result limits} {
+    set margins [size::margins $limits [dict get $result simulated] [dict get $result area]]
+    lassign [size::worst $margins] key margin
+    dict set result simulated_margin $margin
+    dict set result simulated_worst $key
+    if {$margin < 0} {
+        dict lappend result reasons "simulated: row $key missed"
+    }
+    return $result
+}
+
+# feasible point with the largest simulated worst-corner margin, or the nearest infeasible one
+proc sweep::choose {results} {
+    set best {}
+    set nearest {}
+    foreach result $results {
+        set reasons [llength [dict get $result reasons]]
+        if {$reasons == 0} {
+            if {![dict exists $result complete]} {
+                continue
+            }
+            if {$best eq "" || [dict get $result simulated_margin] > [dict get $best simulated_margin]} {
+                set best $result
+            }
+            continue
+        }
+        set margin [expr {[dict exists $result margin] ? [dict get $result margin] : -Inf}]
+        if {$nearest eq "" || $reasons < [lindex $nearest 0]
+                || ($reasons == [lindex $nearest 0] && $margin > [lindex $nearest 1])} {
+            set nearest [list $reasons $margin $result]
+        }
+    }
+    return [list $best [lindex $nearest 2]]
+}
+
+# A progress callback for run::ngspice that reports a corner once all its runs are done
+proc sweep::corner_progress {spec count what progress} {
+    variable remaining
+    set remaining [dict create]
+    foreach corner [dict get $spec sizing corners] {
+        dict set remaining $corner $count
+    }
+    return [list [namespace which finished] $what $progress]
+}
+
+proc sweep::finished {what progress line} {
+    variable remaining
+    if {![regexp {^([^-]+)-\S+: ngspice done in} $line -> corner] || ![dict exists $remaining $corner]} {
+        error "cannot read the runner's line \"$line\""
+    }
+    dict incr remaining $corner -1
+    if {[dict get $remaining $corner] == 0 && $progress ne ""} {
+        {*}$progress "$corner: $what simulated"
+    }
+}
+
+proc sweep::run {spec limits acm build jobs} {
+    set folder [file join $build sweep]
+    file mkdir $folder
+    file delete -force [file join $folder sizes.tcl]
+    set started [clock milliseconds]
+    lassign [evaluate $spec $limits $acm [extract::models] [file join $folder runs] $jobs \
+        [dict get $spec sizing batch] [list apply {{line} {puts "sweep: $line"; flush stdout}}]] results seconds
+    lassign [choose $results] best nearest
+    if {$best ne ""} {
+        set results [lmap result $results {
+            dict set result chosen [expr {[dict get $result index] == [dict get $best index]}]
+        }]
+    }
+    table [file join $folder table.csv] $results
+    set feasible [llength [lsearch -all -exact [lmap result $results {llength [dict get $result reasons]}] 0]]
+    puts [format "sweep: %d points, %d feasible, %.1f s of ngspice for the operating points and sweeps, %.1f s for the start-up, %.1f s in all" \
+        [llength $results] $feasible [dict get $seconds dc] [dict get $seconds startup] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    if {$best eq ""} {
+        set message "no point of the sweep is feasible"
+        if {$nearest ne ""} {
+            append message "; the nearest is K = [format %.3f [dict get $nearest k]]: [join [dict get $nearest reasons] {; }]"
+        }
+        error $message
+    }
+    write_sizes [file join $folder sizes.tcl] $best "tclsh tool/olive.tcl sweep"
+    write_rst [file join $folder sizes.rst] $best
+    puts [format "sweep: K = %.3f (M8 %d units, M9 %d), worst simulated margin %.1f %% on %s" \
+        [dict get $best k] [dict get $best counts a] [dict get $best counts b] \
+        [expr {100 * [dict get $best simulated_margin]}] [dict get $best simulated_worst]]
+    return $best
+}
+
+# Largest relative difference between two simulations of the same candidates
+proc sweep::compare {first second} {
+    set worst 0.0
+    set count 0
+    if {[lsort [dict keys $first]] ne [lsort [dict keys $second]]} {
+        error "the runs simulated other candidates"
+    }
+    dict for {index corners} $first {
+        dict for {corner figures} $corners {
+            if {![dict exists $second $index $corner]} {
+                error "candidate $index has no $corner in the second run"
+            }
+            foreach key {iref vref supply} {
+                set a [dict get $figures $key]
+                set b [dict get $second $index $corner $key]
+                set worst [expr {max($worst, abs($a - $b) / abs($b))}]
+            }
+            incr count
+        }
+    }
+    return [list $count $worst]
+}
+
+# The sweep's batches against one ngspice run per candidate and corner, side by side
+proc sweep::timing {spec limits acm build jobs} {
+    set folder [file join $build sweep timing]
+    set models [extract::models]
+    set lines {}
+    set simulated {}
+    foreach {mode batch} [list batched [dict get $spec sizing batch] naive 1] {
+        file delete -force [file join $folder $mode]
+        set started [clock milliseconds]
+        lassign [evaluate $spec $limits $acm $models [file join $folder $mode] $jobs $batch ""] results seconds
+        set total [expr {([clock milliseconds] - $started) / 1000.0}]
+        set candidates [llength [lsearch -all -exact [lmap result $results {dict exists $result simulated}] 1]]
+        dict set simulated $mode [dict create {*}[concat {*}[lmap result $results {
+            if {![dict exists $result simulated]} continue
+            list [dict get $result index] [dict get $result simulated]
+        }]]]
+        lappend lines [format "%-8s %3d candidates: operating points and sweeps in %3d ngspice runs of at most %d candidates, %6.1f s; start-up in %3d runs, %6.1f s; %6.1f s in all" \
+            $mode $candidates [dict get $seconds dc_runs] $batch [dict get $seconds dc] \
+            [dict get $seconds startup_runs] [dict get $seconds startup] $total]
+    }
+    lassign [compare [dict get $simulated batched] [dict get $simulated naive]] count worst
+    lappend lines [format "both gave the same IREF, VREF and supply current for %d candidate corners within %.1e, with at most %d ngspice runs at a time" \
+        $count $worst $jobs]
+    file mkdir $folder
+    set channel [open [file join $folder timing.txt] w]
+    puts $channel [join $lines \n]
+    close $channel
+    puts [join $lines \n]
+}

@@ -13,18 +13,25 @@ the place of the resistor, and VREF is taken from its gate.
 | VREF | output | reference voltage, about 0.53 V at tt, drives gates only |
 | IOUT | output | reference current IREF, about 2.5 nA at tt, sourced from VDD |
 
-The first sizing is worked by hand in doc/first_sizing.rst. The sizing tool, run as
-`tclsh tool/olive.tcl COMMAND`, has its first command so far: `extract` (`make acm`)
-measures the ACM parameters of the devices at every corner and temperature with ngspice
-(doc/acm_extraction.rst, results in doc/acm_parameters.rst), and `make acm-timing`
-times it against one ngspice run for each device and temperature. The design review table is
-doc/design_review.rst.
+The first sizing was worked by hand in doc/first_sizing.rst. The sizing tool, run as
+`tclsh tool/olive.tcl COMMAND`, now makes the sizes:
+
+| Command | Make target | What it does |
+|---|---|---|
+| `extract` | `make acm` | ACM parameters of every device at every corner and temperature (doc/acm_extraction.rst, results in doc/acm_parameters.rst) |
+| `timing` | `make acm-timing` | the extraction once per corner against once per device and temperature |
+| `size --k K` | | one point of the K sweep, printed |
+| `sweep` | `make sweep` | 40 points of K, predicted, the feasible ones simulated, the best written as build/sweep/sizes.tcl (doc/sizing.rst); `make sizes` copies it to design/olive_ref/sizes.tcl |
+| `sweep-timing` | `make sweep-timing` | the sweep's batched runs against one run per candidate and corner |
+| `agree` | `make agree` | the predictions in sizes.tcl against the op bench on the schematic netlist |
+
+The design review table is doc/design_review.rst.
 
 ## Building and checking
 
 Two commands, from a clone:
 
-    make          # ACM parameters, schematic, netlist and layout, built from source on sky130A
+    make          # ACM parameters, the K sweep, schematic, netlist and layout, built from source on sky130A
     make check    # the project's tests, then the whole sign-off
 
 `make` needs tclsh, ngspice, xschem and Magic, with the sky130A kit under `$PDK_ROOT`
@@ -39,10 +46,10 @@ its reason, in signoff/pending.
 | Path | Contents |
 |---|---|
 | tool/ | the sizing tool, olive.tcl and its modules |
-| design/olive_ref/ | spec.tcl (the tool's base conditions), sizes.tcl, the schematic generator and the generated schematic |
+| design/olive_ref/ | spec.tcl (the tool's base conditions), sizes.tcl (written by the sweep), the schematic generator and the generated schematic |
 | layout/ | Magic Tcl layout scripts |
 | benches/ | ngspice decks of the specification's benches |
 | review/ | runs of the design review that are not benches, `make review` |
 | signoff/ | olive_ref.toml, the locked specification table and the pending list |
 | doc/ | design notes and the design review table |
-| tests/ | tcltest suites; tests/cases/ for our own inputs |
+| tests/ | tcltest suites; tests/cases/ for our own inputs, tests/faults/ for the patches of the faults |
