@@ -45,7 +45,7 @@ signoff/olive_ref.toml``.
      - The sweep predicts the VREF sigma of every point from the kit's
        coefficients (5.46 mV um and 10.89 mV um) for the pair and the mirror
        ratios M7:M6 and M4:M6, through the core's own sensitivities
-       (build/sweep/table.csv). The chosen point predicts 2.9 % at every corner,
+       (build/sweep/table.csv). The chosen point predicts 1.8 % to 1.9 %,
        against the 1.3 % that the trim absorbs. Not yet sized for it: the sweep
        does not constrain the sigma so far.
      - Not yet compared with a seeded mismatch run; that comparison and the
@@ -99,9 +99,11 @@ signoff/olive_ref.toml``.
      - Tests sizing-expand and sizing-schematic hold the stacks to the table;
        acm-complete holds the extraction to every device, corner and
        temperature. The predictions stored in sizes.tcl agree with the op bench
-       on the schematic within 6.0 % at tt, 18.8 % at ss_cold and 3.2 % at
+       on the schematic within 3.5 % at tt, 11.5 % at ss_cold and 5.3 % at
        ff_hot for IREF, VREF and i_f1 to i_f9 (``make agree``, tests
-       agree-CORNER-FIGURE, limit 20 %). ss_cold has little room left.
+       agree-CORNER-FIGURE, limit 20 %). The model holds only with the pair
+       below i_f = 0.04 and the stack above i_f = 2, which the sweep now
+       requires (doc/sizing.rst, "Where the model holds").
    * - R8
      - ``alterparam`` with ``reset`` draws a new mismatch sample.
      - medium
@@ -223,9 +225,9 @@ signoff/olive_ref.toml``.
      - Test acm-agree-mirror-tt and the others of the mirror, listed as
        misses.
    * - R20
-     - The predicted line sensitivities at tt are half the simulated ones on
-       the sweep's point (VREF 0.158 %/V against 0.350 %/V, IREF 1.26 %/V
-       against 2.70 %/V) and four times low at ss_cold. On the first slice at
+     - The predicted line sensitivities at tt are a quarter of the simulated
+       ones on the sweep's point (VREF 0.122 %/V against 0.449 %/V, IREF
+       0.98 %/V against 3.54 %/V) and five times low at ss_cold. On the first slice at
        tt, V(N1) - V(N2) moves 0.10 mV from 1.0 V to 1.8 V, and M8's
        conductance with the mirror ratio explains 0.06 mV. The M8 and M9 units
        alone at the core's node voltages show I9/I8 moving 0.12 % while I7/I6
@@ -239,16 +241,20 @@ signoff/olive_ref.toml``.
        this prediction.
      - Tests sense-tt-vref_ls and sense-tt-iref_ls, listed as misses.
    * - R21
-     - The predicted VREF TC misses by a steady -30 uV/K: on the first slice
-       +32 ppm/C predicted against -17 ppm/C simulated at tt, on the sweep's
-       point +3 ppm/C against -61 ppm/C. The zero-TC level of the sweep is
-       therefore too low, and the chosen point's VREF TC on the extracted layout
-       is 83 ppm/C at ff_hot against 41 ppm/C for the first slice.
+     - The predicted VREF slope misses by a steady -30 uV/K to -50 uV/K: on
+       the first slice +32 ppm/C predicted against -17 ppm/C simulated at tt,
+       on the sweep's point +2 ppm/C against -97 ppm/C. The zero-TC level of
+       the model is therefore too low, and the chosen point's VREF TC on the
+       extracted layout is 101 ppm/C at sf_hot against 41 ppm/C for the first
+       slice.
      - medium
-     - Open. The extracted V_T0 of the gm/ID fit falls 0.19 mV/K, the primary
-       fit's 0.29 mV/K, and neither gives the core's slope. Still inside the
-       specification's 150 ppm/C, and the sweep rejects by simulation the
-       points that miss it (15 of 36).
+     - Open in the model: the extracted V_T0 of the gm/ID fit falls 0.19 mV/K,
+       the primary fit's 0.29 mV/K, and neither gives the core's slope. The
+       sweep gives every simulated point a sibling whose k3 cancels the
+       simulated slope (98 ppm/C to 12 ppm/C at tt on K = 2.5), but its score
+       is the smallest margin of any row, so it kept the point with the higher
+       TC, which is bound by the line sensitivity. Still inside the
+       specification's 150 ppm/C.
      - Tests sense-tt-vref_tc and sense-tt-vref_slope, listed as misses.
    * - R22
      - The plan asked for all candidates of a corner in one ngspice run. ngspice's
@@ -259,8 +265,7 @@ signoff/olive_ref.toml``.
      - medium
      - Batches of eight candidates flattened to kit devices, the predicted node
        voltages as ``.nodeset``, and every sweep starting at the op's supply
-       and temperature. The operating points and sweeps take 18.4 s in 15
-       runs against 59.0 s in 108 runs for the naive flow (doc/sizing.rst).
+       and temperature (``make sweep-timing``, doc/sizing.rst).
      - ``make sweep-timing``; test sweeps-* on the sweep order.
    * - R23
      - At tt, five of fifteen candidates crawled through the 1 ms ramp of the
@@ -268,9 +273,9 @@ signoff/olive_ref.toml``.
        a few nanoseconds. A chosen point with this behaviour would stall the
        sign-off.
      - medium
-     - The sweep runs the start-up bench on every candidate that meets the
-       other rows, stops a run after 12000 time points and counts it as not
-       started; normal runs need 1300 to 6100 points. The cause in the
+     - The sweep runs the start-up bench on the candidates that meet the
+       other rows, best first, stops a run after 12000 time points and counts
+       it as not started; the runs that finish need 1350 to 9900 points. The cause in the
        start-up circuit is not known and goes with the new start-up
        (olive:startup_leakage).
      - Test startup-read-stopped on the reader.
@@ -281,7 +286,9 @@ signoff/olive_ref.toml``.
        spacing (KLayout m1.2, Magic met1.2).
      - low
      - M1 moves right when the lower row is longer, and the via lands on the
-       gate bar on the same side of the N2 riser as M8C's gate. DRC and LVS are
-       clean on the sweep's point.
+       gate bar on the same side of the N2 riser as M8C's gate. When M9's units
+       reach past the end of M2, N1 runs in metal3 over the N2 line and the
+       capacitor keeps 1.4 um of metal3 spacing. DRC and LVS are clean on the
+       sweep's point.
      - DRC and LVS in the sign-off.
 

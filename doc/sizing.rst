@@ -20,8 +20,8 @@ How a point is sized
 --------------------
 
 K is made of whole units of the 1 um by 8 um pair device, M8 with a units and M9
-with b, taking the a/b nearest K. M9 gets at least two units, so that the pair
-stays below i_f = 0.1 at the top of the IREF window. M1, M2 and M3 are series
+with b, taking the a/b nearest K. M9 gets at least five units, so that the pair
+stays below i_f = 0.04 at the top of the IREF window (see "Where the model holds"). M1, M2 and M3 are series
 stacks of k1, k2 and k3 segments of 0.5 um by 10 um, the common segment of design
 review R7, so S1 = S0/k1 and so on with S0 = 0.05.
 
@@ -91,8 +91,8 @@ area                  gate area times 9.66, the ratio of the first slice
 ====================  ===========================================================
 
 A point is infeasible when no counts fit, when G2 is not above G1, when i_f1 to
-i_f3 leave the fitted window (0.01 to 20), when the pair leaves weak inversion, when
-the headroom is negative, or when a predicted row is missed. The predicted rows are
+i_f3 leave the model's range of 2 to 20, when i_f8 or i_f9 exceed 0.04, when the
+headroom is negative, or when a predicted row is missed. The predicted rows are
 the supply current, the reference current, both line sensitivities, the VREF TC and
 the area. Q = V_DS2/(V_DS1 + V_DS2) is recorded for every point and flagged when
 it lies outside the dissertation's 4 % to 6 %.
@@ -113,14 +113,23 @@ instance count. On this machine it took 0.11 s, 1.1 s, 4.0 s and 26 s for 1, 6, 
 and 24 candidates, and about 75 s for all 36 in one deck. That is why the plan's
 "all candidates in one run" became batches of eight.
 
+The predicted VREF slope misses the simulated one by a steady amount (design
+review R21), so after the first runs every simulated point gets one sibling: the
+same K and counts with the k3 whose predicted slope at tt differs from zero by the
+miss that the simulation showed. The siblings are predicted and simulated like the
+others. On the sweep below this took the simulated VREF TC at tt of the K = 2.4
+point (12/4/2) from 62 ppm/C to 15 ppm/C (12/4/3), and that of the K = 2.5 point
+(12/4/1) from 98 ppm/C to 12 ppm/C (12/4/3).
+
 The candidates that meet every row in these runs then run the specification's
 start-up bench (benches/startup.sp, both ramps), one run per candidate and corner.
 Adding the start-up can only lower a candidate's margin, so the runs go in
 rounds, best margin first, and stop once no candidate left can beat the best.
 At tt, five of the fifteen candidates of one sweep crawled through their 1 ms ramp
 near VDD = 0.4 V for over ten minutes. A start-up run therefore stops after 12000
-time points, and a stopped run counts as a missed start-up. The normal runs need
-1300 to 6100 points.
+time points, and a stopped run counts as a missed start-up. The runs that finish
+need 1350 to 9900 points, the most at tt for the chosen point, so the limit has
+little room left.
 
 Each candidate is scored by its smallest relative margin over the rows at the
 three corners, and the one with the largest margin is written. The table of all 40
@@ -128,26 +137,44 @@ points, with the predictions, the simulated figures and the reasons, is
 build/sweep/table.csv. When no point is feasible, the command exits with an error,
 names the nearest point and its reasons, and writes no sizes.tcl.
 
+Where the model holds
+---------------------
+
+The first sweeps let the pair up to i_f = 0.1 and the stack down to i_f = 0.01. Over
+the 55 candidates that one of them simulated, the predicted IREF missed the
+simulation by -7 % to +40 % at tt and by -31 % to +91 % at ss_cold. The misses
+followed two quantities. Every candidate whose pair reached i_f9 = 0.044 or more at
+ss_cold came out 18 % to 31 % low there, and every candidate with i_f1 under 2
+came out 31 % to 91 % high. The ACM relation V(N1) - V(N2) = U_T ln(K I9/I8) and the
+gm/ID parameters of the stack hold only away from those regions, so the sweep now
+keeps the pair below i_f = 0.04 and the stack between i_f = 2 and 20 at all three
+corners. Inside that range the 42 candidates simulated by the sweep below miss by
++2 % to +24 % at tt, -17 % to +42 % at ss_cold and +1 % to +19 % at ff_hot. The
+largest misses are points with only two or three segments in M2, which the range
+does not yet exclude.
+
 The chosen point
 ----------------
 
-``make sweep`` (five runs at a time on eight cores, 74.5 s) gave 13 feasible
-points of 40. K = 2.0 (M8 four units, M9 two) with stacks of 13, 3 and 1 segments
-has the largest margin, 32.5 %, bound by IREF at ff_hot (4.05 nA against 6 nA). The
-next ones are K = 3.33 with 30.6 % (the start-up at ss_cold) and K = 3.74 with
-29.5 %. Of the points that the predictions let through, 11 missed the VREF TC at
-ff_hot in simulation, 5 the reference current at ss_cold, 4 the VREF TC at tt or
-ss_cold, 1 the IREF line sensitivity at ss_cold, and 2 crawled in their start-up.
-Four points were rejected for headroom by the predictions.
+``tclsh tool/olive.tcl sweep --jobs 8`` on this machine's eight cores (380 s, of which
+338 s went to the start-up runs) made 66 points: the 40 values of K and 26 siblings.
+22 were feasible. The predictions rejected 4 points for headroom, 8 for the model's
+range and 12 for the VREF TC. In simulation 11 missed the VREF TC, 2 the reference
+current at ss_cold, 1 the IREF line sensitivity at ss_cold, and 6 crawled in their
+start-up. K = 2.5 (M8 fifteen units, M9 six) with stacks of 12, 4 and 1 segments has
+the largest margin, 33.6 %, bound by the VREF line sensitivity at ff_hot. Its
+sibling with three segments in M3 follows with 32.2 %, bound by the start-up at
+ss_cold, and has a far lower VREF TC (12 ppm/C at tt against 98 ppm/C). The score
+counts only the smallest margin, so the sweep keeps the first; both meet every row.
 
-======  =============  ======  ======  ========  =====  ======
+======  =============  ======  ======  ========  =====  =======
 Device  Model          W (um)  L (um)  Segments  Units  i_f
-======  =============  ======  ======  ========  =====  ======
-M1      nfet_01v8_lvt  0.5     10      13        1      4.93
-M2      nfet_01v8_lvt  0.5     10      3         1      7.21
-M3      nfet_01v8_lvt  0.5     10      1         1      8.35
-M8      nfet_01v8_lvt  1       8       1         4      0.0365
-M9      nfet_01v8_lvt  1       8       1         2      0.0729
+======  =============  ======  ======  ========  =====  =======
+M1      nfet_01v8_lvt  0.5     10      12        1      4.34
+M2      nfet_01v8_lvt  0.5     10      4         1      7.24
+M3      nfet_01v8_lvt  0.5     10      1         1      8.32
+M8      nfet_01v8_lvt  1       8       1         15     0.00927
+M9      nfet_01v8_lvt  1       8       1         6      0.0232
 M8C     nfet_01v8_lvt  4       4       1         1      -
 M6      pfet_01v8_lvt  0.5     20      2         1      -
 M7      pfet_01v8_lvt  0.5     20      2         1      -
@@ -163,18 +190,17 @@ MSI1    pfet_01v8      1       0.5     1         1      -
 MSI2    pfet_01v8      1       0.5     1         1      -
 MSP     pfet_01v8_lvt  0.5     20      1         1      -
 CS      cap_mim_m3_1   10      10      1         1      -
-======  =============  ======  ======  ========  =====  ======
+======  =============  ======  ======  ========  =====  =======
 
 The table is written by the sweep (build/sweep/sizes.rst), and the test
 sizing-doc-generated holds this copy to it. i_f is predicted at tt and 27 C.
 
-K = 2 puts i_f1 at 4.9, higher than the first slice's 3.1, but G1 is only 1.46,
-so the gain of the self-cascode rises from 3.9 to 4.6 and the line sensitivities
-grow a little. Q is 3.5 %, below the dissertation's range, because V_DS2 = U_T ln 2
-is small. The predicted VREF sigma is 2.9 % at every corner,
-against the 1.3 % that the trim can absorb. The sweep does not constrain it yet;
-the constraint and its check against a seeded mismatch run come with the matching
-work, and the prediction has not been compared with a mismatch run so far.
+i_f1 is 4.3 against the first slice's 3.1 and G1 is 1.67, so the predicted gain of
+the self-cascode is 3.6 against 3.9. Q is 4.6 %, inside the dissertation's range.
+The predicted VREF sigma is 1.8 % to 1.9 %, against the 1.3 % that the trim can
+absorb. The sweep does not constrain it yet; the constraint and its check against a
+seeded mismatch run come with the matching work, and the prediction has not been
+compared with a mismatch run so far.
 
 Agreement with the operating point
 ----------------------------------
@@ -190,19 +216,18 @@ simulated, from ``make agree`` on the committed sizes:
 =========  ============================  ============================  ============================
 Figure     tt                            ss_cold                       ff_hot
 =========  ============================  ============================  ============================
-IREF (nA)  2.490 / 2.648 (-6.0 %)        1.043 / 1.285 (-18.8 %)       3.920 / 4.048 (-3.2 %)
-VREF (V)   0.5265 / 0.5343 (-1.5 %)      0.5488 / 0.5577 (-1.6 %)      0.5009 / 0.5118 (-2.1 %)
-i_f1       4.93 / 5.25 (-6.0 %)          4.91 / 6.05 (-18.8 %)         4.95 / 5.11 (-3.1 %)
-i_f2       7.21 / 7.67 (-5.9 %)          7.18 / 8.84 (-18.8 %)         7.23 / 7.46 (-3.1 %)
-i_f3       8.35 / 8.88 (-5.9 %)          8.32 / 10.24 (-18.8 %)        8.37 / 8.64 (-3.1 %)
-i_f8       0.0365 / 0.0387 (-5.9 %)      0.0348 / 0.0428 (-18.7 %)     0.0383 / 0.0394 (-3.0 %)
-i_f9       0.0729 / 0.0776 (-6.0 %)      0.0695 / 0.0856 (-18.8 %)     0.0765 / 0.0791 (-3.2 %)
+IREF (nA)  2.373 / 2.302 (+3.1 %)        0.994 / 1.123 (-11.5 %)       3.738 / 3.578 (+4.5 %)
+VREF (V)   0.5263 / 0.5277 (-0.3 %)      0.5486 / 0.5531 (-0.8 %)      0.5006 / 0.5049 (-0.8 %)
+i_f1       4.34 / 4.21 (+3.2 %)          4.32 / 4.88 (-11.5 %)         4.35 / 4.16 (+4.6 %)
+i_f2       7.24 / 7.01 (+3.2 %)          7.21 / 8.13 (-11.4 %)         7.26 / 6.92 (+4.8 %)
+i_f3       8.32 / 8.06 (+3.3 %)          8.29 / 9.35 (-11.4 %)         8.34 / 7.96 (+4.8 %)
+i_f8       0.00927 / 0.00896 (+3.5 %)    0.00883 / 0.00995 (-11.2 %)   0.00973 / 0.00924 (+5.3 %)
+i_f9       0.0232 / 0.0225 (+3.1 %)      0.0221 / 0.0249 (-11.4 %)     0.0243 / 0.0233 (+4.4 %)
 =========  ============================  ============================  ============================
 
-Every figure is within the specification's 20 %. The worst is IREF at ss_cold, 18.8 %
-low, with little room left: the gm/ID I_SQ of the stack at -40 C under-reads the
-current of a segment at i_f = 5 (it was 9 % low on the first slice, at i_f1 = 3.1).
-The tests agree-CORNER-FIGURE (tests/agreement.test) fail at 20.5 % either way.
+Every figure is within the specification's 20 %; the worst is IREF at ss_cold,
+11.5 % low. The tests agree-CORNER-FIGURE (tests/agreement.test) fail at 20.5 %
+either way.
 
 Line and temperature at tt
 --------------------------
@@ -214,74 +239,79 @@ a ratio outside 0.5 to 2:
 ==========================  =========  =========  =====
 Figure at tt                Predicted  Simulated  Ratio
 ==========================  =========  =========  =====
-VREF line (%/V)             0.158      0.350      0.45
-IREF line (%/V)             1.26       2.70       0.47
-VREF TC, box (ppm/C)        28.4       60.7       0.47
-IREF TC, box (ppm/C)        8060       6300       1.28
-VREF end-point slope        +3.1       -60.7      -0.05
-IREF end-point slope        +8060      +6300      1.28
+VREF line (%/V)             0.122      0.449      0.27
+IREF line (%/V)             0.979      3.54       0.28
+VREF TC, box (ppm/C)        27.9       97.4       0.29
+IREF TC, box (ppm/C)        8070       6410       1.26
+VREF end-point slope        +2.1       -97.4      -0.02
+IREF end-point slope        +8070      +6410      1.26
 ==========================  =========  =========  =====
 
 Four of the six miss and are listed in signoff/pending (design review R20 and R21).
-The line sensitivities come out at half the simulated ones. On the first slice at
-tt, V(N1) - V(N2) moved 0.10 mV from 1.0 V to 1.8 V, while M8's drain conductance and
-the mirror ratio explain about 0.06 mV. A run of the M8 and M9 units alone at the
-core's node voltages showed the rest: I9/I8 moved 0.12 % while I7/I6 moved 0.03 %, so
-current that is not in the mirrors reaches NG or D8 and grows with VDD. The start-up
-injector MSI2 on NG is the likely source, which the leakage issue will compensate.
-At ss_cold the prediction is 4 times low, where the injector leaks far less, so part
-of the gap is still unexplained. The VREF TC is off by a steady slope of about
--30 uV/K on both the first slice and this point: the extracted V_T0 falls more
-slowly with temperature than the VREF of the core does. The zero-TC level therefore
-sits too low, and the sweep's VREF TC at ff_hot is 83 ppm/C on the extracted layout
-against 41 ppm/C for the first slice. It still meets the specification's 150 ppm/C.
+The line sensitivities come out at a quarter to a half of the simulated ones. On
+the first slice at tt, V(N1) - V(N2) moved 0.10 mV from 1.0 V to 1.8 V, while M8's
+drain conductance and the mirror ratio explain about 0.06 mV. A run of the M8 and
+M9 units alone at the core's node voltages showed the rest: I9/I8 moved 0.12 % while
+I7/I6 moved 0.03 %, so current that is not in the mirrors reaches NG or D8 and grows
+with VDD. The start-up injector MSI2 on NG is the likely source, which the leakage
+issue will compensate. At ss_cold the prediction is four to five times low, where
+the injector leaks far less, so part of the gap is still unexplained. The VREF
+slope misses by a steady -30 uV/K to -50 uV/K: the extracted V_T0 falls more slowly
+with temperature than the VREF of the core does. The siblings of the sweep correct
+k3 for it by simulation, but the chosen point is not one of them, and its VREF TC
+on the extracted layout is 101 ppm/C at sf_hot against 41 ppm/C (ff_hot) for the
+first slice. It still meets the specification's 150 ppm/C.
 
 The fault of the sizing
 -----------------------
 
 tests/faults/scm_lower_length_doubled.patch doubles the segment length of M2 in
 sizes.tcl. The sign-off applies it to a copy, rebuilds the schematic, the netlist
-and the layout, and the reference current falls to 0.037 nA to 0.27 nA at the five
+and the layout, and the reference current falls to 0.048 nA to 0.30 nA at the five
 corners, so the fault is caught (``signoff run signoff/olive_ref.toml``, check
-faults). With K = 2 and G1 = 1.46, doubling L2 takes G1 to 1.92, close to K, where
-the loop has almost no current left.
+faults). With K = 2.5 and G1 = 1.67, doubling L2 takes G1 to 2.33, just below K,
+where the loop has almost no current left. The patch names the committed sizes
+line for line, so it has to be made again whenever the sweep chooses other sizes.
 
 Run time
 --------
 
 ``make sweep-timing`` runs the same sweep twice, with the batches and with one
 ngspice run per candidate and corner (the naive flow), at most eight runs at a time
-on this machine's eight cores:
+on this machine's eight cores. Both simulated the same 42 candidates, the first
+points and their siblings:
 
 =======  ==========================================  ==========================  =======
 Mode     Operating points and sweeps                 Start-up bench              Total
 =======  ==========================================  ==========================  =======
-batched  15 runs of up to 8 candidates, 18.4 s       24 runs, 105.6 s            131.1 s
-naive    108 runs of one candidate, 59.0 s           24 runs, 119.6 s            185.1 s
+batched  18 runs of up to 8 candidates, 20.2 s       24 runs, 292.6 s            322.4 s
+naive    126 runs of one candidate, 69.9 s           24 runs, 291.2 s            371.2 s
 =======  ==========================================  ==========================  =======
 
-Both gave the same IREF, VREF and supply current for all 108 candidate corners
-within 0.09 %, the solver's tolerance. The batches save two thirds of the
-simulation of the operating points and sweeps. The start-up bench is one run per
-candidate in both modes, and its time is set by the two crawling candidates that
-run to the point limit.
+Both gave the same IREF, VREF and supply current for all 126 candidate corners
+within 0.09 %, the solver's tolerance. The batches take 29 % of the naive flow's
+time for the operating points and sweeps. The start-up bench is one run per
+candidate in both modes, and its time is set by the crawling candidates that run to
+the point limit, so the whole sweep gains only 13 %.
 
 On the extracted layout
 -----------------------
 
 ``signoff run signoff/olive_ref.toml`` on the sweep's sizes, worst corner of each row:
 
-===========================  ==============  ==========  ===========
-Row                          Worst           Corner      First slice
-===========================  ==============  ==========  ===========
-supply current               19.25 nA        ff_hot      21.07 nA
-reference current            1.289 nA        ss_cold     1.195 nA
-VREF line sensitivity        0.547 %/V       ss_cold     0.515 %/V
-IREF line sensitivity        6.08 %/V        ss_cold     5.77 %/V
-VREF TC                      82.8 ppm/C      ff_hot      41.0 ppm/C
-start-up time                1390 us         ss_cold     1485 us
-area                         5677 um2        -           3764 um2
-===========================  ==============  ==========  ===========
+===========================  ==============  ==========  ==========================
+Row                          Worst           Corner      First slice (worst, corner)
+===========================  ==============  ==========  ==========================
+supply current               15.24 nA        ff_hot      21.07 nA, ff_hot
+reference current            1.131 nA        ss_cold     1.195 nA, ss_cold
+VREF line sensitivity        0.650 %/V       ff_hot      0.515 %/V, ss_cold
+IREF line sensitivity        6.59 %/V        fs_cold     5.77 %/V, ss_cold
+VREF TC                      100.6 ppm/C     sf_hot      41.0 ppm/C, ff_hot
+start-up time                1496 us         ss_cold     1485 us, ss_cold
+area                         7910 um2        -           3764 um2
+===========================  ==============  ==========  ==========================
 
-DRC and LVS are clean. The predicted area, 3833 um2, is 32 % below the layout's,
-because the 13-segment M1 sets the width of the NMOS rows.
+DRC and LVS are clean. The predicted area, 4992 um2, is 37 % below the layout's. The
+NMOS rows grow with the 12-segment M1 and the fifteen M8 units, and N1 now runs in
+metal3 over the N2 line, because the six M9 units reach past the end of M2
+(design review R24).

@@ -18,6 +18,7 @@ set stripe_clear 0.8
 set riser_pitch 1.0
 set msi_pitch 2.0
 set line_pitch 0.7
+set cap_m3_space 1.4
 
 proc size {name key} {
     global sizes
@@ -278,6 +279,18 @@ set M8 [mos M8 $x $y8 botc 0]
 set nmos_right [expr {max([dict get $M1 right], [lindex [dict get $M8 contacts] end]) + $to_contact}]
 set nmos_top [tcl::mathfunc::max {*}[lmap device [list $MBN $M8C $M9 $M8] {dict get $device top}]]
 
+# extents of the N1 and N2 lines. When M9 reaches past the end of M2, N1 runs in metal3
+# over the N2 line; M1 and M2 then stop below the N2 line in metal1 and cross it in metal2,
+# and the capacitor keeps its metal3 spacing from the line's end.
+lassign [alternate [dict get $M8 contacts]] m8_drains m8_sources
+lassign [alternate [dict get $M9 contacts]] m9_drains m9_sources
+set n1_left [expr {min([dict get $M2 right], [lindex $m8_sources 0])}]
+set n1_right [expr {max([dict get $M1 right], [lindex $m8_sources end])}]
+set n2_left [expr {min($n2, [lindex $m9_sources 0])}]
+set n2_right [expr {max($n2, [lindex $m9_sources end])}]
+set n1_over [expr {$n1_left < $n2_right + $riser_pitch}]
+set cap_clear [expr {$n1_over ? $cap_m3_space : 0.0}]
+
 # mim capacitor beside the rows
 box values 0 0 0 0
 magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 CS w [size CS w] l [size CS l]
@@ -286,7 +299,7 @@ select cell CS
 delete
 lassign [cell_bbox $cap_cell] cx1 cy1 cx2 cy2
 lassign [cell_bbox $cap_cell mimcap] kx1 ky1 kx2 ky2
-set cap_x [expr {$nmos_right + $margin - $cx1}]
+set cap_x [expr {$nmos_right + $margin + $cap_clear - $cx1}]
 set inner_top [expr {max($nmos_top, $cy2 - $cy1 + $margin) + $margin}]
 set cap_y [expr {$inner_top - $margin - $cy2}]
 place $cap_cell CS $cap_x $cap_y
@@ -366,22 +379,33 @@ hwire m1 [dict get $M3 right] [dict get $M2 left] $yB $wire
 hwire m1 $ring_left [dict get $M3 left] $yB $wire
 
 # N1: M1, M2 and the sources of M8
-lassign [alternate [dict get $M8 contacts]] m8_drains m8_sources
-lassign [alternate [dict get $M9 contacts]] m9_drains m9_sources
-set n1_left [expr {min([dict get $M2 right], [lindex $m8_sources 0])}]
-set n1_right [expr {max([dict get $M1 right], [lindex $m8_sources end])}]
-set n2_left [expr {min($n2, [lindex $m9_sources 0])}]
-set n2_right [expr {max($n2, [lindex $m9_sources end])}]
-if {$n1_left < $n2_right + $riser_pitch} {
-    error "the N1 and N2 lines run into each other"
+if {$n1_over} {
+    if {[lindex $m8_sources 0] < $n2_right + $riser_pitch} {
+        error "the sources of M8 run into the N2 line"
+    }
+    set y_stop [expr {$yN1 - $wire / 2.0 - $m1_space - $pad / 2.0}]
+    hwire m3 $n1_left $n1_right $yN1 $wire
+    foreach x [lsort -unique -real [list [dict get $M1 right] [dict get $M2 right]]] {
+        foreach source $m9_sources {
+            if {abs($source - $x) < $pad + $m1_space} {
+                error "the N1 crossing at $x um runs into an M9 source riser"
+            }
+        }
+        via via1 $x $y_stop
+        vwire m2 $x $y_stop $yN1 $pad
+        via via2 $x $yN1
+    }
+    vwire m1 [dict get $M1 right] $yA $y_stop $wire
+    vwire m1 [dict get $M2 right] $yB $y_stop $wire
+} else {
+    hwire m1 $n1_left $n1_right $yN1 $wire
+    vwire m1 [dict get $M1 right] $yA $yN1 $wire
+    vwire m1 [dict get $M2 right] $yB $yN1 $wire
 }
-hwire m1 $n1_left $n1_right $yN1 $wire
-vwire m1 [dict get $M1 right] $yA $yN1 $wire
-vwire m1 [dict get $M2 right] $yB $yN1 $wire
 foreach x $m8_sources {
     via via1 $x $y8
     vwire m2 $x $yN1 $y8 $pad
-    via via1 $x $yN1
+    via [expr {$n1_over ? "via2" : "via1"}] $x $yN1
 }
 
 # N2: sources of M9 on their own line at the height of N1, down to the junction

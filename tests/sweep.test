@@ -241,8 +241,8 @@ test candidate-k-2.5 {K = 2.5 gives counts in range and predictions at the three
     set counts [dict get $result counts]
     list [lsort [dict keys $counts]] \
         [lmap key {k1 k2 k3} {expr {[dict get $counts $key] >= 1 && [dict get $counts $key] <= 40}}] \
-        [dict get $counts a] [dict get $counts b] [dict keys [dict get $result predictions]]
-} -result {{a b k1 k2 k3} {1 1 1} 5 2 {tt ss_cold ff_hot}}
+        [expr {double([dict get $counts a]) / [dict get $counts b]}] [dict keys [dict get $result predictions]]
+} -result {{a b k1 k2 k3} {1 1 1} 2.5 {tt ss_cold ff_hot}}
 
 test candidate-no-window {an IREF window no count reaches makes the point infeasible} -body {
     set result [sweep_candidate 2.5 iref_window {1e-12 2e-12}]

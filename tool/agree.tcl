@@ -379,6 +379,9 @@ proc agree::output {path corner temp} {
             {^Note: No compatibility mode selected!$} -
             {^Note: Starting dynamic gmin stepping$} -
             {^Note: Dynamic gmin stepping completed$} -
+            {^Warning: Dynamic gmin stepping failed$} -
+            {^Note: Starting true gmin stepping$} -
+            {^Note: True gmin stepping completed$} -
             {^Using SPARSE 1\.3 as Direct Linear Solver$} -
             {^ Reference value :\s+\S+$} -
             {^Note: Simulation executed from \.control section $} -

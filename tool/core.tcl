@@ -39,7 +39,7 @@ proc core::device {acm process device fit temp} {
         set values {}
         foreach t $temps {
             set entry [dict get $table $t]
-            set value [expr {$fit eq "gmid" && $key ne "beta" ? [dict get $entry gmid $key] : [dict get $entry $key]}]
+            set value [expr {$fit ne "primary" && $key ne "beta" ? [dict get $entry $fit $key] : [dict get $entry $key]}]
             lappend values [expr {$key eq "isq" ? log($value) : $value}]
         }
         set $key [interpolate $temps $values $temp]

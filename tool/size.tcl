@@ -357,13 +357,15 @@ proc size::worst {margins} {
 
 # One point of the sweep: counts, sizes, predictions at every corner, margins and the reasons
 # that make it infeasible
-proc size::candidate {acm spec limits k} {
+proc size::candidate {acm spec limits k {counts ""}} {
     set sizing [dict get $spec sizing]
     set result [dict create k $k reasons {}]
-    lassign [counts $acm $spec $k] counts reason
     if {$counts eq ""} {
-        dict lappend result reasons $reason
-        return $result
+        lassign [counts $acm $spec $k] counts reason
+        if {$counts eq ""} {
+            dict lappend result reasons $reason
+            return $result
+        }
     }
     dict set result counts $counts
     dict set result k_real [expr {double([dict get $counts a]) / [dict get $counts b]}]
@@ -387,7 +389,7 @@ proc size::candidate {acm spec limits k} {
             dict lappend result reasons "$name = $count is outside 1 to $max"
         }
     }
-    lassign [dict get $spec extraction window] low high
+    lassign [dict get $sizing stack_levels] low high
     lassign [dict get $sizing pair_levels] pair_low pair_high
     dict for {corner prediction} $predictions {
         if {[dict get $prediction g2] <= [dict get $prediction g1]} {
@@ -396,13 +398,13 @@ proc size::candidate {acm spec limits k} {
         foreach level {if1 if2 if3} {
             set value [dict get $prediction $level]
             if {$value < $low || $value > $high} {
-                dict lappend result reasons [format "%s: %s = %.3g is outside the fitted %g to %g" $corner $level $value $low $high]
+                dict lappend result reasons [format "%s: %s = %.3g is outside the model's range of %g to %g" $corner $level $value $low $high]
             }
         }
         foreach level {if8 if9} {
             set value [dict get $prediction $level]
             if {$value <= $pair_low || $value > $pair_high} {
-                dict lappend result reasons [format "%s: %s = %.3g is not in weak inversion (at most %g)" $corner $level $value $pair_high]
+                dict lappend result reasons [format "%s: %s = %.3g is above the model's range for the pair (at most %g)" $corner $level $value $pair_high]
             }
         }
         if {[dict get $prediction headroom] < 0} {
@@ -426,3 +428,33 @@ proc size::candidate {acm spec limits k} {
     dict set result dissertation [expr {$q >= $q_low && $q <= $q_high}]
     return $result
 }
+
+# end-point slope of VREF at tt from -40 C to 85 C in ppm/C, as the temp bench reads it
+proc size::vref_slope {acm spec counts} {
+    set sizing [dict get $spec sizing]
+    set values {}
+    foreach temp {-40 27 85} {
+        lappend values [dict get [solve [core::conditions $acm $sizing tt $temp] $counts $spec] vref]
+    }
+    lassign $values cold middle hot
+    expr {1e6 * ($hot - $cold) / ($middle * 125.0)}
+}
+
+# The k3 whose predicted slope at tt differs from zero by the bias that the simulation showed,
+# bias being predicted minus simulated; the candidate's own k3 when none is nearer
+proc size::corrected_k3 {acm spec counts bias} {
+    set best [dict get $counts k3]
+    set distance [expr {abs([vref_slope $acm $spec $counts] - $bias)}]
+    for {set k3 1} {$k3 <= [dict get $spec sizing max_segments]} {incr k3} {
+        set trial [dict replace $counts k3 $k3]
+        if {[catch {vref_slope $acm $spec $trial} slope]} {
+            continue
+        }
+        if {abs($slope - $bias) < $distance - 1e-9} {
+            set best $k3
+            set distance [expr {abs($slope - $bias)}]
+        }
+    }
+    return $best
+}
+

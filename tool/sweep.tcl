@@ -380,7 +380,7 @@ proc sweep::number {value} {
 
 proc sweep::table {path results} {
     set corners {tt ss_cold ff_hot}
-    set header {k k_real k1 k2 k3 m8_units m9_units q dissertation_q area_um2}
+    set header {point refined_from k k_real k1 k2 k3 m8_units m9_units q dissertation_q area_um2}
     foreach corner $corners {
         foreach key {iref_na vref_v if1 if2 if3 if8 if9 supply_na vref_ls iref_ls vref_tc sigma_vref_pct headroom_mv} {
             lappend header ${corner}_$key
@@ -395,7 +395,8 @@ proc sweep::table {path results} {
     set channel [open $path w]
     puts $channel [join $header ,]
     foreach result $results {
-        set row [list [number [dict get $result k]]]
+        set row [list [dict get $result index] [expr {[dict exists $result refined_from] ? [dict get $result refined_from] : ""}] \
+            [number [dict get $result k]]]
         if {[dict exists $result counts]} {
             dict with result counts {
                 lappend row [number [dict get $result k_real]] $k1 $k2 $k3 $a $b
@@ -523,31 +524,29 @@ proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
     }
 
     # operating points and sweeps of every candidate that the predictions let through
-    set candidates [feasible $results]
     set seconds [dict create dc 0.0 startup 0.0 dc_runs 0 startup_runs 0]
-    if {[llength $candidates] > 0} {
-        lassign [simulate $spec $limits $models $folder $candidates $jobs $batch $progress] simulated dc
-        dict set seconds dc $dc
-        dict set seconds dc_runs [expr {[llength [dict get $spec sizing corners]] * int(ceil([llength $candidates] / double($batch)))}]
-        set results [lmap result $results {
-            set index [dict get $result index]
-            if {[dict exists $simulated $index]} {
-                set figures {}
-                dict for {corner values} [dict get $simulated $index] {
-                    if {[dict exists $values error]} {
-                        dict lappend result reasons "$corner: simulated: [dict get $values error]"
-                    } else {
-                        dict set figures $corner $values
-                    }
-                }
-                dict set result simulated $figures
-                if {[llength [dict get $result reasons]] == 0} {
-                    set result [score $result $limits]
-                }
-            }
-            set result
-        }]
+    set results [simulate_dc $spec $limits $models $folder $jobs $batch $progress $results seconds]
+
+    # The predicted VREF slope misses the simulated one by a steady amount (design review R21),
+    # so every simulated point gets one sibling whose k3 takes the simulated slope to zero.
+    set count [llength $results]
+    foreach result $results {
+        if {![dict exists $result simulated tt vref_slope] || [dict exists $result refined_from]} {
+            continue
+        }
+        set counts [dict get $result counts]
+        set bias [expr {[size::vref_slope $acm $spec $counts] - [dict get $result simulated tt vref_slope]}]
+        set k3 [size::corrected_k3 $acm $spec $counts $bias]
+        if {$k3 == [dict get $counts k3]} {
+            continue
+        }
+        set sibling [size::candidate $acm $spec $limits [dict get $result k] [dict replace $counts k3 $k3]]
+        dict set sibling index $count
+        dict set sibling refined_from [dict get $result index]
+        lappend results $sibling
+        incr count
     }
+    set results [simulate_dc $spec $limits $models $folder $jobs $batch $progress $results seconds]
 
     # The start-up bench in rounds, best margin first: a candidate's margin can only fall when
     # its start-up is added, so the rounds stop once no candidate left can beat the best one.
@@ -591,6 +590,41 @@ proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
         }]
     }
     return [list $results $seconds]
+}
+
+# Operating points and sweeps of the feasible points not simulated yet; adds the run time
+# to the caller's seconds
+proc sweep::simulate_dc {spec limits models folder jobs batch progress results seconds_name} {
+    upvar 1 $seconds_name seconds
+    set candidates [lmap candidate [feasible $results] {
+        set index [lindex $candidate 0]
+        if {[dict exists [lindex $results $index] simulated]} continue
+        set candidate
+    }]
+    if {[llength $candidates] == 0} {
+        return $results
+    }
+    lassign [simulate $spec $limits $models $folder $candidates $jobs $batch $progress] simulated dc
+    dict set seconds dc [expr {[dict get $seconds dc] + $dc}]
+    dict incr seconds dc_runs [expr {[llength [dict get $spec sizing corners]] * int(ceil([llength $candidates] / double($batch)))}]
+    lmap result $results {
+        set index [dict get $result index]
+        if {[dict exists $simulated $index]} {
+            set figures {}
+            dict for {corner values} [dict get $simulated $index] {
+                if {[dict exists $values error]} {
+                    dict lappend result reasons "$corner: simulated: [dict get $values error]"
+                } else {
+                    dict set figures $corner $values
+                }
+            }
+            dict set result simulated $figures
+            if {[llength [dict get $result reasons]] == 0} {
+                set result [score $result $limits]
+            }
+        }
+        set result
+    }
 }
 
 proc sweep::feasible {results} {

@@ -2,11 +2,11 @@
 # Each device: model, W and L of one segment in um, segments in series, units in parallel.
 
 set sizes {
-    M1   {model nfet_01v8_lvt w 0.5  l 10  series 13 parallel 1}
-    M2   {model nfet_01v8_lvt w 0.5  l 10  series 3 parallel 1}
+    M1   {model nfet_01v8_lvt w 0.5  l 10  series 12 parallel 1}
+    M2   {model nfet_01v8_lvt w 0.5  l 10  series 4 parallel 1}
     M3   {model nfet_01v8_lvt w 0.5  l 10  series 1 parallel 1}
-    M8   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 4}
-    M9   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 2}
+    M8   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 15}
+    M9   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 6}
     M8C  {model nfet_01v8_lvt w 4    l 4   series 1 parallel 1}
     M6   {model pfet_01v8_lvt w 0.5  l 20  series 2 parallel 1}
     M7   {model pfet_01v8_lvt w 0.5  l 20  series 2 parallel 1}
@@ -26,9 +26,9 @@ set sizes {
 
 # predicted before simulation, at each corner's temperature; IREF and VREF at the op supply
 set predictions {
-    tt       {process tt vdd 1.2 temp 27 iref 2.48952e-09 vref 0.526486 vn1 0.0254513 vn2 0.00752312 if1 4.9346 if2 7.21211 if3 8.35087 if8 0.0364568 if9 0.0729137 is {M1 5.04503e-10 M2 2.18618e-09 M3 6.55854e-09 M8 6.82869e-08 M9 3.41435e-08} supply 1.16231e-08 vref_ls 0.157554 iref_ls 1.25504 vref_tc 28.4213 iref_tc 8063.79 vref_slope 3.08008 iref_slope 8063.79 sigma_vref 2.88404 sigma_lniref 0.22515 gain 4.63258 g1 1.46154 g2 1.69231 q 0.0345462 headroom 0.0667895 vds8 0.170249 nodes {vref 0.526486 n1 0.0254513 n2 0.00752312 ng 0.332885 pg 0.700115 d8 0.195749 pc 0.660115 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.378603}}
-    ss_cold  {process ss vdd 1 temp -40 iref 1.04313e-09 vref 0.548756 vn1 0.0197676 vn2 0.00584141 if1 4.9147 if2 7.18303 if3 8.31719 if8 0.0347585 if9 0.0695171 is {M1 2.12247e-10 M2 9.19739e-10 M3 2.75922e-09 M8 3.00109e-08 M9 1.50054e-08} supply 4.87009e-09 vref_ls 0.137444 iref_ls 1.4616 vref_tc 26.653 iref_tc 8020.77 vref_slope 2.33424 iref_slope 8020.77 sigma_vref 2.9383 sigma_lniref 0.306873 gain 4.63258 g1 1.46154 g2 1.69231 q 0.0256509 headroom 0.0554933 vds8 0.135859 nodes {vref 0.548756 n1 0.0197676 n2 0.00584141 ng 0.393212 pg 0.523297 d8 0.15567 pc 0.483297 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.428771}}
-    ff_hot   {process ff vdd 1.8 temp 85 iref 3.91977e-09 vref 0.500887 vn1 0.0303715 vn2 0.00897886 if1 4.94558 if2 7.22816 if3 8.36944 if8 0.0382704 if9 0.0765409 is {M1 7.92579e-10 M2 3.43451e-09 M3 1.03035e-08 M8 1.02423e-07 M9 5.12114e-08} supply 1.83007e-08 vref_ls 0.191079 iref_ls 1.21773 vref_tc 30.5892 iref_tc 8104.22 vref_slope 3.94115 iref_slope 8104.22 sigma_vref 2.92254 sigma_lniref 0.182034 gain 4.63258 g1 1.46154 g2 1.69231 q 0.043489 headroom 0.075808 vds8 0.19926 nodes {vref 0.500887 n1 0.0303715 n2 0.00897886 ng 0.275139 pg 0.867207 d8 0.229689 pc 0.827207 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.329749}}
+    tt       {process tt vdd 1.2 temp 27 iref 2.37345e-09 vref 0.526268 vn1 0.0308721 vn2 0.00717227 if1 4.34264 if2 7.23773 if3 8.32339 if8 0.00926853 if9 0.0231713 is {M1 5.46545e-10 M2 1.63964e-09 M3 6.55854e-09 M8 2.56076e-07 M9 1.0243e-07} supply 1.00158e-08 vref_ls 0.122428 iref_ls 0.97942 vref_tc 27.9301 iref_tc 8066.56 vref_slope 2.09511 iref_slope 8066.56 sigma_vref 1.81212 sigma_lniref 0.143175 gain 3.56012 g1 1.66667 g2 1.91667 q 0.0456559 headroom 0.0624514 vds8 0.165911 nodes {vref 0.526268 n1 0.0308721 n2 0.00717227 ng 0.294273 pg 0.703689 d8 0.196818 pc 0.663689 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.376901}}
+    ss_cold  {process ss vdd 1 temp -40 iref 9.94171e-10 vref 0.54857 vn1 0.0239778 vn2 0.00556833 if1 4.32371 if2 7.20618 if3 8.28711 if8 0.00883387 if9 0.0220847 is {M1 2.29935e-10 M2 6.89804e-10 M3 2.75922e-09 M8 1.12541e-07 M9 4.50163e-08} supply 4.1953e-09 vref_ls 0.106545 iref_ls 1.13707 vref_tc 26.1797 iref_tc 8023.64 vref_slope 1.38951 iref_slope 8023.64 sigma_vref 1.89456 sigma_lniref 0.200319 gain 3.56012 g1 1.66667 g2 1.91667 q 0.0339032 headroom 0.0521194 vds8 0.132485 nodes {vref 0.54857 n1 0.0239778 n2 0.00556833 ng 0.363121 pg 0.525807 d8 0.156494 pc 0.485807 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.42744}}
+    ff_hot   {process ff vdd 1.8 temp 85 iref 3.73767e-09 vref 0.500641 vn1 0.0368401 vn2 0.00856068 if1 4.35308 if2 7.25513 if3 8.3434 if8 0.00973135 if9 0.0243284 is {M1 8.58628e-10 M2 2.57588e-09 M3 1.03035e-08 M8 3.84086e-07 M9 1.53634e-07} supply 1.57728e-08 vref_ls 0.148996 iref_ls 0.954594 vref_tc 30.0714 iref_tc 8106.87 vref_slope 2.90828 iref_slope 8106.87 sigma_vref 1.79997 sigma_lniref 0.11343 gain 3.56012 g1 1.66667 g2 1.91667 q 0.0574692 headroom 0.070636 vds8 0.194088 nodes {vref 0.500641 n1 0.0368401 n2 0.00856068 ng 0.229108 pg 0.871787 d8 0.23097 pc 0.831787 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.327721}}
 }
 
-set choice {k 2 k_real 2 margin 0.325317 worst {reference_current ff_hot}}
+set choice {k 2.51282 k_real 2.5 margin 0.336125 worst {vref_line_sensitivity ff_hot}}

@@ -37,7 +37,8 @@ set spec {
         max_segments 40
         max_units {M8 32 M9 8}
         q_range {0.04 0.06}
-        pair_levels {0 0.1}
+        pair_levels {0 0.04}
+        stack_levels {2 20}
         saturation 4
         line_vdd {1.0 1.2 1.8}
         op_vdd 1.2
