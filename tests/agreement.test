@@ -1,7 +1,7 @@
 # The sizing tool's predictions against ngspice: the checks, the reader, the decks and the results of make
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {run extract agree} {
+foreach module {parse run extract agree} {
     source [file join $root tool $module.tcl]
 }
 source [file join $root design olive_ref spec.tcl]

@@ -556,3 +556,22 @@ test ratio-sigma-hand {the Pelgrom sigma of a current ratio matches the hand fig
 test ratio-sigma-area {four times the area halves the sigma} -body {
     expr {abs([size::ratio_sigma 5.46e-3 32 32 1.27 0.02585 0.05] / [size::ratio_sigma 5.46e-3 128 128 1.27 0.02585 0.05] - 2.0) < 1e-9}
 } -result 1
+
+# k3 sibling of a point from the simulated VREF slope
+test corrected-k3-no-bias {with no miss between prediction and simulation the point keeps its k3} -body {
+    set counts {k1 12 k2 4 k3 3 a 15 b 6}
+    set slope [size::vref_slope [sweep_acm] [sweep_spec] $counts]
+    size::corrected_k3 [sweep_acm] [sweep_spec] $counts $slope
+} -result 3
+
+test corrected-k3-falling-vref {a simulated VREF that falls with temperature takes a larger k3} -body {
+    set counts {k1 12 k2 4 k3 1 a 15 b 6}
+    set predicted [size::vref_slope [sweep_acm] [sweep_spec] $counts]
+    expr {[size::corrected_k3 [sweep_acm] [sweep_spec] $counts [expr {$predicted + 100.0}]] > 1}
+} -result 1
+
+test corrected-k3-rising-vref {a simulated VREF that rises with temperature takes a smaller k3} -body {
+    set counts {k1 12 k2 4 k3 4 a 15 b 6}
+    set predicted [size::vref_slope [sweep_acm] [sweep_spec] $counts]
+    expr {[size::corrected_k3 [sweep_acm] [sweep_spec] $counts [expr {$predicted - 60.0}]] < 4}
+} -result 1

@@ -360,16 +360,7 @@ proc agree::output {path corner temp} {
     set number 0
     foreach line $lines {
         incr number
-        # a progress line of ngspice ends in a carriage return and may share the line with the next one
-        set pieces [split $line \r]
-        if {[llength $pieces] > 1} {
-            foreach piece [lrange $pieces 0 end-1] {
-                if {![regexp {^ Reference value :\s+\S+$} $piece]} {
-                    fail $path $number "unrecognised line \"$line\""
-                }
-            }
-            set line [lindex $pieces end]
-        }
+        set line [parse::progress $path $number $line]
         if {[regexp -nocase {error|fatal|abort} $line]} {
             fail $path $number "ngspice reported \"$line\""
         }

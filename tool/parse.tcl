@@ -7,6 +7,18 @@ proc parse::fail {path number message} {
 }
 
 # Tcl reads nan and inf as doubles; both hold an n, which no finite number does
+# A progress line of ngspice ends in a carriage return and may share the line with the next
+# one; returns what follows the progress pieces
+proc parse::progress {path number line} {
+    set pieces [split $line \r]
+    foreach piece [lrange $pieces 0 end-1] {
+        if {![regexp {^ Reference value :\s+\S+$} $piece]} {
+            fail $path $number "unrecognised line \"$line\""
+        }
+    }
+    return [lindex $pieces end]
+}
+
 proc parse::number {path number text} {
     if {![string is double -strict $text] || [string match -nocase *n* $text]} {
         fail $path $number "\"$text\" is not a number"
@@ -37,16 +49,7 @@ proc parse::output {path corner manifest} {
     set number 0
     foreach line $lines {
         incr number
-        # a progress line of ngspice ends in a carriage return and may share the line with the next one
-        set pieces [split $line \r]
-        if {[llength $pieces] > 1} {
-            foreach piece [lrange $pieces 0 end-1] {
-                if {![regexp {^ Reference value :\s+\S+$} $piece]} {
-                    fail $path $number "unrecognised line \"$line\""
-                }
-            }
-            set line [lindex $pieces end]
-        }
+        set line [parse::progress $path $number $line]
 
         if {$state eq "points"} {
             if {[regexp {^olive point (\S+) (\S+)$} $line -> x y]} {

@@ -42,14 +42,6 @@ proc size::realize_k {k max_a max_b {min_b 1}} {
     return [lrange $best 0 1]
 }
 
-proc size::conditions {acm spec limits corner {temp ""} {vdd ""}} {
-    set entry [dict get $limits corners $corner]
-    if {$temp eq ""} {
-        set temp [dict get $entry temp]
-    }
-    core::conditions $acm [dict get $spec sizing] [dict get $entry process] $temp
-}
-
 # F(i_f3) at which VREF is equal at -40 C and 85 C, from the stack at tt
 proc size::zero_tc_level {acm spec} {
     set models [dict get $spec sizing models]
