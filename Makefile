@@ -16,7 +16,7 @@ SWEEP := $(BUILD)/sweep/sizes.tcl
 AGREE := $(BUILD)/agree/results.tcl
 TOOL := $(wildcard tool/*.tcl)
 
-.PHONY: all acm acm-doc acm-timing sweep sizes sweep-timing agree schematic netlist layout test check review ramps clean
+.PHONY: all acm acm-doc acm-timing sweep sizes sweep-timing agree mc schematic netlist layout test check review ramps clean
 
 all: acm sweep schematic netlist layout
 
@@ -51,6 +51,11 @@ agree: $(AGREE)
 
 $(AGREE): $(NETLIST) design/olive_ref/sizes.tcl $(TOOL)
 	tclsh tool/olive.tcl agree
+
+# seeded mismatch samples of the operating point on the extracted layout, one corner after the other
+mc: $(EXTRACTED)
+	tclsh tool/olive.tcl mc --bench op --corner tt --samples 40 --netlist extracted
+	tclsh tool/olive.tcl mc --bench op --corner ss_cold --samples 40 --netlist extracted
 
 schematic: $(SCHEMATIC)
 netlist: $(NETLIST)

@@ -2,13 +2,14 @@
 
 set tool [file dirname [file normalize [info script]]]
 set root [file dirname $tool]
-foreach module {acm deck parse run report extract limits core size sweep agree} {
+foreach module {acm deck parse run report extract limits core size sweep agree mc} {
     source [file join $tool $module.tcl]
 }
 source [file join $root design olive_ref schematic.tcl]
 
 proc usage {} {
     puts stderr "usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree \[--jobs N\] \[--spec FILE\] \[--build DIR\] \[--limits FILE\] \[--k K\]"
+    puts stderr "       tclsh tool/olive.tcl mc --bench B --corner C --samples N \[--netlist schematic|extracted\] \[--jobs N\] \[--build DIR\] \[--limits FILE\]"
     exit 2
 }
 
@@ -56,7 +57,8 @@ proc cores {} {
 
 set arguments [lassign $argv command]
 set options [dict create --jobs "" --spec [file join $root design olive_ref spec.tcl] --build [file join $root build] \
-    --limits [file join $root signoff olive_ref.limits.toml] --k ""]
+    --limits [file join $root signoff olive_ref.limits.toml] --k "" \
+    --bench "" --corner "" --samples "" --netlist schematic]
 if {[llength $arguments] % 2} {
     usage
 }
@@ -81,6 +83,8 @@ if {[catch {
         sweep {sweep::run $spec [limits::read [dict get $options --limits]] [load_acm $spec $build] $build $jobs}
         sweep-timing {sweep::timing $spec [limits::read [dict get $options --limits]] [load_acm $spec $build] $build $jobs}
         agree {agree::run $spec $build $jobs}
+        mc {mc::run [limits::read [dict get $options --limits]] $build $jobs [dict get $options --bench] \
+            [dict get $options --corner] [dict get $options --samples] [dict get $options --netlist]}
         default usage
     }
 } message]} {
