@@ -12,6 +12,7 @@ NETLIST := $(BUILD)/netlist/olive_ref.spice
 LAYOUT := $(BUILD)/layout/olive_ref.gds
 EXTRACTED := $(BUILD)/extracted/olive_ref.spice
 ACM := $(BUILD)/acm/params.csv
+MISMATCH := $(BUILD)/acm/mismatch.tcl
 SWEEP := $(BUILD)/sweep/sizes.tcl
 AGREE := $(BUILD)/agree/results.tcl
 TOOL := $(wildcard tool/*.tcl)
@@ -21,10 +22,14 @@ TOOL := $(wildcard tool/*.tcl)
 all: acm sweep schematic netlist layout
 
 # ACM parameters of every device, corner and temperature, one ngspice run per corner
-acm: $(ACM)
+acm: $(ACM) $(MISMATCH)
 
 $(ACM): tool/olive.tcl tool/acm.tcl tool/deck.tcl tool/parse.tcl tool/run.tcl tool/extract.tcl tool/report.tcl design/olive_ref/spec.tcl
 	tclsh tool/olive.tcl extract
+
+# V_T mismatch coefficients and gate capacitance per area, three ngspice runs at a time on the shared cores
+$(MISMATCH): $(ACM) tool/mismatch.tcl design/olive_ref/spec.tcl
+	tclsh tool/olive.tcl mismatch --jobs 3
 
 acm-doc: $(ACM)
 	cp $(BUILD)/acm/acm_parameters.rst doc/acm_parameters.rst
@@ -85,7 +90,7 @@ $(EXTRACTED): $(NETLIST) $(LAYOUT)
 	signoff extract signoff/olive_ref.toml olive_ref
 	test -s $@
 
-test: $(ACM) $(SWEEP) $(SCHEMATIC) $(NETLIST) $(EXTRACTED) $(AGREE)
+test: $(ACM) $(MISMATCH) $(SWEEP) $(SCHEMATIC) $(NETLIST) $(EXTRACTED) $(AGREE)
 	tclsh tests/all.tcl
 
 # the sign-off runs even when a test fails, and either one fails the target

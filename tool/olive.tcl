@@ -2,13 +2,13 @@
 
 set tool [file dirname [file normalize [info script]]]
 set root [file dirname $tool]
-foreach module {acm deck parse run report extract limits core size sweep agree mc} {
+foreach module {acm deck parse run report extract limits core size sweep agree mc mismatch} {
     source [file join $tool $module.tcl]
 }
 source [file join $root design olive_ref schematic.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree \[--jobs N\] \[--spec FILE\] \[--build DIR\] \[--limits FILE\] \[--k K\]"
+    puts stderr "usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree|mismatch \[--jobs N\] \[--spec FILE\] \[--build DIR\] \[--limits FILE\] \[--k K\]"
     puts stderr "       tclsh tool/olive.tcl mc --bench B --corner C --samples N \[--netlist schematic|extracted\] \[--jobs N\] \[--build DIR\] \[--limits FILE\]"
     exit 2
 }
@@ -83,6 +83,7 @@ if {[catch {
         sweep {sweep::run $spec [limits::read [dict get $options --limits]] [load_acm $spec $build] $build $jobs}
         sweep-timing {sweep::timing $spec [limits::read [dict get $options --limits]] [load_acm $spec $build] $build $jobs}
         agree {agree::run $spec $build $jobs}
+        mismatch {mismatch::run $spec $build $jobs}
         mc {mc::run [limits::read [dict get $options --limits]] $build $jobs [dict get $options --bench] \
             [dict get $options --corner] [dict get $options --samples] [dict get $options --netlist]}
         default usage

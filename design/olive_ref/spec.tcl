@@ -28,6 +28,18 @@ set spec {
             mirror {device mirror series 2 current 2.5e-9  vd {0.2 1.2}
                     cascode {model pfet_01v8_lvt w 4 l 2 offset 0.04 vd {0.5 1.2}}}
         }
+
+        mismatch {
+            seed 20240
+            samples 400
+            corner tt
+            temp 27
+            models {
+                nfet_01v8_lvt {{w 0.5 l 10 current 10e-9} {w 2 l 20 current 20e-9}}
+                pfet_01v8_lvt {{w 0.5 l 20 current 1e-9}  {w 2 l 20 current 5e-9}}
+            }
+            capacitance {devices {stack pair mirror} corners {tt ss ff} levels {0.01 0.1 1 10} vds 0.4}
+        }
     }
 
     sizing {
