@@ -1,4 +1,5 @@
-# Mismatch coefficients and gate capacitance per area: the kit's figures, the readers and the strict log parser
+# Mismatch coefficients, gate capacitance per area and the source coefficient: the kit's figures, the readers
+# and the strict log parser
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 foreach module {acm deck parse run report extract core mc mismatch} {
@@ -10,6 +11,11 @@ set mismatch_cases [file join $root tests cases mismatch]
 set mismatch_scratch [file join $root build tests mismatch]
 file delete -force $mismatch_scratch
 file mkdir $mismatch_scratch
+
+# The tt run of the capacitance deck with its source lines. The fixture of the same name was recorded
+# before the source coefficient was added.
+set nfet_log [file join $mismatch_fixtures nfet_01v8_lvt.log]
+set tt_log [file join $mismatch_cases tt.log]
 
 # the design's spec, read as a local
 proc mismatch_spec {} {
@@ -29,11 +35,11 @@ proc kit_file {name} {
     file join $env(PDK_ROOT) sky130A libs.tech combined continuous $name
 }
 
-# A copy of a fixture with its lines edited by a list of {line-pattern replacement} pairs; a
+# A copy of a recorded run with its lines edited by a list of {line-pattern replacement} pairs; a
 # replacement of "" removes the line.
-proc edited_fixture {fixture name edits} {
-    global mismatch_fixtures mismatch_scratch
-    set channel [open [file join $mismatch_fixtures $fixture]]
+proc edited_fixture {path name edits} {
+    global mismatch_scratch
+    set channel [open $path]
     set lines [split [read $channel] \n]
     close $channel
     foreach {pattern replacement} $edits {
@@ -82,7 +88,7 @@ test mismatch-kit-oxide {toxe agrees over every binned card, and Cox follows fro
 
 # hand calculation at one point: sigma of the 400 copies of 0.5 x 10 um in the recorded run
 test mismatch-nfet-hand {A_VT of the first NMOS geometry is within 10 % of the kit's sw_mm_vth0} -body {
-    set channel [open [file join $mismatch_fixtures nfet_01v8_lvt.log]]
+    set channel [open $nfet_log]
     set text [read $channel]
     close $channel
     set section [lindex [regexp -inline {olive geometry 1 0\.5 10 400\n(.*?)olive end} $text] 1]
@@ -98,7 +104,7 @@ test mismatch-nfet-hand {A_VT of the first NMOS geometry is within 10 % of the k
     }
     set avt [expr {sqrt($squares / ([llength $values] - 1)) * sqrt(0.5 * 10)}]
     set kit [mismatch::kit_coefficient [kit_file models_global.spice] nfet_01v8_lvt]
-    set coefficients [mismatch::coefficients {{0.5 10} {2 20}} [read_nfet [file join $mismatch_fixtures nfet_01v8_lvt.log]] $kit]
+    set coefficients [mismatch::coefficients {{0.5 10} {2 20}} [read_nfet $nfet_log] $kit]
     set tool [dict get [lindex [dict get $coefficients geometries] 0] avt]
     list [llength $values] [expr {abs($avt / $kit - 1) < 0.10}] [expr {abs($tool / $avt - 1) < 1e-5}]
 } -result {400 1 1}
@@ -199,42 +205,44 @@ test mismatch-reader-missing {a device or corner without a table fails} -body {
 # the parser of the recorded runs
 # ngspice echoes 6 digits, so the samples are read to 1 uV
 test mismatch-parse-samples {the recorded NMOS run gives 400 samples of each geometry, spread by millivolts} -body {
-    set samples [read_nfet [file join $mismatch_fixtures nfet_01v8_lvt.log]]
+    set samples [read_nfet $nfet_log]
     list [llength $samples] [lmap values $samples {llength $values}] \
         [lmap values $samples {expr {[mc::sigma $values] > 0.5e-3}}]
 } -result {2 {400 400} {1 1}}
 
 test mismatch-parse-capacitance {the recorded tt run gives every device and level at every temperature} -body {
-    set data [read_tt [file join $mismatch_fixtures tt.log]]
-    list [dict keys $data] [dict keys [dict get $data 85]] [dict keys [dict get $data 85 mirror]]
-} -result {{-40 27 85} {stack pair mirror} {0.01 0.1 1 10}}
+    set data [read_tt $tt_log]
+    set capacitance [dict get $data capacitance]
+    list [dict keys $capacitance] [dict keys [dict get $capacitance 85]] [dict keys [dict get $capacitance 85 mirror]] \
+        [dict keys [dict get $data source]]
+} -result {{-40 27 85} {stack pair mirror} {0.01 0.1 1 10} {-40 27 85}}
 
 test mismatch-parse-missing-log {a run without output fails} -body {
     read_nfet [file join $mismatch_scratch nothing.log]
 } -returnCodes error -match glob -result {*nothing.log: no ngspice output}
 
 test mismatch-parse-garbled-number {a garbled sample fails with its line number} -body {
-    read_nfet [edited_fixture nfet_01v8_lvt.log garbled_number.log {{^olive sample 0\.441969$} {olive sample 0.44l969}}]
+    read_nfet [edited_fixture $nfet_log garbled_number.log {{^olive sample 0\.441969$} {olive sample 0.44l969}}]
 } -returnCodes error -result "[file join $mismatch_scratch garbled_number.log]:15: \"0.44l969\" is not a number"
 
 test mismatch-parse-garbled-line {an unknown ngspice line fails with its line number} -body {
-    read_nfet [edited_fixture nfet_01v8_lvt.log garbled_line.log {{^Doing analysis} {Doing analysys at TEMP = 27.000000 and TNOM = 27.000000}}]
+    read_nfet [edited_fixture $nfet_log garbled_line.log {{^Doing analysis} {Doing analysys at TEMP = 27.000000 and TNOM = 27.000000}}]
 } -returnCodes error -result "[file join $mismatch_scratch garbled_line.log]:8: unrecognised line \"Doing analysys at TEMP = 27.000000 and TNOM = 27.000000\""
 
 test mismatch-parse-nan {a cgg that is not a finite number fails} -body {
-    read_tt [edited_fixture tt.log nan.log {{^olive point pair 1 } {olive point pair 1 7.87833E-09 0.400044 7.87833E-09 nan}}]
+    read_tt [edited_fixture $tt_log nan.log {{^olive point pair 1 } {olive point pair 1 7.87833E-09 0.400044 7.87833E-09 nan}}]
 } -returnCodes error -match regexp -result {nan\.log:\d+: "nan" is not a number}
 
 test mismatch-parse-short {a geometry with a sample missing fails} -body {
-    read_nfet [edited_fixture nfet_01v8_lvt.log short.log {{^olive sample } {}}]
+    read_nfet [edited_fixture $nfet_log short.log {{^olive sample } {}}]
 } -returnCodes error -result "[file join $mismatch_scratch short.log]:413: geometry 1 has 399 samples, fewer than the 400 required"
 
 test mismatch-parse-fewer-run {a geometry run with fewer samples than the spec's fails} -body {
-    read_nfet [edited_fixture nfet_01v8_lvt.log fewer.log {{^olive geometry 2 } {olive geometry 2 2 20 150}}]
+    read_nfet [edited_fixture $nfet_log fewer.log {{^olive geometry 2 } {olive geometry 2 2 20 150}}]
 } -returnCodes error -match glob -result {*fewer.log:415: geometry 2 was run with 150 samples, fewer than the 400 required}
 
 test mismatch-parse-equal {samples that are all equal, as without MC_MM_SWITCH, fail} -body {
-    set path [edited_fixture nfet_01v8_lvt.log equal.log {}]
+    set path [edited_fixture $nfet_log equal.log {}]
     set channel [open $path]
     set text [regsub -all {olive sample \S+} [read $channel] {olive sample 0.439765}]
     close $channel
@@ -245,7 +253,7 @@ test mismatch-parse-equal {samples that are all equal, as without MC_MM_SWITCH, 
 } -returnCodes error -match glob -result {*equal.log:414: the samples of geometry 1 are all equal, so no mismatch was drawn}
 
 test mismatch-parse-no-geometry {a run without its second geometry fails} -body {
-    set path [edited_fixture nfet_01v8_lvt.log no_geometry.log {}]
+    set path [edited_fixture $nfet_log no_geometry.log {}]
     set channel [open $path]
     set text [regsub {olive geometry 2 .*?olive end\n} [read $channel] {}]
     close $channel
@@ -256,16 +264,16 @@ test mismatch-parse-no-geometry {a run without its second geometry fails} -body 
 } -returnCodes error -match glob -result {*no_geometry.log:415: nfet_01v8_lvt has no section for geometry 2}
 
 test mismatch-parse-wrong-temperature {samples simulated at another temperature fail} -body {
-    read_nfet [edited_fixture nfet_01v8_lvt.log hot.log {{^Doing analysis} {Doing analysis at TEMP = 85.000000 and TNOM = 27.000000}}]
+    read_nfet [edited_fixture $nfet_log hot.log {{^Doing analysis} {Doing analysis at TEMP = 85.000000 and TNOM = 27.000000}}]
 } -returnCodes error -match glob -result {*hot.log:13: geometry 1 was simulated at "85.000000" C, not 27 C}
 
 test mismatch-parse-no-device {a temperature without the pair's points fails} -body {
-    read_tt [edited_fixture tt.log no_device.log {{^olive point pair 0\.01 } {} {^olive point pair 0\.1 } {} \
+    read_tt [edited_fixture $tt_log no_device.log {{^olive point pair 0\.01 } {} {^olive point pair 0\.1 } {} \
         {^olive point pair 1 } {} {^olive point pair 10 } {}}]
 } -returnCodes error -match glob -result {*no_device.log:20: -40 C has no point of pair at i_f 0.01 (found mirror at 0.01)}
 
 test mismatch-parse-no-temperature {a corner without its 85 C section fails} -body {
-    set path [edited_fixture tt.log no_temp.log {}]
+    set path [edited_fixture $tt_log no_temp.log {}]
     set channel [open $path]
     set text [regsub {olive temp 85\n.*?olive end\n} [read $channel] {}]
     close $channel
@@ -273,15 +281,108 @@ test mismatch-parse-no-temperature {a corner without its 85 C section fails} -bo
     puts -nonewline $channel $text
     close $channel
     read_tt $path
-} -returnCodes error -match glob -result {*no_temp.log:48: corner tt has no section for 85 C}
+} -returnCodes error -match glob -result {*no_temp.log:50: corner tt has no section for 85 C}
 
 test mismatch-parse-wrong-corner {the run of one corner is not taken for another} -body {
-    read_tt [file join $mismatch_fixtures tt.log] ss
+    read_tt $tt_log ss
 } -returnCodes error -match glob -result {*tt.log:7: a deck of corner tt, not ss}
 
 test mismatch-parse-unsaturated {a drain that did not reach V_DS fails} -body {
-    read_tt [edited_fixture tt.log drain.log {{^olive point stack 10 } {olive point stack 10 3.0509E-08 0.35 3.0509E-08 2.30866E-14}}]
+    read_tt [edited_fixture $tt_log drain.log {{^olive point stack 10 } {olive point stack 10 3.0509E-08 0.35 3.0509E-08 2.30866E-14}}]
 } -returnCodes error -match glob -result {*drain.log:*: stack at i_f 10: the drain sits at 0.35 V, not 0.4 V}
+
+# the source coefficient
+# U_T is k T / q at 300.15 K, and the recorded 27 C line holds the currents at V_S = 0 and 10 mV
+test mismatch-source-hand {s of the pair at tt, 27 C lies within 0.85 to 0.95 and matches the recorded currents} -body {
+    set channel [open $tt_log]
+    set line [lsearch -inline -regexp [lrange [split [read $channel] \n] 30 end] {^olive source }]
+    close $channel
+    lassign [lrange $line 7 8] zero shifted
+    set hand [expr {-1.380649e-23 * 300.15 / 1.602176634e-19 * log($shifted / $zero) / 0.01}]
+    set parsed [dict get [read_tt $tt_log] source 27]
+    set built [mismatch::source_slope [built_mismatch] tt 27]
+    list [expr {abs($parsed / $hand - 1) < 1e-5}] [expr {$hand > 0.85 && $hand < 0.95}] [expr {$built > 0.85 && $built < 0.95}]
+} -result {1 1 1}
+
+test mismatch-source-built {the built result holds s of every capacitance corner at every temperature} -body {
+    set built [built_mismatch]
+    lmap corner {tt ss ff} {lsort -real [dict keys [dict get $built source $corner]]}
+} -result {{-40 27 85} {-40 27 85} {-40 27 85}}
+
+# s is stored in a shuffled order of temperature
+proc source_table {values} {
+    dict create source [dict create tt [dict create 85 [lindex $values 2] -40 [lindex $values 0] 27 [lindex $values 1]]]
+}
+
+test mismatch-source-reader-rising {the source reader takes each temperature's value when s rises with temperature} -body {
+    set table [source_table {0.85 0.90 0.95}]
+    lmap temp {-40 27 85 50} {format %.6f [mismatch::source_slope $table tt $temp]}
+} -result {0.850000 0.900000 0.950000 0.919082}
+
+test mismatch-source-reader-falling {the source reader takes each temperature's value when s falls with temperature} -body {
+    set table [source_table {0.95 0.90 0.85}]
+    lmap temp {-40 27 85 50} {format %.6f [mismatch::source_slope $table tt $temp]}
+} -result {0.950000 0.900000 0.850000 0.880918}
+
+test mismatch-source-reader-missing {a corner without s fails, as does a result without the source section} -body {
+    list [catch {mismatch::source_slope [source_table {0.85 0.90 0.95}] ss 27} message] $message \
+        [catch {mismatch::source_slope [capacitance_table {0.01 1 0.1 2 1 4 10 8}] tt 27} message] $message
+} -result {1 {no source coefficient at ss} 1 {no source coefficient at tt}}
+
+test mismatch-parse-source-missing {a temperature without its source line fails} -body {
+    read_tt [edited_fixture $tt_log no_source.log {{^olive source pair 0\.01 1\.70717E-10 } {}}]
+} -returnCodes error -match glob -result {*no_source.log:48: 27 C has no source coefficient of pair at i_f 0.01}
+
+test mismatch-parse-source-before {a run recorded before the source coefficient was added fails} -body {
+    read_tt [file join $mismatch_fixtures tt.log]
+} -returnCodes error -match glob -result {*tt.log:28: -40 C has no source coefficient of pair at i_f 0.01}
+
+test mismatch-parse-source-garbled {a source line with a value missing fails as unrecognised} -body {
+    read_tt [edited_fixture $tt_log short_source.log {{^olive source pair 0\.01 1\.70717E-10 } \
+        {olive source pair 0.01 1.70717E-10 0.250025 1.70707E-10 1.70706E-10}}]
+} -returnCodes error -match glob \
+    -result {*short_source.log:48: unrecognised line "olive source pair 0.01 1.70717E-10 0.250025 1.70707E-10 1.70706E-10"}
+
+test mismatch-parse-source-number {a source current that is not a number fails} -body {
+    read_tt [edited_fixture $tt_log source_number.log {{^olive source pair 0\.01 1\.70717E-10 } \
+        {olive source pair 0.01 1.70717E-10 0.250025 1.70707E-10 1.70706E-10 1.19z48E-10}}]
+} -returnCodes error -match glob -result {*source_number.log:48: "1.19z48E-10" is not a number}
+
+test mismatch-parse-source-twice {a second source line in one temperature fails} -body {
+    read_tt [edited_fixture $tt_log source_twice.log {{^olive end$} \
+        "olive source pair 0.01 7.87834E-11 0.25003 7.87732E-11 7.87723E-11 4.97672E-11\nolive end"}]
+} -returnCodes error -match glob -result {*source_twice.log:29: unexpected source line *}
+
+# The shifted currents give s = 0.499, 0.501, 1.199 and 1.201 at 27 C from 1.70706E-10 at V_S = 0.
+test mismatch-parse-source-limits {s just inside 0.5 to 1.2 is read, and just outside fails as implausible} -body {
+    lmap {name shifted} {low 1.40755e-10 above_low 1.40646e-10 below_high 1.07381e-10 high 1.07298e-10} {
+        set path [edited_fixture $tt_log source_$name.log [list {^olive source pair 0\.01 1\.70717E-10 } \
+            "olive source pair 0.01 1.70717E-10 0.250025 1.70707E-10 1.70706E-10 $shifted"]]
+        if {[catch {dict get [read_tt $path] source 27} result]} {
+            regsub {^.*:48: } $result {} result
+        } else {
+            set result [format %.3f $result]
+        }
+        set result
+    }
+} -result {{pair source coefficient 0.498991 at 27 C is implausible, outside 0.5 to 1.2} 0.501 1.199\
+{pair source coefficient 1.20099 at 27 C is implausible, outside 0.5 to 1.2}}
+
+# The loop drain may sit within 1 mV of 0.25 V, and the copy at V_S = 0 within 1 % of the loop's current.
+test mismatch-parse-source-bias {a loop drain or a copy current just past its tolerance fails} -body {
+    lmap {name drain zero} {drain_inside 0.2509 1.70706E-10 drain_outside 0.2511 1.70706E-10
+            zero_inside 0.250025 1.6900E-10 zero_outside 0.250025 1.6880E-10} {
+        set path [edited_fixture $tt_log source_$name.log [list {^olive source pair 0\.01 1\.70717E-10 } \
+            "olive source pair 0.01 1.70717E-10 $drain 1.70707E-10 $zero 1.19248E-10"]]
+        if {[catch {read_tt $path} result]} {
+            regsub {^.*:48: } $result {} result
+        } else {
+            set result ok
+        }
+        set result
+    }
+} -result {ok {pair source coefficient: the drain sits at 0.2511 V, not 0.25 V} ok\
+{pair source coefficient: the copy at V_S = 0 carries 1.6880E-10 A, not the loop's 1.70707E-10 A}}
 
 # the kit file and the spec
 test mismatch-kit-missing {a kit file without the model's sw_mm_vth0 fails} -body {
@@ -297,6 +398,15 @@ test mismatch-spec-device {a capacitance device that is not extracted is refused
     set changed $mismatch_design
     mismatch::settings [dict set changed extraction mismatch capacitance devices {stack load}]
 } -returnCodes error -result {capacitance device load is not an extraction device}
+
+test mismatch-spec-source {a source device that is not extracted is refused} -setup {
+    set saved $mismatch::source_device
+    set mismatch::source_device load
+} -body {
+    mismatch::settings $mismatch_design
+} -cleanup {
+    set mismatch::source_device $saved
+} -returnCodes error -result {source device load is not an extraction device}
 
 # the command
 test mismatch-nokit {a kit that is not on the machine fails before any run} -body {

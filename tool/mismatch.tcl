@@ -1,13 +1,23 @@
-# olive mismatch: the kit's V_T mismatch coefficients and the gate capacitance per area
+# olive mismatch: the kit's V_T mismatch coefficients, the gate capacitance per area and the source coefficient
 
 # {coefficient {MODEL {avt kit ratio geometries}} oxide {MODEL {epsrox toxe cox}} devices {DEVICE {model w l fit}}
-#  capacitance {DEVICE {CORNER {TEMP {LEVEL cgg}}}}}, avt and kit in V um, cox and cgg per gate area in F/um^2
+#  capacitance {DEVICE {CORNER {TEMP {LEVEL cgg}}}} source {CORNER {TEMP s}}}, avt and kit in V um, cox and cgg
+#  per gate area in F/um^2, s = -U_T d ln I_D / d V_S at a fixed gate
 namespace eval mismatch {
     variable minimum_samples 200
     variable permittivity 8.8541878128e-12
+    variable boltzmann 1.380649e-23
+    variable charge 1.602176634e-19
     variable loop_gain 1e4
     variable vds_tolerance 1e-3
     variable current_tolerance 0.01
+
+    # source coefficient of the pair, which works near i_f 0.003 to 0.03
+    variable source_device pair
+    variable source_level 0.01
+    variable source_vds 0.25
+    variable source_step 0.01
+    variable source_range {0.5 1.2}
 }
 
 proc mismatch::fail {path number message} {
@@ -24,6 +34,7 @@ proc mismatch::positive {what value} {
 # settings
 proc mismatch::settings {spec} {
     variable minimum_samples
+    variable source_device
     if {![dict exists $spec extraction mismatch]} {
         error "the spec has no extraction mismatch block"
     }
@@ -71,6 +82,10 @@ proc mismatch::settings {spec} {
         }
         fit $spec $device
     }
+    if {![dict exists $spec extraction devices $source_device]} {
+        error "source device $source_device is not an extraction device"
+    }
+    fit $spec $source_device
     return $block
 }
 
@@ -219,8 +234,16 @@ proc mismatch::samples_deck {spec models model} {
 
 # Each device and level is a loop: the current source forces I = i_f I_S into the drain, and a
 # high-gain source drives the gate until the drain sits at V_DS.
+#
+# For the source coefficient a loop of the same kind sets the gate at V_S = 0 and V_DS = 0.25 V. Two
+# copies share that gate, with their sources at 0 and at 10 mV and their drains held V_DS above, so
+# one op gives both currents at the same gate voltage.
 proc mismatch::capacitance_deck {spec models acm corner} {
     variable loop_gain
+    variable source_device
+    variable source_level
+    variable source_vds
+    variable source_step
     set block [dict get $spec extraction mismatch capacitance]
     set vds [dict get $block vds]
     set temps [dict get $spec temps]
@@ -243,6 +266,24 @@ proc mismatch::capacitance_deck {spec models acm corner} {
         }
     }
 
+    # source coefficient
+    set source_size [dict get $spec extraction devices $source_device]
+    set source_model [dict get $source_size model]
+    set source_sign [deck::polarity $source_model]
+    set source_node s_$source_device
+    set geometry "w=[dict get $source_size w] l=[dict get $source_size l]"
+    set drain [number [expr {$source_sign * $source_vds}]]
+    lappend elements "* $source_device source coefficient at i_f $source_level" \
+        "i$source_node [expr {$source_sign > 0 ? "0 ${source_node}_d" : "${source_node}_d 0"}] 0" \
+        "e$source_node ${source_node}_g 0 ${source_node}_d ${source_node}_r $loop_gain" \
+        "v$source_node ${source_node}_r 0 $drain" \
+        "x$source_node ${source_node}_d ${source_node}_g 0 0 sky130_fd_pr__$source_model $geometry" \
+        "v${source_node}_zd ${source_node}_zd 0 $drain" \
+        "x${source_node}_z ${source_node}_zd ${source_node}_g 0 0 sky130_fd_pr__$source_model $geometry" \
+        "v${source_node}_ss ${source_node}_ss 0 [number [expr {$source_sign * $source_step}]]" \
+        "v${source_node}_sd ${source_node}_sd ${source_node}_ss $drain" \
+        "x${source_node}_s ${source_node}_sd ${source_node}_g ${source_node}_ss 0 sky130_fd_pr__$source_model $geometry"
+
     set control [list "echo \"olive capacitance $corner\""]
     foreach temp $temps {
         foreach point $points {
@@ -252,6 +293,9 @@ proc mismatch::capacitance_deck {spec models acm corner} {
             set current [expr {$level * [dict get $parameters isq] * [dict get $size w] / [dict get $size l]}]
             lappend control "alter i$node dc = [number $current]"
         }
+        set parameters [core::device $acm $corner $source_device [fit $spec $source_device] $temp]
+        set current [expr {$source_level * [dict get $parameters isq] * [dict get $source_size w] / [dict get $source_size l]}]
+        lappend control "alter i$source_node dc = [number $current]"
         lappend control "option temp = $temp" "echo \"olive temp $temp\"" op
         foreach point $points {
             lassign $point device level node model sign
@@ -263,6 +307,14 @@ proc mismatch::capacitance_deck {spec models acm corner} {
                 "let olive_d = $instance\[cgg\]" \
                 "echo \"olive point $device $level \$&olive_a \$&olive_b \$&olive_c \$&olive_d\""
         }
+        set card msky130_fd_pr__$source_model\[id\]
+        lappend control \
+            "let olive_a = @i$source_node\[dc\]" \
+            "let olive_b = $source_sign * v(${source_node}_d)" \
+            "let olive_c = abs(@m.x$source_node.$card)" \
+            "let olive_d = abs(@m.x${source_node}_z.$card)" \
+            "let olive_e = abs(@m.x${source_node}_s.$card)" \
+            "echo \"olive source $source_device $source_level \$&olive_a \$&olive_b \$&olive_c \$&olive_d \$&olive_e\""
         lappend control "echo \"olive end\""
     }
     lappend control "echo \"olive done\""
@@ -276,7 +328,8 @@ proc mismatch::capacitance_deck {spec models acm corner} {
     return "$text\n"
 }
 
-# what each run must print: {w l samples} a geometry, and {temp {{device level} ...}} a corner
+# what each run must print: {w l samples} a geometry, and {temp {{device level} ...} {device level}}
+# a corner, the last pair for the source coefficient
 proc mismatch::samples_manifest {spec model} {
     set block [dict get $spec extraction mismatch]
     lmap geometry [dict get $block models $model] {
@@ -285,6 +338,8 @@ proc mismatch::samples_manifest {spec model} {
 }
 
 proc mismatch::capacitance_manifest {spec} {
+    variable source_device
+    variable source_level
     set block [dict get $spec extraction mismatch capacitance]
     set points {}
     foreach device [dict get $block devices] {
@@ -292,7 +347,7 @@ proc mismatch::capacitance_manifest {spec} {
             lappend points [list $device $level]
         }
     }
-    lmap temp [dict get $spec temps] {list $temp $points}
+    lmap temp [dict get $spec temps] {list $temp $points [list $source_device $source_level]}
 }
 
 # readers of ngspice output
@@ -410,11 +465,23 @@ proc mismatch::read_samples {path model corner temp manifest} {
     return $result
 }
 
-# Returns {temp {device {level cgg}}}, with cgg in F
+# -U_T ln(I(V_S = step) / I(V_S = 0)) / step
+proc mismatch::source_coefficient {zero shifted temp} {
+    variable boltzmann
+    variable charge
+    variable source_step
+    set thermal [expr {$boltzmann * ($temp + 273.15) / $charge}]
+    expr {-$thermal * log($shifted / $zero) / $source_step}
+}
+
+# Returns {capacitance {temp {device {level cgg}}} source {temp s}}, with cgg in F
 proc mismatch::read_capacitance {path corner vds manifest} {
     variable vds_tolerance
     variable current_tolerance
+    variable source_vds
+    variable source_range
     set data {}
+    set source {}
     set state start
     set analysis ""
     set section -1
@@ -436,7 +503,7 @@ proc mismatch::read_capacitance {path corner vds manifest} {
             }
             {^olive temp (\S+)$} {
                 incr section
-                lassign [lindex $manifest $section] temp points
+                lassign [lindex $manifest $section] temp points expected_source
                 if {$state ne "corner" || $section >= [llength $manifest]} {
                     fail $path $number "unexpected section \"$line\""
                 }
@@ -477,8 +544,51 @@ proc mismatch::read_capacitance {path corner vds manifest} {
                 dict set data $temp $device $level $cgg
                 incr next
             }
-            {^olive end$} {
+            {^olive source (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} {
+                lassign $match -> device level forced drain current zero shifted
                 if {$state ne "points" || $next != [llength $points]} {
+                    fail $path $number "unexpected source line \"$line\""
+                }
+                lassign $expected_source expected_device expected_level
+                if {$device ne $expected_device || $level ne $expected_level} {
+                    fail $path $number "$temp C has no source coefficient of $expected_device at i_f $expected_level\
+(found $device at $level)"
+                }
+                if {$analysis eq "" || abs($analysis - $temp) > 1e-6} {
+                    fail $path $number "the source coefficient of $device was simulated at \"$analysis\" C, not $temp C"
+                }
+                foreach name {forced drain current zero shifted} {
+                    set $name [parse::number $path $number [set $name]]
+                }
+                if {$forced <= 0} {
+                    fail $path $number "$device source coefficient: the forced current $forced A is not positive"
+                }
+                if {abs($drain - $source_vds) > $vds_tolerance} {
+                    fail $path $number "$device source coefficient: the drain sits at $drain V, not $source_vds V"
+                }
+                if {abs($current - $forced) > $current_tolerance * $forced} {
+                    fail $path $number "$device source coefficient: the loop carries $current A, not the forced $forced A"
+                }
+                if {abs($zero - $current) > $current_tolerance * $current} {
+                    fail $path $number "$device source coefficient: the copy at V_S = 0 carries $zero A, not the loop's $current A"
+                }
+                if {$shifted <= 0} {
+                    fail $path $number "$device source coefficient: the shifted copy carries $shifted A"
+                }
+                set coefficient [source_coefficient $zero $shifted $temp]
+                lassign $source_range low high
+                if {$coefficient < $low || $coefficient > $high} {
+                    fail $path $number "$device source coefficient [number $coefficient] at $temp C is implausible,\
+outside $low to $high"
+                }
+                dict set source $temp [number $coefficient]
+                set state source
+            }
+            {^olive end$} {
+                if {$state eq "points" && $next == [llength $points]} {
+                    fail $path $number "$temp C has no source coefficient of [join $expected_source " at i_f "]"
+                }
+                if {$state ne "source"} {
                     lassign [lindex $points $next] device level
                     fail $path $number "$temp C has no point of $device at i_f $level"
                 }
@@ -504,7 +614,7 @@ proc mismatch::read_capacitance {path corner vds manifest} {
     if {$state ne "done"} {
         error "$path: the output ends before the end of corner $corner"
     }
-    return $data
+    dict create capacitance $data source $source
 }
 
 # analysis
@@ -542,7 +652,8 @@ proc mismatch::per_area {spec corner data} {
 # output
 proc mismatch::write_tcl {path mismatch} {
     set channel [open $path w]
-    puts $channel "# Generated by tclsh tool/olive.tcl mismatch: V_T mismatch coefficients and gate capacitance per area"
+    puts $channel "# Generated by tclsh tool/olive.tcl mismatch: V_T mismatch coefficients, gate capacitance per area\
+and the source coefficient"
     puts $channel "set mismatch {}"
     foreach key {coefficient oxide devices} {
         puts $channel [list dict set mismatch $key [dict get $mismatch $key]]
@@ -550,10 +661,15 @@ proc mismatch::write_tcl {path mismatch} {
     dict for {device corners} [dict get $mismatch capacitance] {
         puts $channel [list dict set mismatch capacitance $device $corners]
     }
+    puts $channel [list dict set mismatch source [dict get $mismatch source]]
     close $channel
 }
 
 proc mismatch::write_rst {path spec mismatch} {
+    variable source_device
+    variable source_level
+    variable source_vds
+    variable source_step
     set block [dict get $spec extraction mismatch]
     set corner [dict get $block corner]
     set temp [dict get $block temp]
@@ -592,6 +708,22 @@ forced to i_f I_S. The table holds $corner at $temp C in fF/um^2." \
         lappend lines [format "%-8s %-14s %s %7.3f" $device $model \
             [join [lmap level $levels {format %9.3f [expr {[dict get $mismatch capacitance $device $corner $temp $level] * 1e15}]}] " "] \
             [expr {[dict get $mismatch oxide $model cox] * 1e15}]]
+    }
+    lappend lines $rule
+
+    # source coefficient, every corner and temperature
+    set size [dict get $spec extraction devices $source_device]
+    set temps [lsort -real [dict keys [dict get $mismatch source $corner]]]
+    set rule [join [concat ======== [lrepeat [llength $temps] =======]] " "]
+    lappend lines "" \
+        "The source coefficient s = -U_T d ln I_D / d V_S is 1 for an ideal device in weak inversion. We read it on\
+$source_device ([dict get $size model], W/L = [dict get $size w]/[dict get $size l] um) with the gate held where i_f is\
+$source_level at V_S = 0, from the currents at V_S = 0 and [number [expr {$source_step * 1e3}]] mV with V_DS =\
+$source_vds V." \
+        "" \
+        $rule [format "%-8s %s" corner [join [lmap temp $temps {format %7s "$temp C"}] " "]] $rule
+    dict for {process values} [dict get $mismatch source] {
+        lappend lines [format "%-8s %s" $process [join [lmap temp $temps {format %7.3f [dict get $values $temp]}] " "]]
     }
     lappend lines $rule
     set channel [open $path w]
@@ -666,9 +798,10 @@ proc mismatch::run {spec build jobs} {
     foreach corner [dict get $block capacitance corners] {
         set data [read_capacitance [file join $folder $corner run.log] $corner [dict get $block capacitance vds] \
             [capacitance_manifest $spec]]
-        dict for {device corners} [per_area $spec $corner $data] {
+        dict for {device corners} [per_area $spec $corner [dict get $data capacitance]] {
             dict set mismatch capacitance $device $corner [dict get $corners $corner]
         }
+        dict set mismatch source $corner [dict get $data source]
     }
 
     write_tcl [file join $build acm mismatch.tcl] $mismatch
@@ -711,4 +844,14 @@ proc mismatch::capacitance {mismatch device corner temp level} {
         lappend values [core::interpolate $points $cggs $x]
     }
     core::interpolate $temps $values $temp
+}
+
+# quadratic in temperature as core::interpolate does
+proc mismatch::source_slope {mismatch corner temp} {
+    if {![dict exists $mismatch source $corner]} {
+        error "no source coefficient at $corner"
+    }
+    set table [dict get $mismatch source $corner]
+    set temps [lsort -real [dict keys $table]]
+    core::interpolate $temps [lmap t $temps {dict get $table $t}] $temp
 }
