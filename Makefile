@@ -41,7 +41,7 @@ acm-timing:
 # the K sweep: every point predicted, the feasible ones simulated at tt, ss_cold and ff_hot
 sweep: $(SWEEP)
 
-$(SWEEP): $(ACM) $(TOOL) design/olive_ref/spec.tcl design/olive_ref/schematic.tcl signoff/olive_ref.limits.toml
+$(SWEEP): $(ACM) $(MISMATCH) $(TOOL) design/olive_ref/spec.tcl design/olive_ref/schematic.tcl signoff/olive_ref.limits.toml
 	tclsh tool/olive.tcl sweep
 
 # the schematic and the layout read the committed sizes, which the sign-off holds equal to the sweep's
@@ -56,6 +56,12 @@ agree: $(AGREE)
 
 $(AGREE): $(NETLIST) design/olive_ref/sizes.tcl $(TOOL)
 	tclsh tool/olive.tcl agree
+
+# 40 seeded mismatch samples of the op on the schematic netlist, which the matching tests read
+MC_SCHEMATIC := $(BUILD)/mc/op-tt-schematic.tcl $(BUILD)/mc/op-ss_cold-schematic.tcl
+
+$(BUILD)/mc/op-%-schematic.tcl: $(NETLIST) signoff/olive_ref.toml
+	tclsh tool/olive.tcl mc --bench op --corner $* --samples 40 --netlist schematic
 
 # seeded mismatch samples of the operating point on the extracted layout, one corner after the other
 mc: $(EXTRACTED)
@@ -90,11 +96,11 @@ $(EXTRACTED): $(NETLIST) $(LAYOUT)
 	signoff extract signoff/olive_ref.toml olive_ref
 	test -s $@
 
-test: $(ACM) $(MISMATCH) $(SWEEP) $(SCHEMATIC) $(NETLIST) $(EXTRACTED) $(AGREE)
+test: $(ACM) $(MISMATCH) $(SWEEP) $(SCHEMATIC) $(NETLIST) $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC)
 	tclsh tests/all.tcl
 
 # the sign-off runs even when a test fails, and either one fails the target
-check: all $(EXTRACTED) $(AGREE)
+check: all $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC)
 	tclsh tests/all.tcl; tests=$$?; \
 	signoff run signoff/olive_ref.toml; signoff=$$?; \
 	test $$tests -eq 0 && test $$signoff -eq 0

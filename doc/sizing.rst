@@ -170,16 +170,16 @@ counts only the smallest margin, so the sweep keeps the first; both meet every r
 ======  =============  ======  ======  ========  =====  =======
 Device  Model          W (um)  L (um)  Segments  Units  i_f
 ======  =============  ======  ======  ========  =====  =======
-M1      nfet_01v8_lvt  0.5     10      12        1      4.34
-M2      nfet_01v8_lvt  0.5     10      4         1      7.24
-M3      nfet_01v8_lvt  0.5     10      1         1      8.32
-M8      nfet_01v8_lvt  1       8       1         15     0.00927
-M9      nfet_01v8_lvt  1       8       1         6      0.0232
+M1      nfet_01v8_lvt  0.5     10      5         1      2.13
+M2      nfet_01v8_lvt  0.5     10      4         1      5.55
+M3      nfet_01v8_lvt  0.5     10      2         1      8.1
+M8      nfet_01v8_lvt  1       8       1         27     0.00607
+M9      nfet_01v8_lvt  1       8       1         6      0.0273
 M8C     nfet_01v8_lvt  4       4       1         1      -
-M6      pfet_01v8_lvt  0.5     20      2         1      -
-M7      pfet_01v8_lvt  0.5     20      2         1      -
-M4      pfet_01v8_lvt  0.5     20      2         1      -
-M11     pfet_01v8_lvt  0.5     20      2         1      -
+M6      pfet_01v8_lvt  0.5     20      4         1      -
+M7      pfet_01v8_lvt  0.5     20      4         1      -
+M4      pfet_01v8_lvt  0.5     20      4         1      -
+M11     pfet_01v8_lvt  0.5     20      4         1      -
 M6C     pfet_01v8_lvt  4       2       1         1      -
 M7C     pfet_01v8_lvt  4       2       1         1      -
 M4C     pfet_01v8_lvt  4       2       1         1      -

@@ -253,7 +253,7 @@ set M1 [series M1 $x1 $yA left]
 set yB [expr {[dict get $M1 top] + $margin + [size M3 w] / 2.0 + $stack::poly_endcap}]
 set M3 [series M3 $margin $yB]
 set M2 [series M2 [expr {$margin + [series_length M3] + $stripe_clear}] $yB]
-if {[dict get $M2 right] > [dict get $M1 right]} {
+if {[dict get $M2 right] > [dict get $M1 right] + 1e-6} {
     error "M2 reaches past the N1 end of M1"
 }
 set n2 [expr {([dict get $M3 right] + [dict get $M2 left]) / 2.0}]

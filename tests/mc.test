@@ -258,3 +258,14 @@ test decay-garbled {a garbled value fails} -body {
 test decay-zero-final {a final value of zero fails} -body {
     mc::decay {0 1 2 3} {1 0.5 0.1 0} 0
 } -returnCodes error -result {decay needs a final value other than zero}
+
+# signoff sim exits 1 when a row misses
+test missed-rows-only {exit 1 with a missed row and the closing line is a result} -body {
+    mc::missed_rows 1 "row design_vref_sigma, missed on the schematic: 0.022 (at most 0.013) at tt\nNot a sign-off. Schematic of olive_ref"
+} -result 1
+
+test missed-rows-other-codes {exit 2, or exit 1 without a missed row or without the closing line, is a failure} -body {
+    list [mc::missed_rows 2 "row a, missed on the schematic: 1\nNot a sign-off. x"] \
+        [mc::missed_rows 1 "row a, met on the schematic: 1\nNot a sign-off. x"] \
+        [mc::missed_rows 1 "row a, missed on the schematic: 1"]
+} -result {0 0 0}

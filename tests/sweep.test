@@ -1,7 +1,7 @@
 # The K sweep: the limits reader, the core, the predictions' margins, the run readers and the choice
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {acm run extract limits core size sweep} {
+foreach module {acm run extract limits core size sweep loop mismatch} {
     source [file join $root tool $module.tcl]
 }
 
@@ -40,6 +40,8 @@ proc sweep_acm {} {
     foreach corner {tt ss ff sf fs} {
         source [file join $::root build acm $corner.tcl]
     }
+    source [file join $::root build acm mismatch.tcl]
+    dict set acm mismatch $mismatch
     set acm
 }
 
@@ -84,7 +86,7 @@ test limits-unknown-table {a table other than corner or spec fails} -body {
 # core against doc/first_sizing.rst
 proc sweep_hand_conditions {{beta 0} {vds 0.4}} {
     set device [dict create n 1.27 isq 141e-9 vt0 0.46 beta $beta vds $vds]
-    dict create ut 0.02585 stack $device pair $device
+    dict create ut 0.02585 stack $device pair $device source 1.0
 }
 
 proc sweep_hand_point {args} {
@@ -332,9 +334,11 @@ test startup-read-stopped {a run stopped at the point limit counts as stopped wi
     sweep_startup stopped
 } -result {6000 1 12000}
 
-test startup-read-stopped-early {a stopped run claiming t99 under 6000 us fails} -body {
+# a run stopped by the point limit after both ramps came within 1 % still counts as stopped,
+# because nothing shows that it stays there
+test startup-read-stopped-early {a stopped run that measured t99 before the stop is read as stopped} -body {
     sweep_startup stopped_early
-} -returnCodes error -match glob -result {*startup_stopped_early.log: the run stopped early but gives t99 1500 us}
+} -result {1500 1 12000}
 
 test startup-read-no-t99 {a run without t99 fails} -body {
     sweep_startup no_t99
@@ -423,9 +427,9 @@ proc sweep_chosen {results} {
 }
 
 set sweep_results {
-    low       {index 0 reasons {} complete 1 margin 0.3 simulated_margin 0.1}
-    high      {index 1 reasons {} complete 1 margin 0.1 simulated_margin 0.4}
-    unstarted {index 2 reasons {} margin 0.5 simulated_margin 0.9}
+    low       {index 0 reasons {} complete 1 margin 0.3 simulated_margin 0.1 simulated_design {}}
+    high      {index 1 reasons {} complete 1 margin 0.1 simulated_margin 0.4 simulated_design {}}
+    unstarted {index 2 reasons {} margin 0.5 simulated_margin 0.9 simulated_design {}}
     two       {index 3 reasons {{row a missed} {row b missed}} margin 0.5}
     one_low   {index 4 reasons {{row a missed}} margin -0.3}
     one_high  {index 5 reasons {{row b missed}} margin 0.2}
@@ -546,16 +550,6 @@ test sweep-command-nokit {a kit that is not installed fails the sweep and leaves
     unset env(PDK)
     array set env $saved
 } -result {1 1 0}
-
-# mismatch sigma by hand: A = 5.46 mV um, 32 um2 against 16 um2, n 1.27, U_T 25.85 mV, i_f 0.05
-# sigma(dV_T) = 5.46 mV * sqrt(0.5/32 + 0.5/16) = 1.182 mV, gm/ID = 2 / (n U_T (1 + sqrt(1.05))) = 30.09 /V
-test ratio-sigma-hand {the Pelgrom sigma of a current ratio matches the hand figure} -body {
-    format %.4f [size::ratio_sigma 5.46e-3 32 16 1.27 0.02585 0.05]
-} -result 0.0356
-
-test ratio-sigma-area {four times the area halves the sigma} -body {
-    expr {abs([size::ratio_sigma 5.46e-3 32 32 1.27 0.02585 0.05] / [size::ratio_sigma 5.46e-3 128 128 1.27 0.02585 0.05] - 2.0) < 1e-9}
-} -result 1
 
 # k3 sibling of a point from the simulated VREF slope
 test corrected-k3-no-bias {with no miss between prediction and simulation the point keeps its k3} -body {

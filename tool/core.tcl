@@ -66,6 +66,8 @@ proc core::conditions {acm sizing process temp} {
         stack [device $acm $process [dict get $models stack device] [dict get $models stack fit] $temp] \
         pair [device $acm $process [dict get $models pair device] [dict get $models pair fit] $temp] \
         mirror [device $acm $process [dict get $models mirror device] [dict get $models mirror fit] $temp] \
+        mirror_gmid [device $acm $process [dict get $models mirror device] gmid $temp] \
+        source [mismatch::source_slope [dict get $acm mismatch] $process $temp] \
         g8_local [conductance $acm $process M8 local $temp] \
         gmirror [conductance $acm $process mirror cascode $temp]]
 }
@@ -124,7 +126,11 @@ proc core::solve {conditions counts segment unit {r4 1.0} {r7 1.0} {d8 1.0}} {
     set pair [dict get $conditions pair]
     dict with counts {}
     set k [expr {double($a) / $b}]
-    set vds2 [expr {$ut * log($k * $r7 * $d8)}]
+    # The pair follows its source with s / U_T, not 1 / U_T (the extracted source coefficient s),
+    # so a change of the ratio moves V_DS2 by U_T / s. The op itself keeps U_T ln K, which the
+    # agreement holds within a few percent, because M8 and M9 also sit at different drain voltages.
+    set source [dict get $conditions source]
+    set vds2 [expr {$ut * (log($k) + log($r7 * $d8) / $source)}]
     set isegment [expr {[dict get $stack isq] * $segment}]
     foreach j {1 2 3} {
         set is$j [expr {$isegment / [set k$j]}]

@@ -244,6 +244,12 @@ proc mc::write {path result} {
 
 # Runs signoff sim for count samples into BUILD/mc/BENCH-CORNER-NETLIST and writes the statistics
 # next to it as BENCH-CORNER-NETLIST.tcl. Returns the result dict.
+# an exit of signoff sim that only reports missed rows: code 1, at least one "row ..., missed"
+# line and the closing "Not a sign-off." line
+proc mc::missed_rows {code output} {
+    expr {$code == 1 && [regexp -line {^row \S+, missed on } $output] && [regexp -line {^Not a sign-off\.} $output]}
+}
+
 proc mc::run {limits build jobs bench corner count netlist} {
     variable root
     variable config
@@ -298,6 +304,14 @@ proc mc::run {limits build jobs bench corner count netlist} {
     set channel [open [file join $out signoff.txt] w]
     puts $channel $output
     close $channel
+    # signoff sim also exits 1 when a row misses, which is a result and not a failed run; every
+    # other exit, and an exit 1 without a missed row and the closing line, fails
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS" && [mc::missed_rows [lindex $status 2] $output]} {
+            set code 0
+        }
+    }
     if {$code} {
         set status [dict get $options -errorcode]
         if {[lindex $status 0] eq "CHILDSTATUS"} {

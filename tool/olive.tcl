@@ -2,7 +2,7 @@
 
 set tool [file dirname [file normalize [info script]]]
 set root [file dirname $tool]
-foreach module {acm deck parse run report extract limits core size sweep agree mc mismatch} {
+foreach module {acm deck parse run report extract limits core size sweep agree mc loop mismatch} {
     source [file join $tool $module.tcl]
 }
 source [file join $root design olive_ref schematic.tcl]
@@ -23,6 +23,12 @@ proc load_acm {spec build} {
         }
         source $path
     }
+    set path [file join $build acm mismatch.tcl]
+    if {![file readable $path]} {
+        error "no mismatch coefficients $path: run tclsh tool/olive.tcl mismatch first"
+    }
+    source $path
+    dict set acm mismatch $mismatch
     return $acm
 }
 

@@ -122,7 +122,13 @@ proc size::sizes {spec counts} {
         M3 [list model [dict get $segment model] w [dict get $segment w] l [dict get $segment l] series $k3 parallel 1] \
         M8 [list model [dict get $unit model] w [dict get $unit w] l [dict get $unit l] series 1 parallel $a] \
         M9 [list model [dict get $unit model] w [dict get $unit w] l [dict get $unit l] series 1 parallel $b]]
-    return [dict merge $core [dict get $spec sizing fixed]]
+    set sizes [dict merge $core [dict get $spec sizing fixed]]
+    if {[dict exists $counts m]} {
+        foreach name {M6 M7 M4 M11} {
+            dict set sizes $name series [dict get $counts m]
+        }
+    }
+    return $sizes
 }
 
 proc size::gate_area {sizes} {
@@ -172,11 +178,28 @@ proc size::headroom {spec conditions point sizes vdd} {
         headroom [expr {min($vds8 - $saturation, $pg - $d8 - $saturation)}]]
 }
 
-# Pelgrom sigma of ln(I_a / I_b) for two devices at one inversion level, in the weak-to-strong
-# ACM form of gm / I_D
-proc size::ratio_sigma {coefficient area_a area_b n ut level} {
-    set sigma_vt [expr {$coefficient * sqrt(0.5 / $area_a + 0.5 / $area_b)}]
-    expr {$sigma_vt * 2.0 / ($n * $ut * (1.0 + sqrt(1.0 + $level)))}
+# sigma of V_T of one device from the kit's coefficient per device, in V um
+proc size::vt_sigma {coefficient size} {
+    expr {$coefficient / sqrt([area_of $size])}
+}
+
+# gate capacitance in F of one device of the sizes at its inversion level; the stack devices use
+# the stack segment's extraction, other NMOS the pair unit's and every PMOS the mirror's
+proc size::gate_capacitance {mismatch sizes levels process temp device} {
+    set size [dict get $sizes $device]
+    if {[string match pfet* [dict get $size model]]} {
+        set kind mirror
+    } elseif {$device in {M1 M2 M3}} {
+        set kind stack
+    } else {
+        set kind pair
+    }
+    expr {[mismatch::capacitance $mismatch $kind $process $temp [dict get $levels $device]] * [area_of $size]}
+}
+
+# gm / I_D of a saturated device at inversion level i_f, in the ACM form from weak to strong inversion
+proc size::gm_over_id {n ut level} {
+    expr {2.0 / ($n * $ut * (1.0 + sqrt(1.0 + $level)))}
 }
 
 proc size::area_of {size} {
@@ -233,28 +256,17 @@ proc size::predict {acm spec limits counts corner} {
         set slope($name) [expr {1e6 * ([lindex $values end] - [lindex $values 0]) / ($mean * 125.0)}]
     }
 
-    # mismatch: the pair and the mirror ratios M7:M6 and M4:M6 through the core's sensitivities
-    set nfet [dict get $sizing mismatch [dict get $sizes M8 model]]
-    set pfet [dict get $sizing mismatch [dict get $sizes M6 model]]
     set pair [dict get $conditions pair]
-    set mirror [dict get $conditions mirror]
-    set level8 [expr {sqrt([dict get $point if8] * [dict get $point if9])}]
-    set sigma_pair [ratio_sigma $nfet [area_of [dict get $sizes M8]] [area_of [dict get $sizes M9]] \
-        [dict get $pair n] $ut $level8]
-    set level6 [expr {[dict get $point i8] / ([dict get $mirror isq] * [ratio [dict get $sizes M6]])}]
-    set sigma_67 [ratio_sigma $pfet [area_of [dict get $sizes M6]] [area_of [dict get $sizes M7]] \
-        [dict get $mirror n] $ut $level6]
-    set sigma_46 [ratio_sigma $pfet [area_of [dict get $sizes M4]] [area_of [dict get $sizes M6]] \
-        [dict get $mirror n] $ut $level6]
-    set step 0.01
-    set shifted_k [solve $conditions $counts $spec 1.0 [expr {exp($step)}]]
-    set shifted_4 [solve $conditions $counts $spec [expr {exp($step)}] 1.0]
-    set dv_k [expr {([dict get $shifted_k vref] - [dict get $point vref]) / $step}]
-    set dv_4 [expr {([dict get $shifted_4 vref] - [dict get $point vref]) / $step}]
-    set di_k [expr {log([dict get $shifted_k iref] / [dict get $point iref]) / $step}]
-    set di_4 [expr {log([dict get $shifted_4 iref] / [dict get $point iref]) / $step}]
-    set sigma_vref [expr {sqrt(pow($dv_k, 2) * (pow($sigma_pair, 2) + pow($sigma_67, 2)) + pow($dv_4 * $sigma_46, 2))}]
-    set sigma_lniref [expr {sqrt(pow($di_k, 2) * (pow($sigma_pair, 2) + pow($sigma_67, 2)) + pow($di_4 * $sigma_46, 2))}]
+
+    # mismatch of every device through the core's sensitivities
+    set coefficients {}
+    foreach model {nfet_01v8_lvt pfet_01v8_lvt} {
+        dict set coefficients $model [mismatch::coefficient [dict get $acm mismatch] $model]
+    }
+    set spread [mismatch $conditions $point $sizes [dict get [segment $spec] ratio] [dict get [unit $spec] ratio] \
+        $vdd $coefficients]
+    set sigma_vref [dict get $spread sigma_vref]
+    set sigma_lniref [dict get $spread sigma_lniref]
 
     set room [headroom $spec $conditions [solve $conditions $counts $spec \
         [expr {1.0 + $gmirror * ($low - $op_vdd)}] [expr {1.0 + $gmirror * ($low - $op_vdd)}] \
@@ -278,17 +290,100 @@ proc size::predict {acm spec limits counts corner} {
         x6 $mirror_drain x7 $mirror_drain x4 $mirror_drain x11 $mirror_drain sx $op_vdd \
         iout [gate_voltage $pair $ut [dict get $point iref] [expr {double([dict get $load w]) / [dict get $load l]}] 0.0]]
 
+    # slow time constant of the loop at the corner's supply, and t99 as ln 100 of them
+    set levels [dict create M1 [dict get $point if1] M2 [dict get $point if2] M3 [dict get $point if3] \
+        M8 [dict get $point if8] M9 [dict get $point if9]]
+    foreach {name current} [list M8C [dict get $point i8] MBN $ibias MBP $ibias \
+            M6 [dict get $point i8] M7 [dict get $point i9] M4 [dict get $point iref] M11 [dict get $point iref] \
+            M6C [dict get $point i8] M7C [dict get $point i9] M4C [dict get $point iref] M11C [dict get $point iref] \
+            MSP [expr {[dict get $point i8] * [ratio [dict get $sizes MSP]] / [ratio [dict get $sizes M6]]}]] {
+        set kind [expr {[string match pfet* [dict get $sizes $name model]] ? "mirror" : "pair"}]
+        dict set levels $name [expr {$current / ([dict get $conditions $kind isq] * [ratio [dict get $sizes $name]])}]
+    }
+    set capacitance [list size::gate_capacitance [dict get $acm mismatch] $sizes $levels $process $temp]
+    set loop [loop::time_constant $conditions $point $sizes $segment_ratio $unit_ratio $vdd \
+        [dict get $sizing load_capacitance] $capacitance $ibias]
+
     set vds2 [expr {[dict get $point vn1] - [dict get $point vn2]}]
     return [dict create process $process vdd $vdd temp $temp \
+        tau_us [expr {1e6 * [dict get $loop tau]}] t99_us [expr {log(100.0) * 1e6 * [dict get $loop tau]}] \
+        tau_loop_us [expr {1e6 * [dict get $loop tau_loop]}] tau_pc_us [expr {1e6 * [dict get $loop tau_pc]}] \
+        cpg [dict get $loop cpg] cng [dict get $loop cng] cvref [dict get $loop cvref] \
         iref [dict get $point iref] vref [dict get $point vref] vn1 [dict get $point vn1] vn2 [dict get $point vn2] \
         if1 [dict get $point if1] if2 [dict get $point if2] if3 [dict get $point if3] \
         if8 [dict get $point if8] if9 [dict get $point if9] is $specific \
         supply $supply vref_ls $vref_ls iref_ls $iref_ls \
         vref_tc $tc(vref) iref_tc $tc(iref) vref_slope $slope(vref) iref_slope $slope(iref) \
         sigma_vref [expr {100.0 * $sigma_vref / [dict get $point vref]}] sigma_lniref $sigma_lniref \
+        sigma_groups [dict get $spread groups] \
         gain [dict get $point gain] g1 [dict get $point g1] g2 [dict get $point g2] \
         q [expr {$vds2 / ([dict get $point vref] - [dict get $point vn2])}] \
         headroom [dict get $room headroom] vds8 [dict get $room vds8] nodes $nodes]
+}
+
+# What a V_T rise of one volt in each device does in the loop model: a V_T shift of a stack or
+# pair device, or d ln r per volt of the mirror ratios r4 = I4 / I6, r7 = I7 / I6 and
+# r11 = I11 / I6, because a higher |V_T| lowers a mirror's current by gm / I_D per volt. gm / I_D
+# takes n from the mirror's gm/ID fit, which is the weak-inversion slope itself, and the level
+# from the primary fit that the currents use; the primary fit's n lies 14 % to 30 % above it.
+proc size::mismatch_effects {conditions point sizes} {
+    set ut [dict get $conditions ut]
+    set mirror [dict get $conditions mirror]
+    set level [expr {[dict get $point i8] / ([dict get $mirror isq] * [ratio [dict get $sizes M6]])}]
+    set gm [gm_over_id [dict get $conditions mirror_gmid n] $ut $level]
+    return [dict create \
+        M1 {t1 1} M2 {t2 1} M3 {t3 1} M8 {t8 1} M9 {t9 1} \
+        M6 [list r4 $gm r7 $gm r11 $gm] M7 [list r7 [expr {-$gm}]] M4 [list r4 [expr {-$gm}]] \
+        M11 [list r11 [expr {-$gm}]]]
+}
+
+# Sigma of VREF (V) and of ln IREF at IOUT from every device's own V_T sigma, each device's
+# sensitivity taken from the loop model settled again with its V_T one millivolt up. Returns
+# the two sigmas and, per device group, its share of each.
+proc size::mismatch {conditions point sizes segment unit vdd coefficients} {
+    set step 1e-3
+    set groups {pair {M8 M9} mirror {M4 M6 M7} output {M11} stack {M1 M2 M3}}
+    set model [loop::model $conditions $point $sizes $segment $unit $vdd]
+    set base [loop::settle $model $point]
+    lassign [loop::outputs $model $base] vref iout
+    set total_v 0.0
+    set total_i 0.0
+    set shares {}
+    dict for {device effect} [mismatch_effects $conditions $point $sizes] {
+        set size [dict get $sizes $device]
+        set model_name [dict get $size model]
+        if {![dict exists $coefficients $model_name]} {
+            error "no mismatch coefficient of $model_name"
+        }
+        set sigma [vt_sigma [dict get $coefficients $model_name] $size]
+        set shifted $model
+        dict for {key value} $effect {
+            if {[string match t* $key]} {
+                dict set shifted $key [expr {$value * $step}]
+            } else {
+                dict set shifted $key [expr {[dict get $model $key] * exp($value * $step)}]
+            }
+        }
+        lassign [loop::outputs $shifted [loop::settle $shifted $point $base]] vref_shifted iout_shifted
+        set v [expr {pow(($vref_shifted - $vref) / $step * $sigma, 2)}]
+        set i [expr {pow(log($iout_shifted / $iout) / $step * $sigma, 2)}]
+        set total_v [expr {$total_v + $v}]
+        set total_i [expr {$total_i + $i}]
+        dict for {group members} $groups {
+            if {$device in $members} {
+                foreach figure {vref lniref} value [list $v $i] {
+                    set previous [expr {[dict exists $shares "$group $figure"] ? [dict get $shares "$group $figure"] : 0.0}]
+                    dict set shares "$group $figure" [expr {$previous + $value}]
+                }
+            }
+        }
+    }
+    set result {}
+    dict for {key value} $shares {
+        lassign $key group figure
+        dict set result $group $figure [expr {sqrt($value)}]
+    }
+    return [dict create sigma_vref [expr {sqrt($total_v)}] sigma_lniref [expr {sqrt($total_i)}] groups $result]
 }
 
 # Relative margins of the predicted rows; stretch rows and rows without a prediction are left out
@@ -349,14 +444,22 @@ proc size::worst {margins} {
 
 # One point of the sweep: counts, sizes, predictions at every corner, margins and the reasons
 # that make it infeasible
-proc size::candidate {acm spec limits k {counts ""}} {
+proc size::candidate {acm spec limits k {counts ""} {options {}}} {
     set sizing [dict get $spec sizing]
-    set result [dict create k $k reasons {}]
+    set result [dict create k $k reasons {} design {}]
     if {$counts eq ""} {
         lassign [counts $acm $spec $k] counts reason
         if {$counts eq ""} {
             dict lappend result reasons $reason
             return $result
+        }
+        # the pair scaled as a whole keeps K; the mirrors take their series count
+        if {[dict exists $options scale]} {
+            dict set counts a [expr {[dict get $counts a] * [dict get $options scale]}]
+            dict set counts b [expr {[dict get $counts b] * [dict get $options scale]}]
+        }
+        if {[dict exists $options m]} {
+            dict set counts m [dict get $options m]
         }
     }
     dict set result counts $counts
@@ -414,11 +517,44 @@ proc size::candidate {acm spec limits k {counts ""}} {
             dict lappend result reasons "row $key missed by [format %.1f [expr {-100 * $value}]] %"
         }
     }
+    dict set result design [design_misses $sizing $predictions]
+
     set q [dict get $predictions tt q]
     lassign [dict get $sizing q_range] q_low q_high
     dict set result q $q
     dict set result dissertation [expr {$q >= $q_low && $q <= $q_high}]
     return $result
+}
+
+# t99 of the slowest of the mismatch samples: the slow mode scales as 1 / IREF, and the lowest of
+# 40 samples sits about 2.25 sigma of ln IREF below the mean
+proc size::t99_mismatch {budgets prediction} {
+    expr {[dict get $prediction t99_us] * exp([dict get $budgets samples_z] * [dict get $prediction sigma_lniref])}
+}
+
+# Our own design budgets that a point misses: sigma of VREF at every corner, sigma of ln IREF
+# and the start-up of the slowest sample at the start-up corner
+proc size::design_misses {sizing predictions} {
+    set budgets [dict get $sizing budgets]
+    set misses {}
+    dict for {corner prediction} $predictions {
+        if {[dict get $prediction sigma_vref] > [dict get $budgets sigma_vref]} {
+            lappend misses [format "%s: sigma VREF %.2f %% above %g %%" $corner [dict get $prediction sigma_vref] [dict get $budgets sigma_vref]]
+        }
+    }
+    set corner [dict get $budgets startup_corner]
+    if {![dict exists $predictions $corner]} {
+        error "no prediction at the start-up corner $corner"
+    }
+    set prediction [dict get $predictions $corner]
+    if {[dict get $prediction sigma_lniref] > [dict get $budgets sigma_lniref]} {
+        lappend misses [format "%s: sigma ln IREF %.3f above %g" $corner [dict get $prediction sigma_lniref] [dict get $budgets sigma_lniref]]
+    }
+    set t99 [t99_mismatch $budgets $prediction]
+    if {$t99 > [dict get $budgets t99_us]} {
+        lappend misses [format "%s: t99 of the slowest sample %.0f us above %g us" $corner $t99 [dict get $budgets t99_us]]
+    }
+    return $misses
 }
 
 # end-point slope of VREF at tt from -40 C to 85 C in ppm/C, as the temp bench reads it

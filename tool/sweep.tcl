@@ -3,6 +3,33 @@
 namespace eval sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable order {M1 M2 M3 M8 M9 M8C M6 M7 M4 M11 M6C M7C M4C M11C MBN MBP MSI1 MSI2 MSP CS}
+    # devices whose mismatch the sweep simulates
+    variable matched {M1 M2 M3 M8 M9 M6 M7 M4 M11}
+}
+
+# instance names of one device after its series stack and parallel units are expanded
+proc sweep::instances {device sizes} {
+    global nets
+    lmap entry [expand [dict create $device [dict get $sizes $device]] $nets] {string tolower [lindex $entry 0]}
+}
+
+# Sigma of VREF (V) and of ln IREF from the simulated shift of each matched device, each device
+# with its own V_T sigma from its whole gate area
+proc sweep::simulated_sigma {values sizes coefficients} {
+    variable matched
+    lassign [dict get $values op] iref vref
+    set total_v 0.0
+    set total_i 0.0
+    foreach device $matched {
+        lassign [dict get $values shift_$device] shifted_iref shifted_vref
+        if {$shifted_iref <= 0 || $iref <= 0} {
+            error "no operating point with $device shifted"
+        }
+        set sigma [size::vt_sigma [dict get $coefficients [dict get $sizes $device model]] [dict get $sizes $device]]
+        set total_v [expr {$total_v + pow(($shifted_vref - $vref) / 1e-3 * $sigma, 2)}]
+        set total_i [expr {$total_i + pow(log($shifted_iref / $iref) / 1e-3 * $sigma, 2)}]
+    }
+    return [dict create sigma_vref [expr {100.0 * sqrt($total_v) / $vref}] sigma_lniref [expr {sqrt($total_i)}]]
 }
 
 proc sweep::points {spec} {
@@ -116,6 +143,28 @@ proc sweep::deck {spec limits models corner candidates} {
         lappend lines \
             "let olive_a = i(vmeas_$index)" "let olive_b = v(vref_$index)" "let olive_c = i(vsupply_$index)" \
             "echo olive op $index \$&olive_a \$&olive_b \$&olive_c"
+    }
+
+    # V_T of each device of every candidate one millivolt up, one op each, then back
+    variable matched
+    foreach device $matched {
+        foreach sign {+ -} {
+            foreach candidate $candidates {
+                lassign $candidate index sizes
+                foreach instance [instances $device $sizes] {
+                    set parameter "@m.x${instance}_$index.msky130_fd_pr__[dict get $sizes $device model]\[delvto\]"
+                    lappend lines "let olive_d = $parameter $sign 1e-3" "alter $parameter = \$&olive_d"
+                }
+            }
+            if {$sign eq "+"} {
+                lappend lines op
+                foreach index $indices {
+                    lappend lines "let olive_a = i(vmeas_$index)" "let olive_b = v(vref_$index)" \
+                        "echo olive shift_$device $index \$&olive_a \$&olive_b"
+                }
+                dict set kinds shift_$device 2
+            }
+        }
     }
     foreach sweep [sweeps $spec $limits $corner] {
         lassign $sweep name variable from to step
@@ -240,9 +289,6 @@ proc sweep::read_startup {path} {
     if {$found eq ""} {
         error "$path: no t99_us"
     }
-    if {$stopped && $found < 6000} {
-        error "$path: the run stopped early but gives t99 $found us"
-    }
     if {$count eq ""} {
         error "$path: no count of time points"
     }
@@ -314,11 +360,18 @@ proc sweep::simulate {spec limits models folder candidates jobs batch progress} 
     }
     set seconds [run::ngspice $runs $jobs [corner_progress $spec [llength $groups] "operating points and sweeps of every candidate" $progress]]
     lassign [dict get $spec sizing line_vdd] low middle high
+    set sizes {}
+    foreach candidate $candidates {
+        dict set sizes [lindex $candidate 0] [lindex $candidate 1]
+    }
     set results {}
     foreach deck $decks {
         lassign $deck name run_folder corner manifest
         dict for {index values} [read [file join $run_folder run.log] $manifest] {
-            if {[catch {figures $values [expr {$high - $low}]} figures]} {
+            if {[catch {
+                dict merge [figures $values [expr {$high - $low}]] \
+                    [simulated_sigma $values [dict get $sizes $index] [dict get $spec sizing coefficients]]
+            } figures]} {
                 dict set results $index $corner [dict create error $figures]
             } else {
                 dict set results $index $corner $figures
@@ -380,18 +433,19 @@ proc sweep::number {value} {
 
 proc sweep::table {path results} {
     set corners {tt ss_cold ff_hot}
-    set header {point refined_from k k_real k1 k2 k3 m8_units m9_units q dissertation_q area_um2}
+    set header {point refined_from k k_real k1 k2 k3 m8_units m9_units mirror_series q dissertation_q area_um2}
     foreach corner $corners {
-        foreach key {iref_na vref_v if1 if2 if3 if8 if9 supply_na vref_ls iref_ls vref_tc sigma_vref_pct headroom_mv} {
+        foreach key {iref_na vref_v if1 if2 if3 if8 if9 supply_na vref_ls iref_ls vref_tc sigma_vref_pct sigma_lniref tau_us t99_us headroom_mv} {
             lappend header ${corner}_$key
         }
     }
     foreach corner $corners {
-        foreach key {iref_na vref_v vref_tc iref_ls t99_us points} {
+        foreach key {iref_na vref_v vref_tc iref_ls sigma_vref_pct sigma_lniref t99_us points} {
             lappend header ${corner}_simulated_$key
         }
     }
-    lappend header predicted_margin predicted_worst simulated_margin simulated_worst feasible chosen reasons
+    lappend header predicted_margin predicted_worst simulated_margin simulated_worst simulated_t99_mismatch_us \
+        feasible chosen reasons design_misses simulated_design_misses
     set channel [open $path w]
     puts $channel [join $header ,]
     foreach result $results {
@@ -399,10 +453,11 @@ proc sweep::table {path results} {
             [number [dict get $result k]]]
         if {[dict exists $result counts]} {
             dict with result counts {
-                lappend row [number [dict get $result k_real]] $k1 $k2 $k3 $a $b
+                lappend row [number [dict get $result k_real]] $k1 $k2 $k3 $a $b \
+                    [expr {[dict exists $result counts m] ? [dict get $result counts m] : ""}]
             }
         } else {
-            lappend row {} {} {} {} {} {}
+            lappend row {} {} {} {} {} {} {}
         }
         foreach key {q dissertation area} {
             lappend row [expr {[dict exists $result $key] ? [number [dict get $result $key]] : ""}]
@@ -413,24 +468,28 @@ proc sweep::table {path results} {
                 dict with prediction {
                     lappend row [number [expr {$iref * 1e9}]] [number $vref] [number $if1] [number $if2] [number $if3] \
                         [number $if8] [number $if9] [number [expr {$supply * 1e9}]] [number $vref_ls] [number $iref_ls] \
-                        [number $vref_tc] [number $sigma_vref] [number [expr {$headroom * 1000}]]
+                        [number $vref_tc] [number $sigma_vref] [number $sigma_lniref] [number $tau_us] [number $t99_us] \
+                        [number [expr {$headroom * 1000}]]
                 }
             } else {
-                lappend row {*}[lrepeat 13 {}]
+                lappend row {*}[lrepeat 16 {}]
             }
         }
         foreach corner $corners {
-            foreach {key scale} {iref 1e9 vref 1 vref_tc 1 iref_ls 1 t99_us 1 points 1} {
+            foreach {key scale} {iref 1e9 vref 1 vref_tc 1 iref_ls 1 sigma_vref 1 sigma_lniref 1 t99_us 1 points 1} {
                 lappend row [expr {[dict exists $result simulated $corner $key]
                     ? [number [expr {[dict get $result simulated $corner $key] * $scale}]] : ""}]
             }
         }
-        foreach key {margin worst simulated_margin simulated_worst} {
+        foreach key {margin worst simulated_margin simulated_worst simulated_t99_mismatch} {
             lappend row [expr {[dict exists $result $key] ? [number [dict get $result $key]] : ""}]
         }
         lappend row [expr {[llength [dict get $result reasons]] == 0}] \
-            [expr {[dict exists $result chosen] && [dict get $result chosen]}] \
-            "\"[string map {\" '} [join [dict get $result reasons] {; }]]\""
+            [expr {[dict exists $result chosen] && [dict get $result chosen]}]
+        foreach key {reasons design simulated_design} {
+            set text [expr {[dict exists $result $key] ? [join [dict get $result $key] {; }] : ""}]
+            lappend row "\"[string map {\" '} $text]\""
+        }
         puts $channel [join $row ,]
     }
     close $channel
@@ -443,6 +502,11 @@ proc sweep::format_dict {value} {
         dict for {name item} $entry {
             if {$name in {is nodes}} {
                 lappend words $name "{[join [lmap {field amount} $item {list $field [number $amount]}]]}"
+            } elseif {$name eq "sigma_groups"} {
+                set groups [lmap {group shares} $item {
+                    list $group [join [lmap {field amount} $shares {list $field [number $amount]}]]
+                }]
+                lappend words $name "{[join $groups]}"
             } else {
                 lappend words $name [number $item]
             }
@@ -514,13 +578,23 @@ proc sweep::write_rst {path result} {
 
 # Candidates of every point, the feasible ones simulated; returns {results seconds}
 proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
+    set coefficients {}
+    foreach model {nfet_01v8_lvt pfet_01v8_lvt} {
+        dict set coefficients $model [mismatch::coefficient [dict get $acm mismatch] $model]
+    }
+    dict set spec sizing coefficients $coefficients
+
     set results {}
     set index 0
     foreach k [points $spec] {
-        set result [size::candidate $acm $spec $limits $k]
-        dict set result index $index
-        lappend results $result
-        incr index
+        foreach m [dict get $spec sizing mirror_series] {
+            foreach scale [dict get $spec sizing pair_scale] {
+                set result [size::candidate $acm $spec $limits $k {} [dict create m $m scale $scale]]
+                dict set result index $index
+                lappend results $result
+                incr index
+            }
+        }
     }
 
     # operating points and sweeps of every candidate that the predictions let through
@@ -548,27 +622,21 @@ proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
     }
     set results [simulate_dc $spec $limits $models $folder $jobs $batch $progress $results seconds]
 
-    # The start-up bench in rounds, best margin first: a candidate's margin can only fall when
-    # its start-up is added, so the rounds stop once no candidate left can beat the best one.
-    set rounds [expr {max(1, $jobs)}]
-    set best -Inf
-    while 1 {
-        set waiting [lsort -real -decreasing -index 1 [lmap result $results {
-            if {[llength [dict get $result reasons]] > 0 || [dict exists $result complete]
-                    || [dict get $result simulated_margin] <= $best} continue
-            list [dict get $result index] [dict get $result simulated_margin]
-        }]]
-        if {[llength $waiting] == 0} {
-            break
-        }
-        set chosen [lmap entry [lrange $waiting 0 [expr {$rounds - 1}]] {lindex $entry 0}]
-        set candidates [lmap candidate [feasible $results] {
-            if {[lindex $candidate 0] ni $chosen} continue
-            set candidate
-        }]
+    # The start-up bench on the best-ranked points only, because a start-up run costs as much as
+    # a whole batch of operating points
+    set ranked [lsort -integer -index 1 [lsort -real -index 2 [lmap result $results {
+        if {[llength [dict get $result reasons]] > 0 || ![dict exists $result simulated_sigma_vref]} continue
+        list [dict get $result index] [llength [dict get $result simulated_design]] [rank $result]
+    }]]]
+    set chosen [lmap entry [lrange $ranked 0 [expr {[dict get $spec sizing startup_candidates] - 1}]] {lindex $entry 0}]
+    set candidates [lmap candidate [feasible $results] {
+        if {[lindex $candidate 0] ni $chosen} continue
+        set candidate
+    }]
+    if {[llength $candidates] > 0} {
         lassign [simulate_startup $spec $limits $models $folder $candidates $jobs $progress] starts more
-        dict set seconds startup [expr {[dict get $seconds startup] + $more}]
-        dict incr seconds startup_runs [expr {[llength $candidates] * [llength [dict get $spec sizing corners]]}]
+        dict set seconds startup $more
+        dict set seconds startup_runs [expr {[llength $candidates] * [llength [dict get $spec sizing corners]]}]
         set results [lmap result $results {
             set index [dict get $result index]
             if {[dict exists $starts $index]} {
@@ -581,10 +649,7 @@ proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
                     }
                 }
                 dict set result complete 1
-                set result [score $result $limits]
-                if {[llength [dict get $result reasons]] == 0} {
-                    set best [expr {max($best, [dict get $result simulated_margin])}]
-                }
+                set result [score $result $limits [dict get $spec sizing budgets]]
             }
             set result
         }]
@@ -620,7 +685,7 @@ proc sweep::simulate_dc {spec limits models folder jobs batch progress results s
             }
             dict set result simulated $figures
             if {[llength [dict get $result reasons]] == 0} {
-                set result [score $result $limits]
+                set result [score $result $limits [dict get $spec sizing budgets]]
             }
         }
         set result
@@ -637,8 +702,9 @@ proc sweep::feasible {results} {
     return $candidates
 }
 
-# margins of the simulated figures; a missed row makes the point infeasible
-proc sweep::score {result limits} {
+# margins of the simulated figures, where a missed row makes the point infeasible, and the
+# design budgets that the simulation misses
+proc sweep::score {result limits budgets} {
     set margins [size::margins $limits [dict get $result simulated] [dict get $result area]]
     lassign [size::worst $margins] key margin
     dict set result simulated_margin $margin
@@ -646,10 +712,62 @@ proc sweep::score {result limits} {
     if {$margin < 0} {
         dict lappend result reasons "simulated: row $key missed"
     }
+    set misses {}
+    set worst 0.0
+    dict for {corner figures} [dict get $result simulated] {
+        set sigma [dict get $figures sigma_vref]
+        set worst [expr {max($worst, $sigma)}]
+        if {$sigma > [dict get $budgets sigma_vref]} {
+            lappend misses [format "%s: simulated sigma VREF %.2f %%" $corner $sigma]
+        }
+    }
+    dict set result simulated_sigma_vref $worst
+    set corner [dict get $budgets startup_corner]
+    set figures [dict get $result simulated $corner]
+    if {[dict get $figures sigma_lniref] > [dict get $budgets sigma_lniref]} {
+        lappend misses [format "%s: simulated sigma ln IREF %.3f" $corner [dict get $figures sigma_lniref]]
+    }
+    if {[dict exists $figures t99_us]} {
+        set t99 [size::t99_mismatch $budgets $figures]
+        dict set result simulated_t99_mismatch $t99
+        if {$t99 > [dict get $budgets t99_us]} {
+            lappend misses [format "%s: simulated t99 of the slowest sample %.0f us" $corner $t99]
+        }
+    }
+    dict set result simulated_design $misses
     return $result
 }
 
-# feasible point with the largest simulated worst-corner margin, or the nearest infeasible one
+# {class value} of a complete point, smaller is better
+proc sweep::preference {result} {
+    if {[llength [dict get $result simulated_design]] == 0} {
+        return [list 0 [expr {-[dict get $result simulated_margin]}]]
+    }
+    set misses [join [dict get $result simulated_design]]
+    if {![string match "*t99*" $misses]} {
+        return [list 1 [dict get $result simulated_sigma_vref]]
+    }
+    return [list 2 [dict get $result simulated_t99_mismatch]]
+}
+
+proc sweep::better {first second} {
+    lassign $first class value
+    lassign $second other_class other_value
+    expr {$class < $other_class || ($class == $other_class && $value < $other_value)}
+}
+
+# order of a simulated point before its start-up run: the largest margin among the points that
+# meet the design budgets, otherwise the least sigma of VREF
+proc sweep::rank {result} {
+    if {[llength [dict get $result simulated_design]] == 0} {
+        return [expr {-[dict get $result simulated_margin]}]
+    }
+    return [dict get $result simulated_sigma_vref]
+}
+
+# Among the points that meet every row: the largest margin of those that also meet the design
+# budgets, else the least sigma of VREF within the start-up budget, else the fastest start-up of
+# the slowest sample. The nearest infeasible point when none meets the rows.
 proc sweep::choose {results} {
     set best {}
     set nearest {}
@@ -659,7 +777,7 @@ proc sweep::choose {results} {
             if {![dict exists $result complete]} {
                 continue
             }
-            if {$best eq "" || [dict get $result simulated_margin] > [dict get $best simulated_margin]} {
+            if {$best eq "" || [better [preference $result] [preference $best]]} {
                 set best $result
             }
             continue

@@ -2,16 +2,16 @@
 # Each device: model, W and L of one segment in um, segments in series, units in parallel.
 
 set sizes {
-    M1   {model nfet_01v8_lvt w 0.5  l 10  series 12 parallel 1}
+    M1   {model nfet_01v8_lvt w 0.5  l 10  series 5 parallel 1}
     M2   {model nfet_01v8_lvt w 0.5  l 10  series 4 parallel 1}
-    M3   {model nfet_01v8_lvt w 0.5  l 10  series 1 parallel 1}
-    M8   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 15}
+    M3   {model nfet_01v8_lvt w 0.5  l 10  series 2 parallel 1}
+    M8   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 27}
     M9   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 6}
     M8C  {model nfet_01v8_lvt w 4    l 4   series 1 parallel 1}
-    M6   {model pfet_01v8_lvt w 0.5  l 20  series 2 parallel 1}
-    M7   {model pfet_01v8_lvt w 0.5  l 20  series 2 parallel 1}
-    M4   {model pfet_01v8_lvt w 0.5  l 20  series 2 parallel 1}
-    M11  {model pfet_01v8_lvt w 0.5  l 20  series 2 parallel 1}
+    M6   {model pfet_01v8_lvt w 0.5  l 20  series 4 parallel 1}
+    M7   {model pfet_01v8_lvt w 0.5  l 20  series 4 parallel 1}
+    M4   {model pfet_01v8_lvt w 0.5  l 20  series 4 parallel 1}
+    M11  {model pfet_01v8_lvt w 0.5  l 20  series 4 parallel 1}
     M6C  {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
     M7C  {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
     M4C  {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
@@ -26,9 +26,9 @@ set sizes {
 
 # predicted before simulation, at each corner's temperature; IREF and VREF at the op supply
 set predictions {
-    tt       {process tt vdd 1.2 temp 27 iref 2.37345e-09 vref 0.526268 vn1 0.0308721 vn2 0.00717227 if1 4.34264 if2 7.23773 if3 8.32339 if8 0.00926853 if9 0.0231713 is {M1 5.46545e-10 M2 1.63964e-09 M3 6.55854e-09 M8 2.56076e-07 M9 1.0243e-07} supply 1.00158e-08 vref_ls 0.122428 iref_ls 0.97942 vref_tc 27.9301 iref_tc 8066.56 vref_slope 2.09511 iref_slope 8066.56 sigma_vref 1.81212 sigma_lniref 0.143175 gain 3.56012 g1 1.66667 g2 1.91667 q 0.0456559 headroom 0.0624514 vds8 0.165911 nodes {vref 0.526268 n1 0.0308721 n2 0.00717227 ng 0.294273 pg 0.703689 d8 0.196818 pc 0.663689 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.376901}}
-    ss_cold  {process ss vdd 1 temp -40 iref 9.94171e-10 vref 0.54857 vn1 0.0239778 vn2 0.00556833 if1 4.32371 if2 7.20618 if3 8.28711 if8 0.00883387 if9 0.0220847 is {M1 2.29935e-10 M2 6.89804e-10 M3 2.75922e-09 M8 1.12541e-07 M9 4.50163e-08} supply 4.1953e-09 vref_ls 0.106545 iref_ls 1.13707 vref_tc 26.1797 iref_tc 8023.64 vref_slope 1.38951 iref_slope 8023.64 sigma_vref 1.89456 sigma_lniref 0.200319 gain 3.56012 g1 1.66667 g2 1.91667 q 0.0339032 headroom 0.0521194 vds8 0.132485 nodes {vref 0.54857 n1 0.0239778 n2 0.00556833 ng 0.363121 pg 0.525807 d8 0.156494 pc 0.485807 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.42744}}
-    ff_hot   {process ff vdd 1.8 temp 85 iref 3.73767e-09 vref 0.500641 vn1 0.0368401 vn2 0.00856068 if1 4.35308 if2 7.25513 if3 8.3434 if8 0.00973135 if9 0.0243284 is {M1 8.58628e-10 M2 2.57588e-09 M3 1.03035e-08 M8 3.84086e-07 M9 1.53634e-07} supply 1.57728e-08 vref_ls 0.148996 iref_ls 0.954594 vref_tc 30.0714 iref_tc 8106.87 vref_slope 2.90828 iref_slope 8106.87 sigma_vref 1.79997 sigma_lniref 0.11343 gain 3.56012 g1 1.66667 g2 1.91667 q 0.0574692 headroom 0.070636 vds8 0.194088 nodes {vref 0.500641 n1 0.0368401 n2 0.00856068 ng 0.229108 pg 0.871787 d8 0.23097 pc 0.831787 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.327721}}
+    tt       {process tt vdd 1.2 temp 27 tau_us 144.294 t99_us 664.499 tau_loop_us 144.294 tau_pc_us 7.12237 cpg 6.56465e-13 cng 8.68561e-13 cvref 1.29624e-12 iref 2.79752e-09 vref 0.524393 vn1 0.0575138 vn2 0.018611 if1 2.13273 if2 5.5451 if3 8.10438 if8 0.00606921 if9 0.0273114 is {M1 1.31171e-09 M2 1.63964e-09 M3 3.27927e-09 M8 4.60937e-07 M9 1.0243e-07} supply 1.21475e-08 vref_ls 0.0940967 iref_ls 0.764493 vref_tc 27.6553 iref_tc 8136.42 vref_slope 0.909659 iref_slope 8136.42 sigma_vref 1.72914 sigma_lniref 0.1394 sigma_groups {stack {vref 0.00422569 lniref 0.0640873} pair {vref 0.00468041 lniref 0.0699959} mirror {vref 0.0065159 lniref 0.100148} output {vref 0 lniref 0.0199048}} gain 2.49577 g1 2.6 g2 3.8 q 0.0769163 headroom 0.0300833 vds8 0.133543 nodes {vref 0.524393 n1 0.0575138 n2 0.018611 ng 0.314289 pg 0.631351 d8 0.191074 pc 0.591351 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.382786}}
+    ss_cold  {process ss vdd 1 temp -40 tau_us 203.983 t99_us 939.375 tau_loop_us 203.983 tau_pc_us 11.6043 cpg 4.84398e-13 cng 8.52629e-13 cvref 1.29346e-12 iref 1.16214e-09 vref 0.546654 vn1 0.0446392 vn2 0.0144203 if1 2.10592 if2 5.47539 if3 8.00249 if8 0.00573687 if9 0.0258159 is {M1 5.51843e-10 M2 6.89804e-10 M3 1.37961e-09 M8 2.02573e-07 M9 4.50163e-08} supply 5.04558e-09 vref_ls 0.0823442 iref_ls 0.893116 vref_tc 25.8465 iref_tc 8096.27 vref_slope 0.190515 iref_slope 8096.27 sigma_vref 2.05927 sigma_lniref 0.223577 sigma_groups {stack {vref 0.00426158 lniref 0.0832991} pair {vref 0.00472607 lniref 0.0907375} mirror {vref 0.00928573 lniref 0.183069} output {vref 0 lniref 0.0360644}} gain 2.49577 g1 2.6 g2 3.8 q 0.0567775 headroom 0.0268246 vds8 0.10719 nodes {vref 0.546654 n1 0.0446392 n2 0.0144203 ng 0.378465 pg 0.478413 d8 0.151844 pc 0.438413 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.43178}}
+    ff_hot   {process ff vdd 1.8 temp 85 tau_us 123.284 t99_us 567.744 tau_loop_us 123.284 tau_pc_us 6.18955 cpg 7.20161e-13 cng 8.73174e-13 cvref 1.29714e-12 iref 4.42543e-09 vref 0.498786 vn1 0.0686581 vn2 0.0222378 if1 2.14753 if2 5.58357 if3 8.16061 if8 0.0064011 if9 0.028805 is {M1 2.06071e-09 M2 2.57588e-09 M3 5.15177e-09 M8 6.91354e-07 M9 1.53634e-07} supply 1.92178e-08 vref_ls 0.114261 iref_ls 0.744427 vref_tc 29.6726 iref_tc 8173.71 vref_slope 1.61951 iref_slope 8173.71 sigma_vref 1.5904 sigma_lniref 0.101641 sigma_groups {stack {vref 0.00420745 lniref 0.0533918} pair {vref 0.00464933 lniref 0.0583078} mirror {vref 0.0048589 lniref 0.0626381} output {vref 0 lniref 0.0125279}} gain 2.49577 g1 2.6 g2 3.8 q 0.0974096 headroom 0.0321413 vds8 0.155593 nodes {vref 0.498786 n1 0.0686581 n2 0.0222378 ng 0.253178 pg 0.776571 d8 0.224273 pc 0.736571 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.334955}}
 }
 
-set choice {k 2.51282 k_real 2.5 margin 0.336125 worst {vref_line_sensitivity ff_hot}}
+set choice {k 4.5 k_real 4.5 margin 0.190895 worst {startup_time ss_cold}}

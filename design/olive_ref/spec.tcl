@@ -43,11 +43,11 @@ set spec {
     }
 
     sizing {
-        k {2 6 40}
+        k {2 8 25}
         corners {tt ss_cold ff_hot}
         iref_window {2e-9 3e-9}
         max_segments 40
-        max_units {M8 32 M9 8}
+        max_units {M8 48 M9 8}
         q_range {0.04 0.06}
         pair_levels {0 0.04}
         stack_levels {2 20}
@@ -56,8 +56,13 @@ set spec {
         op_vdd 1.2
         temp_step 5
         batch 8
-        startup_points 12000
+        startup_points 20000
+        startup_candidates 8
         load {w 1 l 20}
+        load_capacitance 1e-12
+        mirror_series {2 4 8}
+        pair_scale {1 2}
+        budgets {sigma_vref 1.3 sigma_lniref 0.10 startup_corner ss_cold t99_us 2000 samples_z 2.25}
         mirror_drop 0.25
         cascode_offset 0.04
 
@@ -66,8 +71,6 @@ set spec {
             pair   {device pair   fit gmid}
             mirror {device mirror fit primary}
         }
-
-        mismatch {nfet_01v8_lvt 5.46e-3 pfet_01v8_lvt 10.89e-3}
 
         area_factor 9.66
 

@@ -21,9 +21,11 @@ The first sizing was worked by hand in doc/first_sizing.rst. The sizing tool, ru
 | `extract` | `make acm` | ACM parameters of every device at every corner and temperature (doc/acm_extraction.rst, results in doc/acm_parameters.rst) |
 | `timing` | `make acm-timing` | the extraction once per corner against once per device and temperature |
 | `size --k K` | | one point of the K sweep, printed |
-| `sweep` | `make sweep` | 40 points of K, predicted, the feasible ones simulated, the best written as build/sweep/sizes.tcl (doc/sizing.rst); `make sizes` copies it to design/olive_ref/sizes.tcl |
+| `mismatch` | `make acm` | the kit's V_T mismatch coefficients from seeded samples, gate capacitance per area and the pair's source coefficient (build/acm/mismatch.tcl) |
+| `sweep` | `make sweep` | K from 2 to 8 with three mirror lengths and two pair sizes, predicted (with VREF sigma and the loop's slow time constant), the feasible ones simulated, the best written as build/sweep/sizes.tcl (doc/sizing.rst); `make sizes` copies it to design/olive_ref/sizes.tcl |
 | `sweep-timing` | `make sweep-timing` | the sweep's batched runs against one run per candidate and corner |
 | `agree` | `make agree` | the predictions in sizes.tcl against the op bench on the schematic netlist |
+| `mc --bench B --corner C --samples N` | `make mc` | seeded mismatch samples of a bench through `signoff sim`, with their statistics in build/mc/ |
 
 The design review table is doc/design_review.rst.
 
