@@ -42,14 +42,18 @@ signoff/olive_ref.toml``.
      - 2/20 mirrors give 2.7 % to 6 % sigma on VREF through the gain of the
        self-cascode.
      - high
-     - The sweep predicts the VREF sigma of every point from the kit's
-       coefficients (5.46 mV um and 10.89 mV um) for the pair and the mirror
-       ratios M7:M6 and M4:M6, through the core's own sensitivities
-       (build/sweep/table.csv). The chosen point predicts 1.8 % to 1.9 %,
-       against the 1.3 % that the trim absorbs. Not yet sized for it: the sweep
-       does not constrain the sigma so far.
-     - Not yet compared with a seeded mismatch run; that comparison and the
-       constraint come with the matching work (olive:trim, olive:mc_target).
+     - The earlier prediction left out the stack and took the kit's coefficient
+       as one for a pair of devices, and 40 samples of the K = 2.5 sizes on the
+       schematic gave 4.2 % at tt against its 1.8 %. The sweep now adds every
+       matched device through a loop model with the pair's source coefficient,
+       with coefficients measured from 400 kit samples a geometry (5.31 mV um
+       and 9.67 mV um), and also simulates each point's shifts. Lowering the
+       gain with K = 4.5 and four-segment mirrors took the extracted sigma to
+       1.32 % to 2.15 % over the five corners. The 1.3 % budget is not met
+       (R25).
+     - design_vref_sigma in the sign-off (40 samples, five corners); tests
+       sigma-vref-tt and sigma-vref-ss_cold against 40 samples on the
+       schematic; ``make mc`` on the extracted layout.
    * - R3
      - A binary width trim of M2 about code 8 cannot reach the spread and breaks
        the 40-segment rule.
@@ -67,10 +71,16 @@ signoff/olive_ref.toml``.
        1184 us (1 ms ramp), and a 2 mV kick on VREF decays with 301 us
        (126 us at tt), so t99 is about 4.2 slow time constants. On the
        extracted layout the sign-off gives 1485 us at ss_cold, the worst of the
-       five corners, against 2000 us.
+       five corners, against 2000 us. The resized block (K = 4.5, four-segment
+       mirrors, 0.66 pF on PG at tt) starts in 1899 us at fs_cold on the
+       extracted layout, and a kick on PG of the K = 2.5 sizes decays with the
+       same 150 us (tt) and 311 us (ss_cold) as the last decade of the start-up,
+       so PG and the loop gain, not VREF, set the slow mode. The sweep now
+       predicts that mode from the node capacitances (R26).
      - ``make review`` (startup bench and ``review/kick.sp`` at ss_cold);
        startup bench in the sign-off at all five corners; tests kick-rc and
-       kick-rc-slower hold the kick measurement to an RC of known time constant.
+       kick-rc-slower hold the kick measurement to an RC of known time constant;
+       tests tau-tt and tau-ss_cold against the last decade of a start-up.
    * - R5
      - A bit-reversal fault planted in the schematic writer only breaks LVS.
      - medium
@@ -273,12 +283,14 @@ signoff/olive_ref.toml``.
        a few nanoseconds. A chosen point with this behaviour would stall the
        sign-off.
      - medium
-     - The sweep runs the start-up bench on the candidates that meet the
-       other rows, best first, stops a run after 12000 time points and counts
-       it as not started; the runs that finish need 1350 to 9900 points. The cause in the
+     - The sweep runs the start-up bench on the eight best-ranked candidates
+       that meet the other rows, stops a run after 20000 time points (12000
+       before the mirrors grew) and counts it as not started, even when both
+       ramps were inside 1 % at the stop; three of the eight candidates of the
+       last sweep stopped at tt. The cause in the
        start-up circuit is not known and goes with the new start-up
        (olive:startup_leakage).
-     - Test startup-read-stopped on the reader.
+     - Tests startup-read-stopped and startup-read-stopped-early on the reader.
    * - R24
      - The layout placed M3 and M2 side by side under M1 and ended there when
        M3 and M2 were longer than M1. With M3 of one segment the VREF via to
@@ -291,4 +303,44 @@ signoff/olive_ref.toml``.
        capacitor keeps 1.4 um of metal3 spacing. DRC and LVS are clean on the
        sweep's point.
      - DRC and LVS in the sign-off.
-
+   * - R25
+     - Matching against start-up. No point of the sweep over K (2 to 8), mirror
+       length (2, 4, 8 segments) and pair size (one or two times) meets the
+       sigma budget and the start-up of the slowest sample together. Of the
+       points that ran the start-up, point 62 (chosen) has 2.48 % and 1618 us at
+       ss_cold, 175 has 2.29 % and 2176 us, and 194 has 1.99 % and 1947 us but
+       crawls at tt; the slowest sample needs 3100 us or more on every one. On
+       the extracted layout the chosen block gives 2.15 % at ss_cold and 4808 us
+       for the slowest of 80 start-up samples, with 54 over 2000 us.
+     - high
+     - Taken: a lower self-cascode gain through K = 4.5 (Q 7.7 %, outside the
+       dissertation's range) and four-segment mirrors, which halve the sigma of
+       the K = 2.5 sizes and keep every row of the specification. The mirrors
+       carry 9.3 mV of the predicted 11.3 mV at ss_cold and hold PG's
+       capacitance, so the front calls for mirrors set by strongly inverted,
+       source-degenerated devices with their gates on a rail, and a higher core
+       current. Not built yet; it changes the core and gets its own review first.
+     - design_vref_sigma and design_startup_mismatch, listed in signoff/pending
+       with these figures; the front in doc/sizing.rst from build/sweep/table.csv.
+   * - R26
+     - The predictions hold at tt but not at ss_cold: sigma of VREF 2.06 %
+       against 3.11 % (40 samples, schematic), sigma of ln IREF 0.224 against
+       0.366, slow time constant 204 us against 375 us. At tt they are 23 %,
+       23 % and 26 % low. On the K = 2.5 sizes the model's loop gain was 3.9
+       against 4.7 from an injection into NG, so the loop sits closer to unity
+       gain than the model says; the pair's source coefficient of 0.928 closed a
+       third of that gap.
+     - medium
+     - The sweep takes its choice from the simulated shifts and start-up runs,
+       not from the predictions, so the chosen block is judged by simulation.
+       The rest of the gap in the loop gain is not found yet.
+     - Tests sigma-*-ss_cold and tau-ss_cold, listed misses.
+   * - R27
+     - With eight-segment mirrors or a doubled pair, the VREF line sensitivity at
+       ff_hot misses 1 %/V on most points of the sweep (29 points), and with
+       four-segment mirrors it doubles (0.67 %/V to 1.36 %/V for K = 2.5). These
+       are the points with the lowest sigma.
+     - medium
+     - Not explained yet. The sweep rejects these points by simulation. The
+       chosen point gives 0.72 %/V at ff_hot on the extracted layout.
+     - VREF line sensitivity row in the sign-off; the sweep's line runs.

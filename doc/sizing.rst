@@ -3,9 +3,11 @@ Sizing of olive_ref by the tool
 
 The second step of the tool replaces the hand sizing of doc/first_sizing.rst.
 ``tclsh tool/olive.tcl sweep`` (``make sweep``) sizes the self-cascode core and the
-M8/M9 pair for 40 values of K from 2 to 6, predicts every point at tt, ss_cold and
-ff_hot from the ACM parameters of the extraction, simulates the points that the
-predictions let through, and writes the best one as build/sweep/sizes.tcl.
+M8/M9 pair for 25 values of K from 2 to 8, each with mirrors of two, four or eight
+segments and with the pair at one or two times its least size, predicts every point
+at tt, ss_cold and ff_hot from the ACM parameters of the extraction, simulates the
+points that the predictions let through, and writes the best one as
+build/sweep/sizes.tcl.
 ``make sizes`` copies it to design/olive_ref/sizes.tcl, which the schematic
 generator and the layout script read, and the sign-off holds the two equal.
 ``tclsh tool/olive.tcl size --k K`` prints one point.
@@ -13,7 +15,8 @@ generator and the layout script read, and the sign-off holds the two equal.
 The base conditions are in the ``sizing`` section of design/olive_ref/spec.tcl: the
 IREF window at tt (2 nA to 3 nA, the architecture's target), at most 40 segments a
 stack, N = M = 1, the supplies of the benches and the devices that the sweep does not
-size (the mirrors, the cascodes, the PC bias and the start-up). The limits come from
+size (the cascodes, the PC bias and the start-up). The mirrors keep their 0.5 um by
+20 um segment, and the sweep chooses how many are in series. The limits come from
 the specification table, signoff/olive_ref.limits.toml.
 
 How a point is sized
@@ -84,9 +87,10 @@ line sensitivities    the core solved at 1.0 V and 1.8 V, with the mirror ratios
 VREF and IREF TC      the core solved every 5 C from -40 C to 85 C, box method
 headroom              V_DS of M8 and of M8C above 4 U_T at 1.0 V, with PG one
                       V_SG6 below VDD and M8C's source one V_GS below VREF
-VREF sigma            the kit's mismatch coefficients for the pair and the mirror
-                      ratios M7:M6 and M4:M6, through the core's own dVREF/d ln K
-                      and dVREF/d ln r4 at 1 % steps
+VREF and ln IREF      every matched device's V_T sigma through the loop model,
+sigma                 see "Mismatch and the slow time constant"
+slow time constant    the slowest eigenvalue of the loop model with the gate
+and t99               capacitances on PG, NG and VREF, t99 = ln 100 of them
 area                  gate area times 9.66, the ratio of the first slice
 ====================  ===========================================================
 
@@ -94,8 +98,77 @@ A point is infeasible when no counts fit, when G2 is not above G1, when i_f1 to
 i_f3 leave the model's range of 2 to 20, when i_f8 or i_f9 exceed 0.04, when the
 headroom is negative, or when a predicted row is missed. The predicted rows are
 the supply current, the reference current, both line sensitivities, the VREF TC and
-the area. Q = V_DS2/(V_DS1 + V_DS2) is recorded for every point and flagged when
-it lies outside the dissertation's 4 % to 6 %.
+the area and, from the slow time constant, the start-up time. Q = V_DS2/(V_DS1 +
+V_DS2) is recorded for every point and flagged when it lies outside the
+dissertation's 4 % to 6 %.
+
+Mismatch and the slow time constant
+-----------------------------------
+
+Matching and start-up pull against each other. Gate area lowers the V_T spread of the
+pair and the mirrors, but it loads NG and PG, and the last percent of a start-up is
+the loop's own slow mode, which no start-up circuit shortens. The sweep therefore
+predicts both for every point and holds them to our own design budgets, which are in
+``budgets`` of spec.tcl:
+
+==============================  ========  =============================================
+Budget                          Limit     Why
+==============================  ========  =============================================
+sigma of VREF, every corner     1.3 %     what the sixteen trim codes can absorb
+sigma of ln IREF, ss_cold       0.10      the slowest of 40 samples must still start
+t99 of the slowest sample,      2000 us   t99 at the nominal point times
+ss_cold                                   exp(2.25 sigma ln IREF), because the slow
+                                          mode scales as 1/IREF
+==============================  ========  =============================================
+
+``tclsh tool/olive.tcl mismatch`` (part of ``make acm``) measures what the
+predictions need from the kit. The only mismatch of the kit's FETs is a V_T shift of
+sw_mm_vth0/sqrt(W L) per instance. 400 diode-connected copies of two geometries per
+device type at tt and 27 C give, from sigma(V_GS) times sqrt(W L):
+
+===============  ========  ==============  ==============  =======================
+Model            W/L (um)  A_VT (mV um)    Kit (mV um)     Ratio
+===============  ========  ==============  ==============  =======================
+nfet_01v8_lvt    0.5/10    5.43            5.456           0.995
+nfet_01v8_lvt    2/20      5.19            5.456           0.952
+pfet_01v8_lvt    0.5/20    9.63            10.89           0.884
+pfet_01v8_lvt    2/20      9.71            10.89           0.891
+===============  ========  ==============  ==============  =======================
+
+The PMOS V_GS moves only 0.91 of each copy's own V_T shift at 1 nA, so the
+measured coefficient of the PMOS sits 11 % under the kit's parameter, and the sweep
+uses the measured means (5.31 mV um and 9.67 mV um). The same run records the gate
+capacitance per area of the stack, pair and mirror devices at i_f = 0.01 to 10 at
+tt, ss and ff and the three temperatures (3.0 fF/um2 to 4.9 fF/um2 for the NMOS,
+2.0 fF/um2 to 4.1 fF/um2 for the PMOS at tt and 27 C), and the pair's source
+coefficient s = -U_T d ln I_D / d V_S at i_f = 0.01, which is 0.928 at tt and 27 C
+rather than the ideal 1.
+
+Both predictions come from a loop model (tool/loop.tcl) with three slow nodes (PG,
+NG and VREF). The stack is the core's ACM solve, the pair follows its source with s
+and its V_T falls with its own V_DS by the extracted Beta, M8's drain follows VREF
+through M8C, and the mirror outputs are M6's current times their ratios. N1 and N2
+are solved at every step because they settle fast against the gate nodes.
+
+The sigma of VREF and of ln IREF at IOUT adds up every matched device (M1, M2, M3,
+M8, M9, M6, M7, M4 and M11). Each device's V_T sigma is A_VT over the square root
+of its whole gate area, and its sensitivity is the change of the settled loop when
+its V_T rises by 1 mV. A stack or pair device shifts its own V_T in the model. A
+mirror device moves the ratios it takes part in by gm/I_D per volt, with n from the
+mirror's gm/ID fit, which is the weak-inversion slope itself, and the level from the
+primary fit. The slow time constant is the eigenvalue of C^-1 dI/dV nearest zero,
+with the gate capacitances of the devices on each node and the 1 pF load on VREF.
+PC is a separate pole of MBP's gm and is far faster (7 us at tt).
+
+A budget that a point misses does not make it infeasible, because no point of the
+present core meets all three (see "The front"). Every simulated point also gets a
+simulated sigma: each matched device of every candidate in the batch gets its V_T
+1 mV up with ``alter`` on delvto, one op per device, and the shifts are added with
+the same V_T sigmas. The start-up bench then runs on the eight best-ranked points,
+and the sweep chooses among the points that meet every row of the specification:
+the largest margin among those that meet all our budgets, else the least simulated
+sigma of VREF among those whose slowest sample starts within 2000 us, else the
+fastest start-up of the slowest sample.
 
 Simulation of the candidates
 ----------------------------
@@ -117,19 +190,16 @@ The predicted VREF slope misses the simulated one by a steady amount (design
 review R21), so after the first runs every simulated point gets one sibling: the
 same K and counts with the k3 whose predicted slope at tt differs from zero by the
 miss that the simulation showed. The siblings are predicted and simulated like the
-others. On the sweep below this took the simulated VREF TC at tt of the K = 2.4
+others. On the sweep of the previous sizes this took the simulated VREF TC at tt of the K = 2.4
 point (12/4/2) from 62 ppm/C to 15 ppm/C (12/4/3), and that of the K = 2.5 point
 (12/4/1) from 98 ppm/C to 12 ppm/C (12/4/3).
 
-The candidates that meet every row in these runs then run the specification's
-start-up bench (benches/startup.sp, both ramps), one run per candidate and corner.
-Adding the start-up can only lower a candidate's margin, so the runs go in
-rounds, best margin first, and stop once no candidate left can beat the best.
-At tt, five of the fifteen candidates of one sweep crawled through their 1 ms ramp
-near VDD = 0.4 V for over ten minutes. A start-up run therefore stops after 12000
-time points, and a stopped run counts as a missed start-up. The runs that finish
-need 1350 to 9900 points, the most at tt for the chosen point, so the limit has
-little room left.
+The eight best-ranked candidates that meet every row in these runs then run the
+specification's start-up bench (benches/startup.sp, both ramps), one run per
+candidate and corner. At tt, some candidates crawl through their 1 ms ramp near VDD
+= 0.4 V for over ten minutes (design review R23). A start-up run therefore stops
+after 20000 time points, and a stopped run counts as a missed start-up even when
+both ramps were inside 1 % at the stop, because nothing shows that they stay there.
 
 Each candidate is scored by its smallest relative margin over the rows at the
 three corners, and the one with the largest margin is written. The table of all 40
@@ -148,7 +218,7 @@ ss_cold came out 18 % to 31 % low there, and every candidate with i_f1 under 2
 came out 31 % to 91 % high. The ACM relation V(N1) - V(N2) = U_T ln(K I9/I8) and the
 gm/ID parameters of the stack hold only away from those regions, so the sweep now
 keeps the pair below i_f = 0.04 and the stack between i_f = 2 and 20 at all three
-corners. Inside that range the 42 candidates simulated by the sweep below miss by
+corners. Inside that range the 42 candidates simulated by the sweep of the previous sizes miss by
 +2 % to +24 % at tt, -17 % to +42 % at ss_cold and +1 % to +19 % at ff_hot. The
 largest misses are points with only two or three segments in M2, which the range
 does not yet exclude.
@@ -156,16 +226,18 @@ does not yet exclude.
 The chosen point
 ----------------
 
-``tclsh tool/olive.tcl sweep --jobs 8`` on this machine's eight cores (380 s, of which
-338 s went to the start-up runs) made 66 points: the 40 values of K and 26 siblings.
-22 were feasible. The predictions rejected 4 points for headroom, 8 for the model's
-range and 12 for the VREF TC. In simulation 11 missed the VREF TC, 2 the reference
-current at ss_cold, 1 the IREF line sensitivity at ss_cold, and 6 crawled in their
-start-up. K = 2.5 (M8 fifteen units, M9 six) with stacks of 12, 4 and 1 segments has
-the largest margin, 33.6 %, bound by the VREF line sensitivity at ff_hot. Its
-sibling with three segments in M3 follows with 32.2 %, bound by the start-up at
-ss_cold, and has a far lower VREF TC (12 ppm/C at tt against 98 ppm/C). The score
-counts only the smallest margin, so the sweep keeps the first; both meet every row.
+``make sizes`` ran the sweep on this machine's eight cores in 542 s, of which 371 s
+went to the start-up runs. It made 197 points, the 150 of K, mirror length and pair
+size and 47 siblings, and 74 were simulated. 25 met every row. The most common
+misses in simulation were the VREF TC (25 to 28 points a corner) and the VREF line
+sensitivity at ff_hot (29 points). The line sensitivity at ff_hot misses for most
+points with eight-segment mirrors or a doubled pair, so the lowest sigmas of the
+sweep are not reachable with these devices (design review R27). No point meets the
+design budgets. The sweep chose K = 4.5 (M8 27 units, M9 six), stacks of 5, 4 and 2
+segments and mirrors of four segments: the fastest start-up of the slowest sample
+among the points that meet every row. Its smallest margin is 19.1 %, on the start-up
+at ss_cold. Q is 7.7 %, outside the dissertation's range, because the lower gain
+that matching needs takes i_f1 down to 2.1 and G1 up to 2.6.
 
 ======  =============  ======  ======  ========  =====  =======
 Device  Model          W (um)  L (um)  Segments  Units  i_f
@@ -195,12 +267,63 @@ CS      cap_mim_m3_1   10      10      1         1      -
 The table is written by the sweep (build/sweep/sizes.rst), and the test
 sizing-doc-generated holds this copy to it. i_f is predicted at tt and 27 C.
 
-i_f1 is 4.3 against the first slice's 3.1 and G1 is 1.67, so the predicted gain of
-the self-cascode is 3.6 against 3.9. Q is 4.6 %, inside the dissertation's range.
-The predicted VREF sigma is 1.8 % to 1.9 %, against the 1.3 % that the trim can
-absorb. The sweep does not constrain it yet; the constraint and its check against a
-seeded mismatch run come with the matching work, and the prediction has not been
-compared with a mismatch run so far.
+The front
+---------
+
+The simulated points that ran the start-up show the contradiction. The sigma is the
+worst of the three corners from the simulated shifts, and the slowest sample's t99 is
+t99 at ss_cold times exp(2.25 sigma ln IREF):
+
+=====  ====  ========  =====  =====  ==========  ===========  =====================
+Point  K     Mirrors   M8:M9  sigma  sigma       t99 ss_cold  slowest sample
+                                     ln IREF     (us)         (us)
+=====  ====  ========  =====  =====  ==========  ===========  =====================
+62     4.5   4 x 20    27:6   2.48   0.288       1618         3097 (chosen)
+174    4.5   4 x 20    27:6   2.60   0.289       1688         3241 (k3 = 4)
+175    4.5   4 x 20    54:12  2.29   0.258       2176         3891
+194    5.75  4 x 20    46:8   1.99   0.220       1947         3198, crawls at tt
+185    5     4 x 20    50:10  1.98   0.220       2196         3606, crawls at tt
+=====  ====  ========  =====  =====  ==========  ===========  =====================
+
+The best point of each kind is therefore point 62 for the least sigma within the
+start-up row (2.48 % at ss_cold, 1618 us), and there is none within the sigma
+budget. Going from 2.5 % to 2.0 % costs 330 us to 580 us of start-up at ss_cold,
+and the slowest sample needs 3100 us at best. The
+predicted split of point 62 at ss_cold is 9.3 mV from the mirrors, 4.7 mV from the
+pair and 4.3 mV from the stack, of 11.3 mV, and 0.18 of the 0.22 sigma of ln IREF
+comes from the mirrors. The mirrors hold PG's capacitance and most of the sigma, so
+the front calls for mirrors whose ratio is set by strongly inverted, source-
+degenerated devices with their gates on a rail, which lower gm/I_D of the matched
+pair without loading PG (design review R25). That change is not built yet.
+
+Against the mismatch runs
+-------------------------
+
+``make check`` runs 40 seeded samples of the op bench on the schematic netlist at
+tt and ss_cold (``tclsh tool/olive.tcl mc``), and the tests sigma-* and tau-*
+(tests/matching.test) hold the predictions in sizes.tcl to them. The time constant
+is measured on the last decade of IREF's approach in a 10 us ramp
+(tests/cases/decay.sp), from its last fall below 10 % to its last fall below 1 %.
+
+======================  ==========  ============  ========  ======
+Figure                  Corner      Predicted     Measured  Error
+======================  ==========  ============  ========  ======
+sigma of VREF           tt          1.73 %        2.24 %    -23 %
+sigma of VREF           ss_cold     2.06 %        3.11 %    -34 %
+sigma of ln IREF        tt          0.139         0.181     -23 %
+sigma of ln IREF        ss_cold     0.224         0.366     -39 %
+slow time constant      tt          144 us        196 us    -26 %
+slow time constant      ss_cold     204 us        375 us    -46 %
+======================  ==========  ============  ========  ======
+
+The tt figures are inside the bands (25 % for the sigmas, 30 % for the time
+constant), and the ss_cold ones are listed misses (design review R26). The simulated
+shifts give 2.48 % at ss_cold, between the two, so part of the gap is the
+linearisation of a spread whose ln IREF has a sigma of 0.37. On the previous sizes
+(K = 2.5) the
+loop model's gain d ln IREF / d ln K was 3.9 against 4.7 from a 1 % injection into
+NG in simulation, and its slow time constant 107 us against 150 us from a kick on PG,
+so the model's loop is still too far from unity gain.
 
 Agreement with the operating point
 ----------------------------------
@@ -216,17 +339,17 @@ simulated, from ``make agree`` on the committed sizes:
 =========  ============================  ============================  ============================
 Figure     tt                            ss_cold                       ff_hot
 =========  ============================  ============================  ============================
-IREF (nA)  2.373 / 2.302 (+3.1 %)        0.994 / 1.123 (-11.5 %)       3.738 / 3.578 (+4.5 %)
-VREF (V)   0.5263 / 0.5277 (-0.3 %)      0.5486 / 0.5531 (-0.8 %)      0.5006 / 0.5049 (-0.8 %)
-i_f1       4.34 / 4.21 (+3.2 %)          4.32 / 4.88 (-11.5 %)         4.35 / 4.16 (+4.6 %)
-i_f2       7.24 / 7.01 (+3.2 %)          7.21 / 8.13 (-11.4 %)         7.26 / 6.92 (+4.8 %)
-i_f3       8.32 / 8.06 (+3.3 %)          8.29 / 9.35 (-11.4 %)         8.34 / 7.96 (+4.8 %)
-i_f8       0.00927 / 0.00896 (+3.5 %)    0.00883 / 0.00995 (-11.2 %)   0.00973 / 0.00924 (+5.3 %)
-i_f9       0.0232 / 0.0225 (+3.1 %)      0.0221 / 0.0249 (-11.4 %)     0.0243 / 0.0233 (+4.4 %)
+IREF (nA)  2.798 / 2.544 (+10.0 %)       1.162 / 1.191 (-2.4 %)        4.425 / 3.936 (+12.4 %)
+VREF (V)   0.5244 / 0.5215 (+0.5 %)      0.5467 / 0.5468 (-0.0 %)      0.4988 / 0.4966 (+0.4 %)
+i_f1       2.133 / 1.938 (+10.1 %)       2.106 / 2.158 (-2.4 %)        2.148 / 1.906 (+12.7 %)
+i_f2       5.545 / 5.031 (+10.2 %)       5.475 / 5.598 (-2.2 %)        5.584 / 4.944 (+12.9 %)
+i_f3       8.104 / 7.353 (+10.2 %)       8.002 / 8.181 (-2.2 %)        8.161 / 7.228 (+12.9 %)
+i_f8       0.00607 / 0.00549 (+10.5 %)   0.00574 / 0.00585 (-1.9 %)    0.00640 / 0.00564 (+13.4 %)
+i_f9       0.0273 / 0.0248 (+10.0 %)     0.0258 / 0.0264 (-2.3 %)      0.0288 / 0.0256 (+12.3 %)
 =========  ============================  ============================  ============================
 
-Every figure is within the specification's 20 %; the worst is IREF at ss_cold,
-11.5 % low. The tests agree-CORNER-FIGURE (tests/agreement.test) fail at 20.5 %
+Every figure is within the specification's 20 %; the worst is i_f8 at ff_hot,
+13.4 % high. The tests agree-CORNER-FIGURE (tests/agreement.test) fail at 20.5 %
 either way.
 
 Line and temperature at tt
@@ -239,16 +362,17 @@ a ratio outside 0.5 to 2:
 ==========================  =========  =========  =====
 Figure at tt                Predicted  Simulated  Ratio
 ==========================  =========  =========  =====
-VREF line (%/V)             0.122      0.449      0.27
-IREF line (%/V)             0.979      3.54       0.28
-VREF TC, box (ppm/C)        27.9       97.4       0.29
-IREF TC, box (ppm/C)        8070       6410       1.26
-VREF end-point slope        +2.1       -97.4      -0.02
-IREF end-point slope        +8070      +6410      1.26
+VREF line (%/V)             0.094      0.413      0.23
+IREF line (%/V)             0.76       3.39       0.23
+VREF TC, box (ppm/C)        27.7       109        0.25
+IREF TC, box (ppm/C)        8140       6710       1.21
+VREF end-point slope        +0.9       -109       -0.01
+IREF end-point slope        +8140      +6710      1.21
 ==========================  =========  =========  =====
 
 Four of the six miss and are listed in signoff/pending (design review R20 and R21).
-The line sensitivities come out at a quarter to a half of the simulated ones. On
+The line sensitivities come out at about a quarter of the simulated ones, even with
+the pair's source coefficient in the model. On
 the first slice at tt, V(N1) - V(N2) moved 0.10 mV from 1.0 V to 1.8 V, while M8's
 drain conductance and the mirror ratio explain about 0.06 mV. A run of the M8 and
 M9 units alone at the core's node voltages showed the rest: I9/I8 moved 0.12 % while
@@ -259,7 +383,7 @@ the injector leaks far less, so part of the gap is still unexplained. The VREF
 slope misses by a steady -30 uV/K to -50 uV/K: the extracted V_T0 falls more slowly
 with temperature than the VREF of the core does. The siblings of the sweep correct
 k3 for it by simulation, but the chosen point is not one of them, and its VREF TC
-on the extracted layout is 101 ppm/C at sf_hot against 41 ppm/C (ff_hot) for the
+on the extracted layout is 110 ppm/C at sf_hot against 41 ppm/C (ff_hot) for the
 first slice. It still meets the specification's 150 ppm/C.
 
 The fault of the sizing
@@ -267,9 +391,9 @@ The fault of the sizing
 
 tests/faults/scm_lower_length_doubled.patch doubles the segment length of M2 in
 sizes.tcl. The sign-off applies it to a copy, rebuilds the schematic, the netlist
-and the layout, and the reference current falls to 0.048 nA to 0.30 nA at the five
+and the layout, and the reference current falls to 0.053 nA to 0.28 nA at the five
 corners, so the fault is caught (``signoff run signoff/olive_ref.toml``, check
-faults). With K = 2.5 and G1 = 1.67, doubling L2 takes G1 to 2.33, just below K,
+faults). With K = 4.5 and G1 = 2.6, doubling L2 takes G1 to 4.2, just below K,
 where the loop has almost no current left. The patch names the committed sizes
 line for line, so it has to be made again whenever the sweep chooses other sizes.
 
@@ -278,8 +402,10 @@ Run time
 
 ``make sweep-timing`` runs the same sweep twice, with the batches and with one
 ngspice run per candidate and corner (the naive flow), at most eight runs at a time
-on this machine's eight cores. Both simulated the same 42 candidates, the first
-points and their siblings:
+on this machine's eight cores. The figures below are from the sweep of the previous
+sizes, K alone from 2 to 6, before the mirror lengths, the pair sizes and the
+simulated shifts were added; it has not been run again since. Both modes simulated
+the same 42 candidates, the first points and their siblings:
 
 =======  ==========================================  ==========================  =======
 Mode     Operating points and sweeps                 Start-up bench              Total
@@ -299,19 +425,25 @@ On the extracted layout
 
 ``signoff run signoff/olive_ref.toml`` on the sweep's sizes, worst corner of each row:
 
-===========================  ==============  ==========  ==========================
-Row                          Worst           Corner      First slice (worst, corner)
-===========================  ==============  ==========  ==========================
-supply current               15.24 nA        ff_hot      21.07 nA, ff_hot
-reference current            1.131 nA        ss_cold     1.195 nA, ss_cold
-VREF line sensitivity        0.650 %/V       ff_hot      0.515 %/V, ss_cold
-IREF line sensitivity        6.59 %/V        fs_cold     5.77 %/V, ss_cold
-VREF TC                      100.6 ppm/C     sf_hot      41.0 ppm/C, ff_hot
-start-up time                1496 us         ss_cold     1485 us, ss_cold
-area                         7910 um2        -           3764 um2
-===========================  ==============  ==========  ==========================
+===========================  ==============  ==========  ===============================
+Row                          Worst           Corner      Previous sizes (worst, corner)
+===========================  ==============  ==========  ===============================
+supply current               17.26 nA        ff_hot      15.24 nA, ff_hot
+reference current            1.202 nA        ss_cold     1.131 nA, ss_cold
+VREF line sensitivity        0.720 %/V       ff_hot      0.650 %/V, ff_hot
+IREF line sensitivity        5.78 %/V        fs_cold     6.59 %/V, fs_cold
+VREF TC                      109.7 ppm/C     sf_hot      100.6 ppm/C, sf_hot
+start-up time                1899 us         fs_cold     1496 us, ss_cold
+area                         11622 um2       -           7910 um2
+design_vref_sigma            2.15 %          ss_cold     not run (4.2 % at tt on the
+                                                         schematic, 40 samples)
+design_startup_mismatch      4808 us         ss_cold     not run
+===========================  ==============  ==========  ===============================
 
-DRC and LVS are clean. The predicted area, 4992 um2, is 37 % below the layout's. The
-NMOS rows grow with the 12-segment M1 and the fifteen M8 units, and N1 now runs in
-metal3 over the N2 line, because the six M9 units reach past the end of M2
-(design review R24).
+Every row of the specification is still met, with the start-up at fs_cold 5 % inside
+its limit. DRC and LVS are clean. Our two rows are not met and are listed with these
+figures in signoff/pending. The sigma of VREF is 1.32 % to 2.15 % over the five
+corners, and 54 of the 80 start-up samples at ss_cold and fs_cold take longer than
+2000 us. The layout needed one change: with M3 and M2 together longer than M1, the
+check that M2 ends under M1's N1 contact compared two equal coordinates and failed on
+rounding, and it now allows 1 nm.

@@ -343,15 +343,7 @@ proc agree::fail {path number message} {
 proc agree::output {path corner temp} {
     variable supplies
     variable temps
-    if {![file readable $path]} {
-        error "$path: no ngspice output"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
+    set lines [parse::lines $path output]
 
     set expected [figure_names]
     set figures {}

@@ -111,15 +111,7 @@ proc mc::note {line} {
 # Reads one sample's run.log into a dict of figure -> value. Every line must be known, and the deck
 # title and the analysis temperature must be those of the corner ({process P vdd V temp T}).
 proc mc::log {path corner} {
-    if {![file readable $path]} {
-        error "$path: no ngspice log"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
+    set lines [parse::lines $path log]
 
     set figures [dict create]
     set title 0

@@ -352,16 +352,7 @@ proc mismatch::capacitance_manifest {spec} {
 
 # readers of ngspice output
 proc mismatch::lines {path} {
-    if {![file readable $path]} {
-        error "$path: no ngspice output"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
-    return $lines
+    parse::lines $path output
 }
 
 # Returns the analysis temperature of ngspice's own lines of an op, "" for the others. The gmin

@@ -2,6 +2,20 @@
 
 namespace eval parse {}
 
+# the lines of an ngspice output file without its final newline; what names the file in the error
+proc parse::lines {path what} {
+    if {![file readable $path]} {
+        error "$path: no ngspice $what"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    if {[lindex $lines end] eq ""} {
+        set lines [lrange $lines 0 end-1]
+    }
+    return $lines
+}
+
 proc parse::fail {path number message} {
     error "$path:$number: $message"
 }
@@ -30,15 +44,7 @@ proc parse::number {path number text} {
 # order) and returns {temp {key {x y}}}. Every line must be known; ngspice's own lines are checked
 # against the section they fall in, so that a temperature that was not applied fails too.
 proc parse::output {path corner manifest} {
-    if {![file readable $path]} {
-        error "$path: no ngspice output"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-    if {[lindex $lines end] eq ""} {
-        set lines [lrange $lines 0 end-1]
-    }
+    set lines [lines $path output]
 
     set data {}
     set state start
