@@ -63,10 +63,13 @@ MC_SCHEMATIC := $(BUILD)/mc/op-tt-schematic.tcl $(BUILD)/mc/op-ss_cold-schematic
 $(BUILD)/mc/op-%-schematic.tcl: $(NETLIST) signoff/olive_ref.toml
 	tclsh tool/olive.tcl mc --bench op --corner $* --samples 40 --netlist schematic
 
-# seeded mismatch samples of the operating point on the extracted layout, one corner after the other
-mc: $(EXTRACTED)
-	tclsh tool/olive.tcl mc --bench op --corner tt --samples 40 --netlist extracted
-	tclsh tool/olive.tcl mc --bench op --corner ss_cold --samples 40 --netlist extracted
+# the same on the extracted layout, which the sign-off's rows judge
+MC_EXTRACTED := $(BUILD)/mc/op-tt-extracted.tcl $(BUILD)/mc/op-ss_cold-extracted.tcl
+
+$(BUILD)/mc/op-%-extracted.tcl: $(EXTRACTED) signoff/olive_ref.toml
+	tclsh tool/olive.tcl mc --bench op --corner $* --samples 40 --netlist extracted
+
+mc: $(MC_EXTRACTED)
 
 schematic: $(SCHEMATIC)
 netlist: $(NETLIST)
@@ -96,11 +99,11 @@ $(EXTRACTED): $(NETLIST) $(LAYOUT)
 	signoff extract signoff/olive_ref.toml olive_ref
 	test -s $@
 
-test: $(ACM) $(MISMATCH) $(SWEEP) $(SCHEMATIC) $(NETLIST) $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC)
+test: $(ACM) $(MISMATCH) $(SWEEP) $(SCHEMATIC) $(NETLIST) $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED)
 	tclsh tests/all.tcl
 
 # the sign-off runs even when a test fails, and either one fails the target
-check: all $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC)
+check: all $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED)
 	tclsh tests/all.tcl; tests=$$?; \
 	signoff run signoff/olive_ref.toml; signoff=$$?; \
 	test $$tests -eq 0 && test $$signoff -eq 0

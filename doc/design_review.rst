@@ -52,8 +52,8 @@ signoff/olive_ref.toml``.
        1.32 % to 2.15 % over the five corners. The 1.3 % budget is not met
        (R25).
      - design_vref_sigma in the sign-off (40 samples, five corners); tests
-       sigma-vref-tt and sigma-vref-ss_cold against 40 samples on the
-       schematic; ``make mc`` on the extracted layout.
+       sigma-vref-* against 40 samples on the schematic and on the extracted
+       layout (``make mc``).
    * - R3
      - A binary width trim of M2 about code 8 cannot reach the spread and breaks
        the 40-segment rule.
@@ -323,10 +323,12 @@ signoff/olive_ref.toml``.
      - design_vref_sigma and design_startup_mismatch, listed in signoff/pending
        with these figures; the front in doc/sizing.rst from build/sweep/table.csv.
    * - R26
-     - The predictions hold at tt but not at ss_cold: sigma of VREF 2.06 %
-       against 3.11 % (40 samples, schematic), sigma of ln IREF 0.224 against
-       0.366, slow time constant 204 us against 375 us. At tt they are 23 %,
-       23 % and 26 % low. On the K = 2.5 sizes the model's loop gain was 3.9
+     - The predictions hold at tt but not at ss_cold on the schematic: sigma
+       of VREF 2.06 % against 3.11 % (40 samples), sigma of ln IREF 0.224
+       against 0.366, slow time constant 204 us against 375 us. At tt they are
+       23 %, 23 % and 26 % low. 40 samples of the extracted layout give 2.15 %
+       and 0.256 at ss_cold, inside 25 % of the prediction, so the sigma gap is
+       partly the width of a 40-sample estimate. On the K = 2.5 sizes the model's loop gain was 3.9
        against 4.7 from an injection into NG, so the loop sits closer to unity
        gain than the model says; the pair's source coefficient of 0.928 closed a
        third of that gap.
@@ -334,7 +336,7 @@ signoff/olive_ref.toml``.
      - The sweep takes its choice from the simulated shifts and start-up runs,
        not from the predictions, so the chosen block is judged by simulation.
        The rest of the gap in the loop gain is not found yet.
-     - Tests sigma-*-ss_cold and tau-ss_cold, listed misses.
+     - Tests sigma-*-ss_cold and tau-ss_cold, listed misses; sigma-*-extracted.
    * - R27
      - With eight-segment mirrors or a doubled pair, the VREF line sensitivity at
        ff_hot misses 1 %/V on most points of the sweep (29 points), and with

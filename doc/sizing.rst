@@ -299,27 +299,32 @@ pair without loading PG (design review R25). That change is not built yet.
 Against the mismatch runs
 -------------------------
 
-``make check`` runs 40 seeded samples of the op bench on the schematic netlist at
-tt and ss_cold (``tclsh tool/olive.tcl mc``), and the tests sigma-* and tau-*
-(tests/matching.test) hold the predictions in sizes.tcl to them. The time constant
+``make check`` runs 40 seeded samples of the op bench on the schematic netlist and
+on the extracted layout at tt and ss_cold (``tclsh tool/olive.tcl mc``), and the
+tests sigma-* and tau-* (tests/matching.test) hold the predictions in sizes.tcl to
+them. The time constant
 is measured on the last decade of IREF's approach in a 10 us ramp
 (tests/cases/decay.sp), from its last fall below 10 % to its last fall below 1 %.
 
-======================  ==========  ============  ========  ======
-Figure                  Corner      Predicted     Measured  Error
-======================  ==========  ============  ========  ======
-sigma of VREF           tt          1.73 %        2.24 %    -23 %
-sigma of VREF           ss_cold     2.06 %        3.11 %    -34 %
-sigma of ln IREF        tt          0.139         0.181     -23 %
-sigma of ln IREF        ss_cold     0.224         0.366     -39 %
-slow time constant      tt          144 us        196 us    -26 %
-slow time constant      ss_cold     204 us        375 us    -46 %
-======================  ==========  ============  ========  ======
+==================  ========  =========  ===================  ===================
+Figure              Corner    Predicted  Schematic (error)    Extracted (error)
+==================  ========  =========  ===================  ===================
+sigma of VREF       tt        1.73 %     2.24 % (-23 %)       1.56 % (+11 %)
+sigma of VREF       ss_cold   2.06 %     3.11 % (-34 %)       2.15 % (-4 %)
+sigma of ln IREF    tt        0.139      0.181 (-23 %)        0.128 (+9 %)
+sigma of ln IREF    ss_cold   0.224      0.366 (-39 %)        0.256 (-13 %)
+slow time constant  tt        144 us     196 us (-26 %)       not run
+slow time constant  ss_cold   204 us     375 us (-46 %)       not run
+==================  ========  =========  ===================  ===================
 
-The tt figures are inside the bands (25 % for the sigmas, 30 % for the time
-constant), and the ss_cold ones are listed misses (design review R26). The simulated
-shifts give 2.48 % at ss_cold, between the two, so part of the gap is the
-linearisation of a spread whose ln IREF has a sigma of 0.37. On the previous sizes
+The bands are 25 % for the sigmas and 30 % for the time constant. All four sigmas
+of the extracted layout and the tt figures of the schematic are inside, and the
+ss_cold figures of the schematic are listed misses (design review R26). The two
+netlists hold the same 72 devices and the same seeds, but the seeds fall on the
+devices in netlist order, so the two runs are different draws of 40 samples. That
+they differ by a third at both corners says how wide a 40-sample estimate is here,
+and the corners share their draws, so the second corner is not a second witness.
+The simulated shifts give 2.48 % at ss_cold, between the two runs. On the previous sizes
 (K = 2.5) the
 loop model's gain d ln IREF / d ln K was 3.9 against 4.7 from a 1 % injection into
 NG in simulation, and its slow time constant 107 us against 150 us from a kick on PG,

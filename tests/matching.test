@@ -20,9 +20,9 @@ proc matching_prediction {corner key} {
     dict get $predictions $corner $key
 }
 
-# a figure statistic of the 40-sample op run of make's MC_SCHEMATIC
-proc matching_measured {corner figure statistic} {
-    set path [file join $::root build mc op-$corner-schematic.tcl]
+# a figure statistic of the 40-sample op run of make's MC_SCHEMATIC or MC_EXTRACTED
+proc matching_measured {corner figure statistic {netlist schematic}} {
+    set path [file join $::root build mc op-$corner-$netlist.tcl]
     if {![file readable $path]} {
         error "no mismatch run $path"
     }
@@ -99,6 +99,15 @@ foreach corner {tt ss_cold} {
 
     test sigma-lniref-$corner "predicted sigma of ln IREF at $corner against 40 samples" -body {
         matching_within [matching_prediction $corner sigma_lniref] [matching_measured $corner iref_na sigma_ln] 0.25
+    } -match regexp -result {^[-+][0-9.]+$}
+
+    test sigma-vref-$corner-extracted "predicted sigma of VREF at $corner against 40 samples of the extracted layout" -body {
+        matching_within [expr {[matching_prediction $corner sigma_vref] / 100.0}] \
+            [matching_measured $corner vref_v sigma/mean extracted] 0.25
+    } -match regexp -result {^[-+][0-9.]+$}
+
+    test sigma-lniref-$corner-extracted "predicted sigma of ln IREF at $corner against 40 samples of the extracted layout" -body {
+        matching_within [matching_prediction $corner sigma_lniref] [matching_measured $corner iref_na sigma_ln extracted] 0.25
     } -match regexp -result {^[-+][0-9.]+$}
 }
 

@@ -264,6 +264,10 @@ test missed-rows-only {exit 1 with a missed row and the closing line is a result
     mc::missed_rows 1 "row design_vref_sigma, missed on the schematic: 0.022 (at most 0.013) at tt\nNot a sign-off. Schematic of olive_ref"
 } -result 1
 
+test missed-rows-extracted {the extracted netlist's form of a missed row counts too} -body {
+    mc::missed_rows 1 "row design_vref_sigma, missed: 0.0156 (at most 0.013) at tt\nNot a sign-off. Extracted netlists"
+} -result 1
+
 test missed-rows-other-codes {exit 2, or exit 1 without a missed row or without the closing line, is a failure} -body {
     list [mc::missed_rows 2 "row a, missed on the schematic: 1\nNot a sign-off. x"] \
         [mc::missed_rows 1 "row a, met on the schematic: 1\nNot a sign-off. x"] \

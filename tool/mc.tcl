@@ -237,9 +237,9 @@ proc mc::write {path result} {
 # Runs signoff sim for count samples into BUILD/mc/BENCH-CORNER-NETLIST and writes the statistics
 # next to it as BENCH-CORNER-NETLIST.tcl. Returns the result dict.
 # an exit of signoff sim that only reports missed rows: code 1, at least one "row ..., missed"
-# line and the closing "Not a sign-off." line
+# line (with "on the schematic" or not) and the closing "Not a sign-off." line
 proc mc::missed_rows {code output} {
-    expr {$code == 1 && [regexp -line {^row \S+, missed on } $output] && [regexp -line {^Not a sign-off\.} $output]}
+    expr {$code == 1 && [regexp -line {^row \S+, missed[ :]} $output] && [regexp -line {^Not a sign-off\.} $output]}
 }
 
 proc mc::run {limits build jobs bench corner count netlist} {
