@@ -343,6 +343,39 @@ signoff/olive_ref.toml``.
        four-segment mirrors it doubles (0.67 %/V to 1.36 %/V for K = 2.5). These
        are the points with the lowest sigma.
      - medium
-     - Not explained yet. The sweep rejects these points by simulation. The
-       chosen point gives 0.72 %/V at ff_hot on the extracted layout.
+     - Found in the review of the resize (R28): the mirrors sit at about
+       180 mV of V_SD, near their saturation edge, and from 1.0 V to 1.8 V the
+       sources of M7C and M4C rise 16 mV against 11 mV for M6C, whose drain is
+       PG. I7/I6 and I4/I6 rise 0.62 % and 0.88 %. Ideal PMOS cascodes take the
+       chosen point from 0.72 %/V to 0.13 %/V at ff_hot, two-segment mirrors to
+       0.34 %/V, an ideal M8C only to 0.59 %/V. The sweep rejects the points
+       that miss by simulation; the chosen point gives 0.72 %/V on the
+       extracted layout. The line prediction (R20) leaves this conductance out
+       near the saturation edge, which is a likely part of its factor of four.
      - VREF line sensitivity row in the sign-off; the sweep's line runs.
+   * - R28
+     - Review of the resize (K = 4.5, four-segment mirrors), run on the
+       schematic and extracted netlists from the requirements and the change
+       alone. Sigma of VREF over 120 samples at ss_cold is 2.78 % (schematic)
+       and 2.57 % (extracted), so the 40-sample 2.15 % is partly luck; the split
+       is M6 32 %, M9 19 %, M7 18 %, M1 13 %, M2 10 % of the variance, and the
+       budget needs all three groups 2.2 times lower. 20 (ss_cold) and 19
+       (fs_cold) of 40 start-up samples exceed 2000 us: IREF overshoots about
+       6.5 times at the release and then decays with a time constant that scales
+       as 1/IREF (1.5 ms for a 0.40 nA sample). Dips to 0 V to 0.6 V at the cold
+       corners take 10 ms to 21 ms to recover (820 us to 2225 us on the old
+       sizes), and a 1 ms or 3 ms ramp at fs, 85 C, 1.0 V takes 8.9 ms because
+       MSP's leakage keeps SX at VDD. Untrimmed, 9 to 14 of 40 samples a corner
+       exceed 150 ppm/C, and 3 to 4 of 40 fall under 0.7 nA at the cold corners.
+       M8C falls under 4 U_T of V_DS in 6 of 40 samples at ss_cold. No second
+       DC solution was found from a zero-current nodeset at 12 cases. Note that
+       the start-up bench's two copies draw their own mismatch, so the worst of
+       the two ramps of a sample is two devices, not one.
+     - high
+     - The specification's rows hold at nominal, the start-up at 5 % margin.
+       The mismatch start-up and the sigma stay listed (R25). The dips, the hot
+       slow ramps and the release overshoot go to the new start-up
+       (olive:startup_leakage, R13 to R15); the mismatch TC and IREF wait for the
+       trim (olive:trim), whose rows are per sample.
+     - The reviewer's decks and logs were not kept in the project; the listed
+       start-up misses and design_startup_mismatch cover the start-up cases.

@@ -321,9 +321,11 @@ The bands are 25 % for the sigmas and 30 % for the time constant. All four sigma
 of the extracted layout and the tt figures of the schematic are inside, and the
 ss_cold figures of the schematic are listed misses (design review R26). The two
 netlists hold the same 72 devices and the same seeds, but the seeds fall on the
-devices in netlist order, so the two runs are different draws of 40 samples. That
-they differ by a third at both corners says how wide a 40-sample estimate is here,
-and the corners share their draws, so the second corner is not a second witness.
+devices in netlist order, so the two runs are different draws of 40 samples. The review
+of the resize (design review R28) ran 120 samples at ss_cold and got 2.78 % on the
+schematic and 2.57 % on the extracted layout, so the prediction is 20 % to 26 % low
+there, and the 40-sample runs are wide. The corners share their draws, so the
+second corner is not a second witness.
 The simulated shifts give 2.48 % at ss_cold, between the two runs. On the previous sizes
 (K = 2.5) the
 loop model's gain d ln IREF / d ln K was 3.9 against 4.7 from a 1 % injection into
