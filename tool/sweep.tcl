@@ -842,6 +842,9 @@ proc sweep::run {spec limits acm build jobs} {
     puts [format "sweep: K = %.3f (M8 %d units, M9 %d), worst simulated margin %.1f %% on %s" \
         [dict get $best k] [dict get $best counts a] [dict get $best counts b] \
         [expr {100 * [dict get $best simulated_margin]}] [dict get $best simulated_worst]]
+    if {[llength [dict get $best simulated_design]] > 0} {
+        puts "sweep: no point meets the design budgets; the chosen one misses: [join [dict get $best simulated_design] {; }]"
+    }
     return $best
 }
 
