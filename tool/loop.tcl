@@ -233,10 +233,9 @@ proc loop::slowest {values} {
 # the capacitance of PG, NG and VREF from the gates on them (plus the load on VREF). PC is a
 # separate pole of MBP's gm, because the cascodes hardly change the mirror currents. capacitance
 # is a command prefix that returns the gate capacitance of a device in F.
-proc loop::time_constant {conditions point sizes segment unit vdd load capacitance ibias} {
+proc loop::time_constant {conditions model state sizes load capacitance ibias} {
     variable gates
-    set model [model $conditions $point $sizes $segment $unit $vdd]
-    lassign [settle $model $point] x guess
+    lassign $state x guess
     set matrix [jacobian $model $x $guess]
     foreach node {pg ng vref pc} {
         set total [expr {$node eq "vref" ? $load : 0.0}]

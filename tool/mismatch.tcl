@@ -351,9 +351,6 @@ proc mismatch::capacitance_manifest {spec} {
 }
 
 # readers of ngspice output
-proc mismatch::lines {path} {
-    parse::lines $path output
-}
 
 # Returns the analysis temperature of ngspice's own lines of an op, "" for the others. The gmin
 # stepping notes come through stderr, so they may stand anywhere in the log.
@@ -380,7 +377,7 @@ proc mismatch::read_samples {path model corner temp manifest} {
     set state start
     set analysis ""
     set number 0
-    foreach line [lines $path] {
+    foreach line [parse::lines $path output] {
         incr number
         set line [parse::progress $path $number $line]
         if {$state eq "samples"} {
@@ -477,7 +474,7 @@ proc mismatch::read_capacitance {path corner vds manifest} {
     set analysis ""
     set section -1
     set number 0
-    foreach line [lines $path] {
+    foreach line [parse::lines $path output] {
         incr number
         set line [parse::progress $path $number $line]
         switch -regexp -matchvar match -- $line {

@@ -258,13 +258,17 @@ proc size::predict {acm spec limits counts corner} {
 
     set pair [dict get $conditions pair]
 
-    # mismatch of every device through the core's sensitivities
+    # the loop model at the corner's supply, settled once for the mismatch and the slow mode
+    set loop_model [loop::model $conditions $point $sizes [dict get [segment $spec] ratio] \
+        [dict get [unit $spec] ratio] $vdd]
+    set loop_state [loop::settle $loop_model $point]
+
+    # mismatch of every device through the loop model
     set coefficients {}
     foreach model {nfet_01v8_lvt pfet_01v8_lvt} {
         dict set coefficients $model [mismatch::coefficient [dict get $acm mismatch] $model]
     }
-    set spread [mismatch $conditions $point $sizes [dict get [segment $spec] ratio] [dict get [unit $spec] ratio] \
-        $vdd $coefficients]
+    set spread [mismatch $conditions $point $sizes $loop_model $loop_state $coefficients]
     set sigma_vref [dict get $spread sigma_vref]
     set sigma_lniref [dict get $spread sigma_lniref]
 
@@ -301,7 +305,7 @@ proc size::predict {acm spec limits counts corner} {
         dict set levels $name [expr {$current / ([dict get $conditions $kind isq] * [ratio [dict get $sizes $name]])}]
     }
     set capacitance [list size::gate_capacitance [dict get $acm mismatch] $sizes $levels $process $temp]
-    set loop [loop::time_constant $conditions $point $sizes $segment_ratio $unit_ratio $vdd \
+    set loop [loop::time_constant $conditions $loop_model $loop_state $sizes \
         [dict get $sizing load_capacitance] $capacitance $ibias]
 
     set vds2 [expr {[dict get $point vn1] - [dict get $point vn2]}]
@@ -338,13 +342,12 @@ proc size::mismatch_effects {conditions point sizes} {
 }
 
 # Sigma of VREF (V) and of ln IREF at IOUT from every device's own V_T sigma, each device's
-# sensitivity taken from the loop model settled again with its V_T one millivolt up. Returns
+# sensitivity taken from the settled loop model (base) settled again with its V_T one millivolt
+# up. Returns
 # the two sigmas and, per device group, its share of each.
-proc size::mismatch {conditions point sizes segment unit vdd coefficients} {
+proc size::mismatch {conditions point sizes model base coefficients} {
     set step 1e-3
     set groups {pair {M8 M9} mirror {M4 M6 M7} output {M11} stack {M1 M2 M3}}
-    set model [loop::model $conditions $point $sizes $segment $unit $vdd]
-    set base [loop::settle $model $point]
     lassign [loop::outputs $model $base] vref iout
     set total_v 0.0
     set total_i 0.0

@@ -5,6 +5,8 @@ namespace eval sweep {
     variable order {M1 M2 M3 M8 M9 M8C M6 M7 M4 M11 M6C M7C M4C M11C MBN MBP MSI1 MSI2 MSP CS}
     # devices whose mismatch the sweep simulates
     variable matched {M1 M2 M3 M8 M9 M6 M7 M4 M11}
+    # their V_T shift in volts
+    variable shift 1e-3
 }
 
 # instance names of one device after its series stack and parallel units are expanded
@@ -17,6 +19,7 @@ proc sweep::instances {device sizes} {
 # with its own V_T sigma from its whole gate area
 proc sweep::simulated_sigma {values sizes coefficients} {
     variable matched
+    variable shift
     lassign [dict get $values op] iref vref
     set total_v 0.0
     set total_i 0.0
@@ -26,8 +29,8 @@ proc sweep::simulated_sigma {values sizes coefficients} {
             error "no operating point with $device shifted"
         }
         set sigma [size::vt_sigma [dict get $coefficients [dict get $sizes $device model]] [dict get $sizes $device]]
-        set total_v [expr {$total_v + pow(($shifted_vref - $vref) / 1e-3 * $sigma, 2)}]
-        set total_i [expr {$total_i + pow(log($shifted_iref / $iref) / 1e-3 * $sigma, 2)}]
+        set total_v [expr {$total_v + pow(($shifted_vref - $vref) / $shift * $sigma, 2)}]
+        set total_i [expr {$total_i + pow(log($shifted_iref / $iref) / $shift * $sigma, 2)}]
     }
     return [dict create sigma_vref [expr {100.0 * sqrt($total_v) / $vref}] sigma_lniref [expr {sqrt($total_i)}]]
 }
@@ -145,15 +148,16 @@ proc sweep::deck {spec limits models corner candidates} {
             "echo olive op $index \$&olive_a \$&olive_b \$&olive_c"
     }
 
-    # V_T of each device of every candidate one millivolt up, one op each, then back
+    # V_T of each device of every candidate one shift up, one op each, then back
     variable matched
+    variable shift
     foreach device $matched {
         foreach sign {+ -} {
             foreach candidate $candidates {
                 lassign $candidate index sizes
                 foreach instance [instances $device $sizes] {
                     set parameter "@m.x${instance}_$index.msky130_fd_pr__[dict get $sizes $device model]\[delvto\]"
-                    lappend lines "let olive_d = $parameter $sign 1e-3" "alter $parameter = \$&olive_d"
+                    lappend lines "let olive_d = $parameter $sign $shift" "alter $parameter = \$&olive_d"
                 }
             }
             if {$sign eq "+"} {
