@@ -8,6 +8,9 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 BUILD := build
 
 SCHEMATIC := $(BUILD)/schematic/olive_ref.sch
+TRIM_CODE := $(BUILD)/schematic/trim_code.spice
+CALIBRATION := $(BUILD)/calibrate/trim.sp
+BEST_CODE := $(BUILD)/calibrate/best_code.csv
 NETLIST := $(BUILD)/netlist/olive_ref.spice
 LAYOUT := $(BUILD)/layout/olive_ref.gds
 EXTRACTED := $(BUILD)/extracted/olive_ref.spice
@@ -17,9 +20,9 @@ SWEEP := $(BUILD)/sweep/sizes.tcl
 AGREE := $(BUILD)/agree/results.tcl
 TOOL := $(wildcard tool/*.tcl)
 
-.PHONY: all acm acm-doc acm-timing sweep sizes sweep-timing agree mc startup-matrix schematic netlist layout test check review ramps clean
+.PHONY: all acm acm-doc acm-timing sweep sizes sweep-timing agree mc startup-matrix calibration best-code trim-table schematic netlist layout test check review ramps clean
 
-all: acm sweep schematic netlist layout
+all: acm sweep schematic netlist layout calibration
 
 # ACM parameters of every device, corner and temperature, one ngspice run per corner
 acm: $(ACM) $(MISMATCH)
@@ -60,13 +63,13 @@ $(AGREE): $(NETLIST) design/olive_ref/sizes.tcl $(TOOL)
 # 40 seeded mismatch samples of the op on the schematic netlist, which the matching tests read
 MC_SCHEMATIC := $(BUILD)/mc/op-tt-schematic.tcl $(BUILD)/mc/op-ss_cold-schematic.tcl
 
-$(BUILD)/mc/op-%-schematic.tcl: $(NETLIST) signoff/olive_ref.toml
+$(BUILD)/mc/op-%-schematic.tcl: $(NETLIST) $(TRIM_CODE) signoff/olive_ref.toml
 	tclsh tool/olive.tcl mc --bench op --corner $* --samples 40 --netlist schematic
 
 # the same on the extracted layout, which the sign-off's rows judge
 MC_EXTRACTED := $(BUILD)/mc/op-tt-extracted.tcl $(BUILD)/mc/op-ss_cold-extracted.tcl
 
-$(BUILD)/mc/op-%-extracted.tcl: $(EXTRACTED) signoff/olive_ref.toml
+$(BUILD)/mc/op-%-extracted.tcl: $(EXTRACTED) $(TRIM_CODE) signoff/olive_ref.toml
 	tclsh tool/olive.tcl mc --bench op --corner $* --samples 40 --netlist extracted
 
 mc: $(MC_EXTRACTED)
@@ -76,16 +79,30 @@ STARTUP := $(BUILD)/startup/matrix.csv
 
 startup-matrix: $(STARTUP)
 
-$(STARTUP): $(EXTRACTED) review/startup_matrix.tcl review/event.sp tool/run.tcl tool/parse.tcl tool/extract.tcl
+$(STARTUP): $(EXTRACTED) $(TRIM_CODE) review/startup_matrix.tcl review/event.sp tool/run.tcl tool/parse.tcl tool/extract.tcl
 	tclsh review/startup_matrix.tcl $(EXTRACTED)
 
-schematic: $(SCHEMATIC)
+# the trim bench, written from the sense of the trim law in sizes.tcl
+calibration: $(CALIBRATION)
+
+$(CALIBRATION): design/olive_ref/sizes.tcl tool/calibrate.tcl tool/olive.tcl
+	mkdir -p $(dir $@)
+	tclsh tool/olive.tcl calibrate --write $@
+
+# calibration against all 16 codes on seeded samples of the extracted layout
+best-code: $(BEST_CODE)
+
+$(BEST_CODE): $(EXTRACTED) $(TRIM_CODE) review/best_code.tcl tool/calibrate.tcl design/olive_ref/sizes.tcl
+	tclsh review/best_code.tcl $(EXTRACTED)
+
+schematic: $(SCHEMATIC) $(TRIM_CODE)
 netlist: $(NETLIST)
 layout: $(LAYOUT)
 
-$(SCHEMATIC): design/olive_ref/schematic.tcl design/olive_ref/sizes.tcl
-	mkdir -p $(dir $@)
-	tclsh design/olive_ref/schematic.tcl $@
+# the schematic writer puts the nominal trim code beside the schematic
+$(SCHEMATIC) $(TRIM_CODE) &: design/olive_ref/schematic.tcl design/olive_ref/sizes.tcl
+	mkdir -p $(dir $(SCHEMATIC))
+	tclsh design/olive_ref/schematic.tcl $(SCHEMATIC)
 
 # xschem writes the absolute path of the schematic on its first line, which we drop
 $(NETLIST): $(SCHEMATIC)
@@ -103,15 +120,15 @@ $(LAYOUT): layout/olive_ref.tcl layout/stack.tcl design/olive_ref/sizes.tcl
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/olive_ref.tcl) < /dev/null
 	test -s $@
 
-$(EXTRACTED): $(NETLIST) $(LAYOUT)
+$(EXTRACTED): $(NETLIST) $(LAYOUT) $(TRIM_CODE)
 	signoff extract signoff/olive_ref.toml olive_ref
 	test -s $@
 
-test: $(ACM) $(MISMATCH) $(SWEEP) $(SCHEMATIC) $(NETLIST) $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP)
+test: $(ACM) $(MISMATCH) $(SWEEP) $(SCHEMATIC) $(TRIM_CODE) $(CALIBRATION) $(NETLIST) $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP) $(BEST_CODE)
 	tclsh tests/all.tcl
 
 # the sign-off runs even when a test fails, and either one fails the target
-check: all $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP)
+check: all $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP) $(BEST_CODE)
 	tclsh tests/all.tcl; tests=$$?; \
 	signoff run signoff/olive_ref.toml; signoff=$$?; \
 	test $$tests -eq 0 && test $$signoff -eq 0

@@ -6,7 +6,7 @@ namespace eval leakage {
     variable width 0.42
     variable length 8
     variable targets {VREF NG PG IOUT}
-    variable ports {VDD VSS VREF IOUT}
+    variable ports {VDD VSS VREF IOUT TRIM3 TRIM2 TRIM1 TRIM0}
     variable minutes 10
     variable root [file dirname [file dirname [file normalize [info script]]]]
     # An op that only ngspice's transient fallback reached may sit anywhere, so it fails the run too.
@@ -274,12 +274,16 @@ proc leakage::held_off {block} {
     join [linsert $lines [dict get $block ends] {*}$holds] \n
 }
 
-# The operating point with the standard loads; prints IREF, the supply current and the probed nodes.
+# The operating point with the standard loads at the nominal trim code, which the header sets; prints
+# IREF, the supply current and the probed nodes.
 # probes: {vector node}, a node of olive_ref as xdut.NET
 proc leakage::deck {title header netlist options vdd probes nodeset} {
     set text "* $title\n.include \"$header\"\n.include \"$netlist\"\n$options\n"
-    append text "vsup vdd 0 $vdd\nxdut vdd 0 vref iout olive_ref\ncload vref 0 1p\n"
+    append text "vsup vdd 0 $vdd\nxdut vdd 0 vref iout trim3 trim2 trim1 trim0 olive_ref\ncload vref 0 1p\n"
     append text "vmeas iout load 0\nxload load load 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20\n"
+    foreach bit {3 2 1 0} {
+        append text "etrim$bit trim$bit 0 vdd 0 {trim_bit$bit}\n"
+    }
     dict for {node value} $nodeset {
         append text ".nodeset v($node)=$value\n"
     }
@@ -478,19 +482,23 @@ proc leakage::environment {name} {
     return $::env($name)
 }
 
-# Outside signoff the run gets its own folder, a header for the kit's corner and the .spiceinit
-# that signoff would give it.
+# Outside signoff the run gets its own folder, a header for the kit's corner with the nominal trim
+# code, and the .spiceinit that signoff would give it.
 proc leakage::standalone {netlist process vdd temp} {
     variable root
     set pdk [environment PDK_ROOT]
     set netlist [file normalize $netlist]
+    set trim [file join $root build schematic trim_code.spice]
+    if {![file readable $trim] || [file size $trim] == 0} {
+        error "no trim code $trim"
+    }
     set folder [file join $root build leakage runs [file rootname [file tail $netlist]].$process.$vdd.$temp.[pid]]
     file delete -force $folder
     file mkdir $folder
     write [file join $folder .spiceinit] "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
     set ::env(SPICE_USERINIT_DIR) $folder
     set header [write [file join $folder header.spice] \
-        "* $process, $vdd V, $temp C\n.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process\n.option seed=1\n.temp $temp\n.param vdd=$vdd\n"]
+        "* $process, $vdd V, $temp C\n.lib $pdk/sky130A/libs.tech/combined/sky130.lib.spice $process\n.include \"$trim\"\n.option seed=1\n.temp $temp\n.param vdd=$vdd\n"]
     list $netlist $header $folder
 }
 

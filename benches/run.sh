@@ -10,12 +10,21 @@ shift 5
 case $netlist in /*) ;; *) netlist=$(pwd)/$netlist ;; esac
 models=${PDK_ROOT:?PDK_ROOT is not set}/sky130A/libs.tech/combined/sky130.lib.spice
 
+# the nominal trim code
+trim=$(cd "$(dirname "$0")/.." && pwd)/build/schematic/trim_code.spice
+[ -s "$trim" ] || { echo "benches/run.sh: no trim code $trim" >&2; exit 1; }
+for bit in 3 2 1 0; do
+    grep -q -E "(^|[[:space:]])trim_bit$bit=[01]([[:space:]]|\$)" "$trim" ||
+        { echo "benches/run.sh: $trim sets no trim_bit$bit of 0 or 1" >&2; exit 1; }
+done
+
 folder=build/runs/$(basename "$netlist" .spice).$(basename "$bench" .sp).$process.$temp.$$
 mkdir -p "$folder"
 {
     echo "* $(basename "$bench") on $(basename "$netlist") at $process, $vdd V, $temp C"
     echo ".lib $models $process"
     echo ".include $netlist"
+    echo ".include $trim"
     echo ".param vdd=$vdd"
     for param in "$@"; do
         echo ".param $param"

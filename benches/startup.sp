@@ -1,18 +1,27 @@
 * olive_ref start-up from a 10 us and a 1 ms supply ramp
-* Each ramp has its own copy of the block and loads. The final values come from the
-* operating point at the same corner and supply, so a block that stops in another
-* state, or is still creeping when the run ends, fails instead of settling on itself.
+* Each ramp has its own copy of the block, loads and TRIM drivers, and a high TRIM bit
+* follows the ramp of its own copy. The final values come from the operating point at
+* the same corner and supply, so a block that stops in another state, or is still
+* creeping when the run ends, fails instead of settling on itself.
 vfast vddf 0 dc {vdd} pwl(0 0 10u {vdd})
-xfast vddf 0 vreff ioutf olive_ref
+xfast vddf 0 vreff ioutf trimf3 trimf2 trimf1 trimf0 olive_ref
 cloadf vreff 0 1p
 vmeasf ioutf loadf 0
 xloadf loadf loadf 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20
+etrimf3 trimf3 0 vddf 0 {trim_bit3}
+etrimf2 trimf2 0 vddf 0 {trim_bit2}
+etrimf1 trimf1 0 vddf 0 {trim_bit1}
+etrimf0 trimf0 0 vddf 0 {trim_bit0}
 
 vslow vdds 0 dc {vdd} pwl(0 0 1m {vdd})
-xslow vdds 0 vrefs iouts olive_ref
+xslow vdds 0 vrefs iouts trims3 trims2 trims1 trims0 olive_ref
 cloads vrefs 0 1p
 vmeass iouts loads 0
 xloads loads loads 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20
+etrims3 trims3 0 vdds 0 {trim_bit3}
+etrims2 trims2 0 vdds 0 {trim_bit2}
+etrims1 trims1 0 vdds 0 {trim_bit1}
+etrims0 trims0 0 vdds 0 {trim_bit0}
 
 .control
 op

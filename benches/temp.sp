@@ -1,9 +1,13 @@
 * olive_ref temperature coefficients, box method over -40 C to 85 C
 vsup vdd 0 {vdd}
-xdut vdd 0 vref iout olive_ref
+xdut vdd 0 vref iout trim3 trim2 trim1 trim0 olive_ref
 cload vref 0 1p
 vmeas iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20
+etrim3 trim3 0 vdd 0 {trim_bit3}
+etrim2 trim2 0 vdd 0 {trim_bit2}
+etrim1 trim1 0 vdd 0 {trim_bit1}
+etrim0 trim0 0 vdd 0 {trim_bit0}
 
 .control
 dc temp -40 85 5

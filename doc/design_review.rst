@@ -13,6 +13,16 @@ it. Figures name the run that made them. ``make review`` repeats the review runs
 the schematic netlist; the sign-off figures come from ``signoff run
 signoff/olive_ref.toml``.
 
+R36 to R40 come from a review of the trim before its sign-off, run on the schematic netlist of
+the first trim design (M2 carrying the units) by a reviewer who had no part in it, from the
+requirements and the change alone, with over 250 ngspice runs whose decks were not kept in
+the project. It found no failure in the switches' off-state leakage (2.4 pA per switch at
+ff_hot against 284 pA in the smallest unit when on), in the order of the steps (none went
+backwards in 200 samples), in the search (the chosen code was the nearest of the 16 on all 200
+samples) or in the wiring, and a reversed bit order failed the 1 % limit on 8 of 9 runs at tt.
+The sweep's later rounds (R34, R42) came back to the same design, so the reviewed design is the
+one signed off.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 27 25
@@ -451,3 +461,104 @@ signoff/olive_ref.toml``.
      - The leakage bench runs at gmin 1e-15. The matrix and the start-up bench keep the
        sign-off's settings, so their figures are comparable with the start-up row.
      - None.
+   * - R34
+     - The sweep's first trim (M2, 2 fixed and 3 bridged segments, units of 5 to 40 segments)
+       was predicted with steps of at most 1.47 % and a range of 60 mV at tt. On the extracted
+       layout its steps reached 9.62 mV (1.80 %) from code 0 to 1 at tt and its range 83 mV:
+       the core equations give a leverage of the trimmed device about three quarters of the
+       simulated one at tt and 0.6 of it at the cold corners.
+     - high
+     - The sweep simulates the chosen design's code table at the five corners, maps the
+       predictions of every design onto it by a straight line per corner and chooses again
+       until the design repeats or three rounds have run. With the largest step limited over
+       all codes, this led to M1 (R42); with the limit over the codes that the spread uses, the
+       three rounds ended on the first design, whose steps there stay within 1.57 %.
+     - The map's simulated tables and ``scale`` in sizes.tcl; the extracted table in
+       doc/trim.rst (``make best-code``); tests trim-fit, trim-line-*.
+   * - R35
+     - A binary unit beside the whole of M1 or M2 must change S by about 3.5 % at the bottom of
+       the range, which takes a unit of more than 100 segments, past the 40 that a stack may
+       hold (R3).
+     - medium
+     - The units bridge only the last segments of the device, from a tap to its source, so a
+       unit changes S by the bridged part's share of the device's resistance. The sweep
+       chooses the split.
+     - Tests trim-count-*, trim-nodes-*; LVS of the tap and the units in the sign-off.
+   * - R36
+     - Review of the trim before the sign-off, on the first design's schematic (40 seeded
+       samples at every corner, each calibrated and then run at all 16 codes in the same run).
+       The range does not reach the target: 35 of 40 samples at sf_hot (worst 6.04 %, code 15)
+       and 18 of 40 at ff_hot (3.34 %) stay above 1 %, and at ss_cold and fs_cold one sample
+       each ends at code 0 at 1.07 % and 2.25 %. The VREF sigma of the samples at the nominal
+       code, 1.65 % to 2.94 %, is above the 1.3 % the range was sized for (R25).
+     - high
+     - Open. On this core the range cannot cover the process spread and the mismatch with
+       steps under 1.6 %; the sweep reports what each corner leaves uncovered (for the chosen
+       design 26.2 mV and 32.6 mV below at ss_cold and fs_cold, 24.8 mV and 39.1 mV above at
+       ff_hot and sf_hot). The degenerated mirrors and the core current apart from IREF (R25)
+       are to bring the sigma down, and the sweep then sizes the trim anew.
+     - The trim row in the sign-off, 40 samples at every corner; its pending row carries the
+       worst figure.
+   * - R37
+     - The same review: IREF at the calibrated code is above 6 nA on 24 of 40 samples at
+       ff_hot (6.57 nA at most) and 11 of 40 at sf_hot (6.59 nA). IREF moved 4.4 times over the
+       16 codes at tt, because the trim moves VREF through i_f1 and IREF follows it (about 1/56
+       per mV with M2 carrying the trim, 1/76 per mV with M1).
+     - high
+     - The sweep predicts IREF at every corner's calibrated code and the supply current at the
+       worst code, and the second round chose M1, whose side effect per mV is smaller. IREF
+       stays tied to the trim until the core current is set apart from IREF (R25). The design
+       that the sign-off judges is the one reviewed here (R42).
+     - design_calibrated_iref and design_calibrated_supply_current in the sign-off, 40 samples
+       at every corner.
+   * - R38
+     - The same review: the cold corners calibrate to a lower VREF and so a lower IREF, and
+       the start-up slows with it. At the nominal sample the 10 us ramp took 2950 us at ss_cold
+       (code 5) and 3993 us at fs_cold (code 3), and 20 of 20 seeded samples at their
+       calibrated codes took 2684 us to 4478 us. Without the units' gate on VREF the slowest
+       code still took 5616 us, so the low current is the main cause.
+     - high
+     - Open, with R29 and R25: the slow mode scales as 1 / IREF, and the units' 375 um2 of
+       gate on VREF add to it. A reset state of code 0 is the slowest start with M2 carrying
+       the trim.
+     - design_calibrated_startup in the sign-off at every corner's own sample.
+   * - R39
+     - The same review: a TRIM input at 0.3 V between the rails puts VREF between two codes,
+       and 0.6 V already counts as a 1.
+     - low
+     - The TRIM inputs must always be driven; README and doc/trim.rst say so. A pull-down
+       would draw current whenever the bit is high.
+     - None.
+   * - R40
+     - The same review: with M2 carrying the trim, the IREF line sensitivity at code 0 of the
+       nominal sample was 10.86 %/V at ss_cold and 10.89 %/V at fs_cold, against 10 %/V.
+       Code 0 was not a calibrated code there.
+     - low
+     - None needed for the rows at the nominal code; the line benches run at each corner's
+       calibrated code as well.
+     - design_calibrated_line_vref and design_calibrated_line_iref in the sign-off.
+   * - R41
+     - With the trim's floating unit nodes in the extracted layout, the start-up matrix's
+       10 ms power-off gap at fs, 85 C, 1.0 V crawled at about 0.2 us per time point with the
+       supply off, and would have run for more than an hour. The nodes drift by microvolts
+       from junction leakage, against ngspice's default vntol of 1 uV. The schematic netlist,
+       which has no junction areas, finished in under a minute.
+     - medium
+     - The event deck of the matrix sets vntol to 10 uV. On the extracted layout the 10 ms gap
+       at fs, 27 C settled in 894.7 us before and 894.0 us after. The start-up bench of the
+       sign-off keeps the sign-off's settings, so the matrix no longer has exactly the same
+       ones (R33).
+     - The start-up matrix (``make startup-matrix``).
+   * - R42
+     - The sweep first ranked trim designs by the worst corner's uncovered spread, clipped to
+       the spread itself, and kept only designs whose every step was under 1.6 %. The corners
+       that no design can cover then tie, and the tie went to the smallest units: M1 with 4
+       fixed and 2 bridged segments and units of 2 to 16 segments, whose range at tt was 45 mV
+       against 83 mV. On the extracted layout it left 84 of the 200 trimmed samples above 1 %
+       (8.2 % at worst, fs_cold), against 55 of 200 for the first design on the schematic.
+     - high
+     - The uncovered spread, below and above the table and between codes, is summed over the
+       corners, and the step limit holds over the codes that the spread uses, where a sample
+       can land. The sweep chose the first design again.
+     - Tests trim-coverage-*; the trim row in the sign-off.
+

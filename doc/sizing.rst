@@ -231,28 +231,29 @@ does not yet exclude.
 The chosen point
 ----------------
 
-``make sizes`` ran the sweep on this machine's eight cores in 542 s, of which 371 s
-went to the start-up runs. It made 197 points, the 150 of K, mirror length and pair
-size and 47 siblings, and 74 were simulated. 25 met every row. The most common
-misses in simulation were the VREF TC (25 to 28 points a corner) and the VREF line
-sensitivity at ff_hot (29 points). The line sensitivity at ff_hot misses for most
-points with eight-segment mirrors or a doubled pair, so the lowest sigmas of the
-sweep are not reachable with these devices (design review R27). No point meets the
-design budgets. The sweep chose K = 4.5 (M8 27 units, M9 six), stacks of 5, 4 and 2
-segments and mirrors of four segments: the fastest start-up of the slowest sample
-among the points that meet every row. With the comparator start-up and the guard, its
-smallest margin is 0.3 %, on the start-up at fs_cold (19.1 % on the start-up at ss_cold
-before both). Q is 7.7 %, outside the dissertation's range, because the lower gain
-that matching needs takes i_f1 down to 2.1 and G1 up to 2.6.
+``make sizes`` ran the sweep on this machine's eight cores in 543 s: 433 s for the
+points, of which 307 s went to the start-up runs, and about 110 s for the trim. It made 197 points, the 150 of K,
+mirror length and pair size and 47 siblings, and 24 met every row. The most common
+misses in simulation were the VREF TC and the VREF line sensitivity at ff_hot. The line
+sensitivity at ff_hot misses for most points with eight-segment mirrors or a doubled
+pair, so the lowest sigmas of the sweep are not reachable with these devices (design
+review R27). No point meets the design budgets. The sweep chose K = 4.5 (M8 27 units,
+M9 six), stacks of 5, 4 and 2 segments and mirrors of four segments: the fastest
+start-up of the slowest sample among the points that meet every row. With the
+comparator start-up and the guard, its smallest margin is 1.4 %, on the start-up at
+fs_cold. Q is 7.7 %, outside the dissertation's range, because the lower gain that
+matching needs takes i_f1 down to 2.1 and G1 up to 2.6. The trim (doc/trim.rst) then
+went on M2, which grows from 4 to 5 segments, 2 fixed and 3 bridged by the units MT3 to
+MT0 through the switches MW3 to MW0. The i_f column is predicted at the nominal code.
 
 ======  =============  ======  ======  ========  =====  =======
 Device  Model          W (um)  L (um)  Segments  Units  i_f
 ======  =============  ======  ======  ========  =====  =======
-M1      nfet_01v8_lvt  0.5     10      5         1      2.13
-M2      nfet_01v8_lvt  0.5     10      4         1      5.55
-M3      nfet_01v8_lvt  0.5     10      2         1      8.1
-M8      nfet_01v8_lvt  1       8       1         27     0.00607
-M9      nfet_01v8_lvt  1       8       1         6      0.0273
+M1      nfet_01v8_lvt  0.5     10      5         1      2.61
+M2      nfet_01v8_lvt  0.5     10      5         1      6.49
+M3      nfet_01v8_lvt  0.5     10      2         1      9.63
+M8      nfet_01v8_lvt  1       8       1         27     0.00743
+M9      nfet_01v8_lvt  1       8       1         6      0.0334
 M8C     nfet_01v8_lvt  4       4       1         1      -
 M6      pfet_01v8_lvt  0.5     20      4         1      -
 M7      pfet_01v8_lvt  0.5     20      4         1      -
@@ -271,6 +272,14 @@ MSC2    pfet_01v8_lvt  0.42    8       1         1      -
 MSP     pfet_01v8_lvt  0.5     20      1         1      -
 MSF     nfet_01v8_lvt  0.42    0.5     1         1      -
 CS      cap_mim_m3_1   4       4       1         1      -
+MT3     nfet_01v8_lvt  0.5     10      5         1      -
+MT2     nfet_01v8_lvt  0.5     10      10        1      -
+MT1     nfet_01v8_lvt  0.5     10      20        1      -
+MT0     nfet_01v8_lvt  0.5     10      40        1      -
+MW3     nfet_01v8_lvt  0.42    1       1         1      -
+MW2     nfet_01v8_lvt  0.42    1       1         1      -
+MW1     nfet_01v8_lvt  0.42    1       1         1      -
+MW0     nfet_01v8_lvt  0.42    1       1         1      -
 ======  =============  ======  ======  ========  =====  =======
 
 The table is written by the sweep (build/sweep/sizes.rst), and the test

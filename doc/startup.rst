@@ -123,20 +123,25 @@ that miss are listed in signoff/pending.
 
 .. include:: startup_matrix.rst
 
-The table above was made by ``make startup-matrix`` on the working tree of this change (its
-first line names the parent commit) in 156 s with eight runs at a time. 242 of the 270 cases
-settle within 2000 us. Every case at 1.8 V and every case at 85 C but fs with a 1 ms ramp
-passes, and the slowest passing case is ff, -40 C, 1.0 V after a 10 us gap at 1990 us.
+The table above was made by ``make startup-matrix`` on the working tree of the trim change
+(its first line names the parent commit), with the nominal trim code 10 on M2, in 501 s with
+eight runs at a time. 235 of the 270 cases settle within 2000 us. Every case at 1.8 V but fs,
+85 C with a 1 ms ramp passes, and the slowest passing case is ff, 85 C, 1.0 V after a 1 ms
+ramp at 1923 us.
 
 Open cases
 ----------
 
-The 28 cases that miss are all at 1.0 V. Most are gaps and dips at -40 C and 27 C: during the
-event MSP drags SX down only to the level the supply fell to, so on the return the injectors
+The 35 cases that miss are all at 1.0 V but one. Most are gaps and dips at -40 C and 27 C: during
+the event MSP drags SX down only to the level the supply fell to, so on the return the injectors
 get about 0.5 V of gate drive, and MSP releases them once the core carries a few percent of
 IREF. From there the core climbs on its own slow mode, which scales as 1/IREF. The others are
-ramps at sf, -40 C (2344 us to 2376 us), a 10 ms ramp at fs, 27 C, and a 1 ms ramp at fs,
-85 C, where the injectors also let go too early. A floor current that tracks IREF would
+ramps at sf, -40 C (2842 us to 2944 us), a 10 ms ramp at fs, 27 C, and a 1 ms ramp at fs,
+85 C, where the injectors also let go too early. Seven cases are new with the trim and were not
+analysed: a 10 ms gap at tt, -40 C, a 10 ms ramp at ss, -40 C, a 100 us gap at ss, 27 C, at
+fs, 27 C and at fs, 85 C, and a 10 us gap at ff, -40 C, all at 1.0 V, and the 1 ms ramp at fs,
+85 C, 1.8 V, which ends 0.9 % off. The trim adds 375 um2 of gate on VREF, which slows the slow mode at
+every code (design review R38). A floor current that tracks IREF would
 hold the injectors on until the core is near its operating point, but every floor that the kit
 offers without a reference of its own (an off device, a native device at zero V_GS, a long
 device with its gate on a rail) varies with temperature or supply by far more than the factor

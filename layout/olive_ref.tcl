@@ -145,28 +145,159 @@ proc alternate {contacts} {
     return [list $even $odd]
 }
 
+proc gcd {a b} {
+    while {$b != 0} {
+        lassign [list $b [expr {$a % $b}]] a b
+    }
+    return $a
+}
+
 proc gate_centre {device} {
     lassign [dict get $device contacts] first second
     return [expr {($first + $second) / 2.0}]
 }
 
-# Series stack NAME from stack.tcl with the left end of its strip at (x, y); returns its
-# geometry in the top cell.
-proc series {name x y {tie none}} {
-    set geometry [stack::draw olive_ref_$name [size $name model] [size $name w] [size $name l] \
-        [size $name series] $tie]
-    place olive_ref_$name $name $x $y
+# Stack of COUNT segments of device NAME, drawn once as CELL; returns its geometry in the cell
+proc strip_cell {name cell count {tie none}} {
+    global strips
+    if {![dict exists $strips $cell]} {
+        dict set strips $cell [stack::draw $cell [size $name model] [size $name w] [size $name l] $count $tie]
+    }
+    return [dict get $strips $cell]
+}
+
+# The stack CELL placed as INSTANCE with the left end of its strip at (x, y); returns its geometry
+# in the top cell, with its gate bar as the one span in bars
+proc strip {name cell instance count x y {tie none}} {
+    set geometry [strip_cell $name $cell $count $tie]
+    place $cell $instance $x $y
     foreach key {left right gate_left gate_right} {
         dict set geometry $key [expr {[dict get $geometry $key] + $x}]
     }
     foreach key {bar top bottom} {
         dict set geometry $key [expr {[dict get $geometry $key] + $y}]
     }
+    dict set geometry bars [list [list [dict get $geometry gate_left] [dict get $geometry gate_right]]]
+    return $geometry
+}
+
+# Series stack NAME from stack.tcl with the left end of its strip at (x, y); returns its
+# geometry in the top cell. The trimmed device is drawn as two stacks, its fixed part at the
+# drain end, joined in metal1 at the tap; its geometry also holds the tap's x.
+proc series {name x y {tie none}} {
+    global trim drain_ends stripe_clear stripe wire
+    if {$name ne [dict get $trim device]} {
+        return [strip $name olive_ref_$name $name [size $name series] $x $y $tie]
+    }
+    set parts {}
+    foreach part {fixed bridge} {
+        if {[dict get $trim $part] > 0} {
+            lappend parts $part
+        }
+    }
+    if {[dict get $drain_ends $name] eq "right"} {
+        set parts [lreverse $parts]
+    }
+    set drawn {}
+    foreach part $parts {
+        set part_tie none
+        if {($tie eq "left" && $part eq [lindex $parts 0]) || ($tie eq "right" && $part eq [lindex $parts end])} {
+            set part_tie $tie
+        }
+        set geometry [strip $name olive_ref_${name}_$part ${name}_$part [dict get $trim $part] $x $y $part_tie]
+        lappend drawn $geometry
+        set x [expr {[dict get $geometry right] + [stack::end] + $stripe_clear}]
+    }
+
+    set first [lindex $drawn 0]
+    set last [lindex $drawn end]
+    set geometry [dict merge $first [dict create length [series_length $name] right [dict get $last right] \
+        gate_right [dict get $last gate_right] bars [concat {*}[lmap part $drawn {dict get $part bars}]]]]
+    if {[llength $drawn] == 2} {
+        hwire m1 [dict get $first right] [dict get $last left] $y $wire
+        hwire m1 [dict get $first gate_right] [dict get $last gate_left] [dict get $first bar] $stripe
+        dict set geometry tap [expr {([dict get $first right] + [dict get $last left]) / 2.0}]
+    } else {
+        dict set geometry tap [dict get $geometry [dict get $drain_ends $name]]
+    }
     return $geometry
 }
 
 proc series_length {name} {
-    return [stack::length [size $name l] [size $name series]]
+    global trim stripe_clear
+    if {$name ne [dict get $trim device]} {
+        return [stack::length [size $name l] [size $name series]]
+    }
+    set length [stack::length [size $name l] [dict get $trim bridge]]
+    if {[dict get $trim fixed] > 0} {
+        set length [expr {$length + $stripe_clear + [stack::length [size $name l] [dict get $trim fixed]]}]
+    }
+    return $length
+}
+
+# Spans, a pad inside their ends, on the gate bars of every given stack
+proc bar_spans {stacks} {
+    global pad
+    set spans {{-1e9 1e9}}
+    foreach stack $stacks {
+        set next {}
+        foreach span $spans {
+            lassign $span left right
+            foreach bar [dict get $stack bars] {
+                lassign $bar bar_left bar_right
+                set low [expr {max($left, $bar_left + $pad)}]
+                set high [expr {min($right, $bar_right - $pad)}]
+                if {$low <= $high} {
+                    lappend next [list $low $high]
+                }
+            }
+        }
+        set spans $next
+    }
+    return $spans
+}
+
+# Leftmost x on the gate bars of all the given stacks where a metal2 wire keeps clear of the
+# wires at the x in avoid; empty when there is none
+proc shared_bar {stacks {avoid {}}} {
+    global pad m1_space
+    set clear [expr {$pad + $m1_space}]
+    set found {}
+    foreach span [bar_spans $stacks] {
+        lassign $span left right
+        foreach x [lsort -real [concat $left [lmap other $avoid {expr {$other + $clear}}]]] {
+            if {$x < $left || $x > $right} {
+                continue
+            }
+            set free 1
+            foreach other $avoid {
+                if {abs($other - $x) < $clear - 1e-6} {
+                    set free 0
+                }
+            }
+            if {$free} {
+                lappend found $x
+                break
+            }
+        }
+    }
+    if {$found eq ""} {
+        return ""
+    }
+    return [tcl::mathfunc::min {*}$found]
+}
+
+# x on the gate bar of STACK nearest to x
+proc on_bar {stack x} {
+    set best ""
+    foreach span [bar_spans [list $stack]] {
+        lassign $span left right
+        set nearest [expr {min(max($x, $left), $right)}]
+        if {$best eq "" || abs($nearest - $x) < abs($best - $x)} {
+            set best $nearest
+        }
+    }
+    return $best
 }
 
 # x inside the gate bars of all the given stacks, clear of their ends by a pad
@@ -211,12 +342,13 @@ proc ring {tap contact x1 y1 x2 y2} {
     }
 }
 
-proc pin {net layer index x1 y1 x2 y2} {
+proc pin {net layer x1 y1 x2 y2} {
+    global ports
     box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
     label $net c $layer
-    port make $index
-    port use [dict get {VDD power VSS ground VREF signal IOUT signal} $net]
-    port class bidirectional
+    port make [expr {[lsearch -exact $ports $net] + 1}]
+    port use [expr {$net eq "VDD" ? "power" : $net eq "VSS" ? "ground" : "signal"}]
+    port class [expr {[string match TRIM* $net] ? "input" : "bidirectional"}]
 }
 
 proc net_label {net layer x y} {
@@ -228,12 +360,38 @@ proc net_label {net layer x y} {
 file delete -force olive_ref.gds
 load olive_ref
 set to_contact [dict get $sky130::ruleset gate_to_diffcont]
+set ports {VDD VSS VREF IOUT TRIM3 TRIM2 TRIM1 TRIM0}
+set strips {}
+
+# trim map, checked against the devices this layout can split
+if {![info exists trim]} {
+    error "sizes.tcl has no trim map"
+}
+set drain_ends {M1 left M2 right}
+set trim_nets {M1 {VREF N1} M2 {N1 N2}}
+set trimmed [dict get $trim device]
+if {![dict exists $drain_ends $trimmed]} {
+    error "trim map: the layout trims M1 or M2, not \"$trimmed\""
+}
+lassign [dict get $trim_nets $trimmed] drain_net source_net
+if {[dict get $trim fixed] < 0 || [dict get $trim bridge] < 1 ||
+        [dict get $trim fixed] + [dict get $trim bridge] != [size $trimmed series]} {
+    error "trim map: $trimmed has [size $trimmed series] segments, not [dict get $trim fixed] fixed and [dict get $trim bridge] bridged"
+}
+set tap_net [expr {[dict get $trim fixed] == 0 ? $drain_net : "${trimmed}_[dict get $trim fixed]"}]
+if {[dict get $trim tap] ne $tap_net || [dict get $trim source] ne $source_net} {
+    error "trim map: tap [dict get $trim tap] and source [dict get $trim source], where the layout has $tap_net and $source_net"
+}
+set bits [dict get $trim bits]
+if {[lsort [dict keys $bits]] ne {TRIM0 TRIM1 TRIM2 TRIM3} || [lsort [dict values $bits]] ne {MT0 MT1 MT2 MT3}} {
+    error "trim map: each of TRIM3 to TRIM0 must drive one of MT3 to MT0, not \"$bits\""
+}
 
 # devices drawn as series stacks and as fingers; all others are single
 foreach name [dict keys $sizes] {
     set series [size $name series]
     set parallel [size $name parallel]
-    if {$name in {M1 M2 M3 M6 M7 M4 M11 MBP MSP}} {
+    if {$name in {M1 M2 M3 M6 M7 M4 M11 MBP MSP MT3 MT2 MT1 MT0}} {
         set drawable [expr {$parallel == 1}]
     } elseif {$name in {M8 M9}} {
         set drawable [expr {$series == 1}]
@@ -374,8 +532,66 @@ foreach {left cascode_l cascode_r right y} [list M4 M4C M11C M11 $yPB M6 M6C M7C
     dict set pmos $cascode_r [mos $cascode_r $cascode_right $y]
 }
 
+# Trim units in rows under the core, the largest unit on top. Every unit is cut into equal strips,
+# all in the same orientation; a row holds strips of one unit only, in series left to right, and
+# a unit's last row ends in its switch at the right.
+set units [lmap entry [lsort -integer -decreasing -index 1 \
+    [lmap unit [dict values $bits] {list $unit [size $unit series]}]] {lindex $entry 0}]
+set segments 0
+foreach unit $units {
+    set segments [gcd $segments [size $unit series]]
+    foreach key {model w l} {
+        if {[size $unit $key] ne [size [lindex $units 0] $key]} {
+            error "$unit: the trim units differ in $key"
+        }
+    }
+}
+set unit_strip [strip_cell [lindex $units 0] olive_ref_trim_strip $segments]
+set pitch [expr {[dict get $unit_strip length] + $stripe_clear}]
+set switches [lmap unit $units {string map {MT MW} $unit}]
+set row_above [tcl::mathfunc::max [dict get $unit_strip top] \
+    {*}[lmap switch $switches {dict get [mos_cell $switch botc 0] above}]]
+set row_below [tcl::mathfunc::max [expr {-[dict get $unit_strip bottom]}] \
+    {*}[lmap switch $switches {dict get [mos_cell $switch botc 0] below}]]
+set row_pitch [expr {$row_above + $row_below + $margin}]
+set switch_l [tcl::mathfunc::max {*}[lmap switch $switches {size $switch l}]]
+
+# as many strips to a row as fit under the rest of the block, and no more than the largest unit has
+set spine_x $margin
+set trim_left [expr {$spine_x + $riser_pitch}]
+set switch_room [expr {$margin + 4 * $to_contact + $switch_l + $riser_pitch + $pad / 2.0 + $margin}]
+set largest [expr {[size [lindex $units 0] series] / $segments}]
+set columns [expr {max(1, min($largest, int(($inner_right - $trim_left - $switch_room + $stripe_clear) / $pitch)))}]
+set trim_right [expr {$trim_left + $columns * $pitch - $stripe_clear}]
+set switch_x [expr {$trim_right + $margin + 2 * $to_contact + $switch_l / 2.0}]
+
+set channel [expr {[dict get $M1 bottom] - $margin}]
+set y [expr {$channel - $margin - $row_above}]
+set rows {}
+foreach unit $units switch $switches {
+    set count [expr {[size $unit series] / $segments}]
+    for {set first 0} {$first < $count} {incr first $columns} {
+        set row [dict create unit $unit y $y first [expr {$first == 0}] strips {}]
+        for {set index $first} {$index < min($count, $first + $columns)} {incr index} {
+            set x [expr {$trim_left + ($index - $first) * $pitch}]
+            dict lappend row strips [strip $unit olive_ref_trim_strip ${unit}_$index $segments $x $y]
+        }
+        if {$first + $columns >= $count} {
+            dict set row switch [mos $switch $switch_x $y botc 0]
+        }
+        lappend rows $row
+        set y [expr {$y - $row_pitch}]
+    }
+}
+set trim_bottom [expr {$y + $row_pitch - $row_below - $margin}]
+set source_spine_x [expr {[tcl::mathfunc::max {*}[lmap row $rows {
+    if {![dict exists $row switch]} continue
+    lindex [dict get $row switch contacts] end
+}]] + $riser_pitch}]
+set inner_right [expr {max($inner_right, $source_spine_x + $pad / 2.0 + $margin)}]
+
 # wells and rings
-ring psd psc 0 0 $inner_right $inner_top
+ring psd psc 0 $trim_bottom $inner_right $inner_top
 ring nsd nsc 0 $pmos_bottom $inner_right $pmos_top
 set block_left [expr {-$tap_width - $well_overhang}]
 set block_right [expr {$inner_right + $tap_width + $well_overhang}]
@@ -386,11 +602,13 @@ set ring_right [expr {$inner_right + $tap_width / 2.0}]
 set vdd_ring_bottom [expr {$pmos_bottom - $tap_width / 2.0}]
 
 # M1, M3, M2: gate bars, N2, VSS
-# VREF joins the M1 gate bar to whichever lower bar lies under it
-if {[dict get $M1 gate_left] + 2 * $pad <= [dict get $M3 gate_right]} {
-    set x [expr {max([dict get $M1 gate_left], [dict get $M3 gate_left]) + $pad}]
-} else {
-    set x [expr {max([dict get $M1 gate_left], [dict get $M2 gate_left]) + $pad}]
+# VREF joins the M1 gate bar to whichever bar of the row above lies over it
+set x [shared_bar [list $M1 $M3]]
+if {$x eq ""} {
+    set x [shared_bar [list $M1 $M2]]
+}
+if {$x eq ""} {
+    error "the M1 gate bar lies under neither M3 nor M2"
 }
 vwire m1 $x [dict get $M1 bar] [dict get $M3 bar] $wire
 hwire m1 [dict get $M3 gate_right] [dict get $M2 gate_left] [dict get $M3 bar] $stripe
@@ -398,12 +616,14 @@ hwire m1 [dict get $M3 right] [dict get $M2 left] $yB $wire
 hwire m1 $ring_left [dict get $M3 left] $yB $wire
 
 # N1: M1, M2 and the sources of M8
+# The N1 and N2 lines are drawn as wide as their via pads, because a pad that stands out of a
+# narrower line leaves a notch against a drop that lands next to it.
 if {$n1_over} {
     if {[lindex $m8_sources 0] < $n2_right + $riser_pitch} {
         error "the sources of M8 run into the N2 line"
     }
-    set y_stop [expr {$yN1 - $wire / 2.0 - $m1_space - $pad / 2.0}]
-    hwire m3 $n1_left $n1_right $yN1 $wire
+    set y_stop [expr {$yN1 - $pad - $m1_space}]
+    hwire m3 $n1_left $n1_right $yN1 $pad
     foreach x [lsort -unique -real [list [dict get $M1 right] [dict get $M2 right]]] {
         foreach source $m9_sources {
             if {abs($source - $x) < $pad + $m1_space} {
@@ -417,7 +637,7 @@ if {$n1_over} {
     vwire m1 [dict get $M1 right] $yA $y_stop $wire
     vwire m1 [dict get $M2 right] $yB $y_stop $wire
 } else {
-    hwire m1 $n1_left $n1_right $yN1 $wire
+    hwire m1 $n1_left $n1_right $yN1 $pad
     vwire m1 [dict get $M1 right] $yA $yN1 $wire
     vwire m1 [dict get $M2 right] $yB $yN1 $wire
 }
@@ -428,7 +648,7 @@ foreach x $m8_sources {
 }
 
 # N2: sources of M9 on their own line at the height of N1, down to the junction
-hwire m1 $n2_left $n2_right $yN1 $wire
+hwire m1 $n2_left $n2_right $yN1 $pad
 foreach x $m9_sources {
     via via1 $x $y9
     vwire m2 $x $yN1 $y9 $pad
@@ -471,11 +691,7 @@ riser $x [expr {$yNC + [size M8C w] / 2.0}] [dict get $tracks PG]
 dict lappend vias PG $x
 # the via lands on a gate bar on the same side of the N2 riser as the M8C gate
 set x [gate_centre $M8C]
-if {$x > $n2} {
-    set landing [expr {min(max($x, [dict get $M2 gate_left] + $pad), [dict get $M2 gate_right] - $pad)}]
-} else {
-    set landing [expr {max(min($x, [dict get $M3 gate_right] - $pad), [dict get $M3 gate_left] + $pad)}]
-}
+set landing [on_bar [expr {$x > $n2 ? $M2 : $M3}] $x]
 via via1 $landing [dict get $M3 bar]
 if {$landing != $x} {
     hwire m2 $landing $x [dict get $M3 bar] $pad
@@ -496,6 +712,93 @@ set y [expr {$cap_y + ($cy1 + $cy2) / 2.0}]
 rect m3 [expr {$cap_x + $cx2 - 2 * $pad}] [expr {$y - $pad}] [expr {$ring_right + $pad / 2.0}] [expr {$y + $pad}]
 via via2 $ring_right $y
 via via1 $ring_right $y
+
+# trim: the tap and the source net down to the channel under the core, the tap along it to the
+# spine at the left of the rows, the source net to the spine at the right of the switches
+if {$trimmed eq "M1"} {
+    set core_y $yA
+    set tap_x [dict get $M1 tap]
+    set source_x [dict get $M1 right]
+} else {
+    set core_y $yB
+    set tap_x [dict get $M2 tap]
+    set source_x $n2
+}
+via via1 $tap_x $core_y
+vwire m2 $tap_x $channel $core_y $pad
+via via1 $tap_x $channel
+hwire m1 $spine_x $tap_x $channel $wire
+via via1 $spine_x $channel
+via via1 $source_x $core_y
+vwire m2 $source_x $channel $core_y $pad
+via via2 $source_x $channel
+hwire m3 $source_x $source_spine_x $channel $pad
+via via2 $source_spine_x $channel
+
+# VREF from the M1 gate bar down through the trim rows, in one wire where the bars line up
+set bars [lmap row $rows {dict create bars [concat {*}[lmap stack [dict get $row strips] {dict get $stack bars}]]}]
+set bar_y [lmap row $rows {dict get [lindex [dict get $row strips] 0] bar}]
+set x [shared_bar [list $M1 {*}$bars] [list $tap_x $source_x]]
+set vref_x $x
+if {$x eq ""} {
+    set x [shared_bar [list $M1 [lindex $bars 0]] [list $tap_x $source_x]]
+    set vref_x [shared_bar $bars]
+}
+if {$x eq ""} {
+    error "no room for VREF between the M1 gate bar and the trim rows"
+}
+via via1 $x [dict get $M1 bar]
+vwire m2 $x [lindex $bar_y 0] [dict get $M1 bar] $pad
+via via1 $x [lindex $bar_y 0]
+foreach y $bar_y {
+    via via1 $vref_x $y
+}
+vwire m2 $vref_x [lindex $bar_y end] [lindex $bar_y 0] $pad
+
+# Trim rows: gate line, strips in series, then the tap at a unit's start or the return from the
+# row above, and the switch at a unit's end. The return runs in metal3 between the rows.
+set tap_bottom $channel
+set source_bottom $channel
+set gates {}
+foreach row $rows {
+    set y [dict get $row y]
+    set row_strips [dict get $row strips]
+    set first [lindex $row_strips 0]
+    set last [lindex $row_strips end]
+    hwire m1 [dict get $first gate_left] [dict get $last gate_right] [dict get $first bar] $stripe
+    foreach left [lrange $row_strips 0 end-1] right [lrange $row_strips 1 end] {
+        hwire m1 [dict get $left right] [dict get $right left] $y $wire
+    }
+
+    if {[dict get $row first]} {
+        hwire m1 $spine_x [dict get $first left] $y $wire
+        via via1 $spine_x $y
+        set tap_bottom $y
+    } else {
+        set above_y [expr {$y + $row_pitch}]
+        set between [expr {$y + $row_above + $margin / 2.0}]
+        via via1 $previous_end $above_y
+        vwire m2 $previous_end $between $above_y $pad
+        via via2 $previous_end $between
+        hwire m3 [dict get $first left] $previous_end $between $pad
+        via via2 [dict get $first left] $between
+        vwire m2 [dict get $first left] $y $between $pad
+        via via1 [dict get $first left] $y
+    }
+
+    if {[dict exists $row switch]} {
+        set switch [dict get $row switch]
+        lassign [dict get $switch contacts] drain source
+        hwire m1 [dict get $last right] $drain $y $wire
+        hwire m1 $source $source_spine_x $y $wire
+        via via1 $source_spine_x $y
+        set source_bottom $y
+        dict set gates [dict get $row unit] [list [gate_centre $switch] [dict get $switch gate]]
+    }
+    set previous_end [dict get $last right]
+}
+vwire m2 $spine_x $tap_bottom $channel $pad
+vwire m2 $source_spine_x $source_bottom $channel $pad
 
 # pmos: VDD ends, X bridges to the cascodes, cascode drains to their risers
 foreach {left cascode_l cascode_r right y} [list M4 M4C M11C M11 $yPB M6 M6C M7C M7 $yPA] {
@@ -580,17 +883,26 @@ dict for {net xs} $vias {
 via via2 [expr {$block_left + $pad}] [dict get $tracks VREF]
 via via2 [expr {$block_right - $pad}] [dict get $tracks IOUT]
 
+# each switch gate out to the right side in metal3, as the port that the trim map gives its unit
+dict for {port unit} $bits {
+    lassign [dict get $gates $unit] x y
+    via via1 $x $y
+    via via2 $x $y
+    hwire m3 $x $block_right $y $pad
+    pin $port m3 [expr {$block_right - $pad / 2.0}] [expr {$y - $pad / 2.0}] $block_right [expr {$y + $pad / 2.0}]
+}
+
 # ports on metal, internal nodes labelled for the benches
 set y [dict get $tracks VREF]
 rect m2 $block_left [expr {$y - $pad}] [expr {$block_left + 2 * $pad}] [expr {$y + $pad}]
-pin VREF m2 3 $block_left [expr {$y - $pad}] [expr {$block_left + $pad / 2.0}] [expr {$y + $pad}]
+pin VREF m2 $block_left [expr {$y - $pad}] [expr {$block_left + $pad / 2.0}] [expr {$y + $pad}]
 set y [dict get $tracks IOUT]
 rect m2 [expr {$block_right - 2 * $pad}] [expr {$y - $pad}] $block_right [expr {$y + $pad}]
-pin IOUT m2 4 [expr {$block_right - $pad / 2.0}] [expr {$y - $pad}] $block_right [expr {$y + $pad}]
+pin IOUT m2 [expr {$block_right - $pad / 2.0}] [expr {$y - $pad}] $block_right [expr {$y + $pad}]
 set x1 [expr {-($tap_width + $ring_metal) / 2.0}]
 set x2 [expr {-($tap_width - $ring_metal) / 2.0}]
-pin VSS m1 2 $x1 $x1 $x2 $x2
-pin VDD m1 1 $x1 [expr {$pmos_top - $x2}] $x2 [expr {$pmos_top - $x1}]
+pin VSS m1 $x1 [expr {$trim_bottom + $x1}] $x2 [expr {$trim_bottom + $x2}]
+pin VDD m1 $x1 [expr {$pmos_top - $x2}] $x2 [expr {$pmos_top - $x1}]
 net_label N1 m1 [dict get $M1 right] [expr {($yA + $yN1) / 2.0}]
 net_label N2 m2 $n2 [expr {($yB + $yN1) / 2.0}]
 net_label D8 m1 [expr {($m8c_source + [lindex $m8_drains 0]) / 2.0}] $yD8

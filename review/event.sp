@@ -14,10 +14,14 @@
 .csparam t_stop = {t_back + 4m}
 
 vevent vdde 0 dc {vdd} pulse({drop ? vdd : 0} {drop ? level : vdd} {drop ? 20u : 0} {drop ? 1u : length} {edge} {drop ? length : 1} 10)
-xevent vdde 0 vrefe ioute olive_ref
+xevent vdde 0 vrefe ioute trime3 trime2 trime1 trime0 olive_ref
 cloade vrefe 0 1p
 vmease ioute loade 0
 xloade loade loade 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20
+etrime3 trime3 0 vdde 0 {trim_bit3}
+etrime2 trime2 0 vdde 0 {trim_bit2}
+etrime1 trime1 0 vdde 0 {trim_bit1}
+etrime0 trime0 0 vdde 0 {trim_bit0}
 
 .control
 if known = 0
@@ -30,6 +34,9 @@ op
 * needed, and its after_us then falls short of 4000, which the matrix reader refuses.
 option method=gear noinit
 stop after 200000
+* Floating nodes of the trim units drift by microvolts while the supply is off at 85 C, and
+* with the default vntol of 1 uV the run crawled for hours; 10 uV moves t99 by under 0.1 %.
+option vntol=1e-5
 if from_zero
   tran 2u $&t_stop 0 5u uic
 else

@@ -1,9 +1,14 @@
 * olive_ref slow mode: a small charge kick on VREF and its decay
 vsup vdd 0 {vdd}
-xdut vdd 0 vref iout olive_ref
+xdut vdd 0 vref iout trim3 trim2 trim1 trim0 olive_ref
 cload vref 0 1p
 vmeas iout load 0
 xload load load 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20
+etrim3 trim3 0 vdd 0 {trim_bit3}
+etrim2 trim2 0 vdd 0 {trim_bit2}
+etrim1 trim1 0 vdd 0 {trim_bit1}
+etrim0 trim0 0 vdd 0 {trim_bit0}
+
 * 4 fC, a few millivolts on the 1 pF load
 ikick 0 vref pulse(0 0.2n 10u 1n 1n 20u 1)
 

@@ -7,6 +7,8 @@ PDK_ROOT=${PDK_ROOT:?PDK_ROOT is not set}
 xschemrc=$PDK_ROOT/${PDK:-sky130A}/libs.tech/xschem/xschemrc
 folder=build/review/uncompensated
 design=$folder/design/olive_ref
+trim=build/schematic/trim_code.spice
+[ -s "$trim" ] || { echo "uncompensated: no trim code $trim, which the leakage bench includes" >&2; exit 1; }
 
 # copy of the design without MSC1 and MSC2
 rm -rf "$folder"

@@ -1,10 +1,14 @@
 * olive_ref start-up from one supply ramp of length {ramp}, judged as in the startup bench;
 * a ramp that does not end within 1 % of the operating point 6 ms after it ends counts 6000 us
 vramp vddr 0 dc {vdd} pwl(0 0 {ramp} {vdd})
-xramp vddr 0 vrefr ioutr olive_ref
+xramp vddr 0 vrefr ioutr trimr3 trimr2 trimr1 trimr0 olive_ref
 cloadr vrefr 0 1p
 vmeasr ioutr loadr 0
 xloadr loadr loadr 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20
+etrimr3 trimr3 0 vddr 0 {trim_bit3}
+etrimr2 trimr2 0 vddr 0 {trim_bit2}
+etrimr1 trimr1 0 vddr 0 {trim_bit1}
+etrimr0 trimr0 0 vddr 0 {trim_bit0}
 .csparam t_stop = {ramp + 6m}
 
 .control

@@ -9,6 +9,7 @@ foreach module {run parse extract} {
 namespace eval matrix {
     variable root $::root
     variable bench [file join $root review event.sp]
+    variable trim [file join $root build schematic trim_code.spice]
     variable processes {tt ss ff sf fs}
     variable temps {-40 27 85}
     variable supplies {1.0 1.8}
@@ -46,7 +47,7 @@ namespace eval matrix {
         {^Operating point simulation skipped by 'uic',$}
         {^  now using transient initial conditions\.$}
         {^Checking parameters for BSIM 4\.5 model \S+$}
-        {^Warning: Pdibl2 = \S+ is negative\.$}
+        {^Warning: (Pdibl2|Eta0) = \S+ is negative\.$}
     }
 }
 
@@ -84,11 +85,12 @@ proc matrix::cases {processes temps supplies} {
 # the same deck as benches/run.sh writes, so that its logs read alike
 proc matrix::deck {models netlist process vdd temp parameters} {
     variable bench
+    variable trim
     set channel [open $bench]
     set lines [split [read $channel] \n]
     close $channel
     set text [list "* [file tail $bench] on [file tail $netlist] at $process, $vdd V, $temp C" \
-        ".lib $models $process" ".include $netlist" ".param vdd=$vdd"]
+        ".lib $models $process" ".include $netlist" ".include $trim" ".param vdd=$vdd"]
     foreach parameter $parameters {
         lappend text ".param $parameter"
     }
@@ -319,6 +321,7 @@ proc matrix::options {arguments} {
     variable processes
     variable temps
     variable supplies
+    variable trim
     set options [dict create netlist build/extracted/olive_ref.spice jobs "" out build/startup \
         process $processes temp $temps vdd $supplies]
     set netlist_given 0
@@ -359,6 +362,9 @@ proc matrix::options {arguments} {
     }
     if {![file readable [dict get $options netlist]] || [file size [dict get $options netlist]] == 0} {
         error "no netlist [dict get $options netlist]"
+    }
+    if {![file readable $trim] || [file size $trim] == 0} {
+        error "no trim code $trim"
     }
     return $options
 }

@@ -1,10 +1,14 @@
 * olive_ref running at {vdd}, supply down to {low} for {off} and back in {ramp}, judged as in the
 * startup bench; a return that does not end within 1 % of the operating point 6 ms later counts 6000 us
 vcycle vddc 0 dc {vdd} pwl(0 {vdd} 20u {vdd} 21u {low} {21u + off} {low} {21u + off + ramp} {vdd})
-xcycle vddc 0 vrefc ioutc olive_ref
+xcycle vddc 0 vrefc ioutc trimc3 trimc2 trimc1 trimc0 olive_ref
 cloadc vrefc 0 1p
 vmeasc ioutc loadc 0
 xloadc loadc loadc 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20
+etrimc3 trimc3 0 vddc 0 {trim_bit3}
+etrimc2 trimc2 0 vddc 0 {trim_bit2}
+etrimc1 trimc1 0 vddc 0 {trim_bit1}
+etrimc0 trimc0 0 vddc 0 {trim_bit0}
 .csparam t_back = {21u + off + ramp * (1.0 - low) / (vdd - low)}
 .csparam t_stop = {21u + off + ramp + 6m}
 

@@ -19,6 +19,6 @@ foreach device [expand $sizes $nets] {
 }
 
 puts "* olive_ref without cascodes, written by review/uncascoded.tcl"
-puts ".subckt olive_ref VDD VSS VREF IOUT"
+puts ".subckt olive_ref VDD VSS VREF IOUT TRIM3 TRIM2 TRIM1 TRIM0"
 puts [join $lines \n]
 puts ".ends"

@@ -163,6 +163,16 @@ test output-kit-warnings {the kit's Pdibl2 warnings at ss, -40 C do not stop the
     dict size [agree_log ss_cold ss_cold -40]
 } -result 103
 
+test output-kit-warnings-eta0 {the kit's Eta0 warnings of the trim switches at ss do not stop the reader} -body {
+    set text [string map {{Warning: Pdibl2 = } {Warning: Eta0 = }} [dict get $agree_logs ss_cold]]
+    dict size [agree::output [agree_write [file join $agree_scratch eta0.log] $text] ss_cold -40]
+} -result 103
+
+test output-kit-warnings-other {a warning of another negative parameter fails} -body {
+    set text [string map {{Warning: Pdibl2 = } {Warning: Vsat = }} [dict get $agree_logs ss_cold]]
+    agree::output [agree_write [file join $agree_scratch vsat.log] $text] ss_cold -40
+} -returnCodes error -match glob -result {*vsat.log:*: unrecognised line "Warning: Vsat = * is negative."}
+
 test output-missing {a log without one figure fails and names it} -body {
     agree_log missing tt 27
 } -returnCodes error -match glob -result {*missing.log: no figure id_m8}
@@ -315,18 +325,37 @@ test deck-instances {series stacks read their first segment, parallel units all 
 
 test deck-conditions {the op runs at 1.2 V and the temperature sweep at the corner's supply} -body {
     set loaded [agree_inputs [file join $agree_cases sizes.tcl]]
-    set text [agree::deck ss_cold [dict get $loaded predictions ss_cold] [dict get $loaded sizes] models.lib olive_ref.spice]
+    set text [agree::deck ss_cold [dict get $loaded predictions ss_cold] [dict get $loaded sizes] models.lib olive_ref.spice \
+        trim_code.spice]
     lmap pattern {{^\.lib models\.lib ss$} {^\.temp -40$} {^vsup vdd 0 1\.2$} {^alter vsup dc = 1\.0$}
             {^dc temp -40 85 5$} {^dc vsup 1\.0 1\.8 0\.2$} {xm8_4\.msky130_fd_pr__nfet_01v8_lvt\[id\]$}} {
         regexp -line $pattern $text
     }
 } -result {1 1 1 1 1 1 1}
 
+test deck-trim {the nominal code is included after the netlist, and every TRIM input follows vdd} -body {
+    set loaded [agree_inputs [file join $agree_cases sizes.tcl]]
+    set lines [split [agree::deck tt [dict get $loaded predictions tt] [dict get $loaded sizes] models.lib olive_ref.spice \
+        trim_code.spice] \n]
+    list [lsearch -inline -all -regexp $lines {^\.include }] [lsearch -inline -regexp $lines {^xdut }] \
+        [lsearch -inline -all -regexp $lines {^etrim}]
+} -result {{{.include olive_ref.spice} {.include trim_code.spice}} {xdut vdd 0 vref iout trim3 trim2 trim1 trim0 olive_ref}\
+    {{etrim3 trim3 0 vdd 0 {trim_bit3}} {etrim2 trim2 0 vdd 0 {trim_bit2}} {etrim1 trim1 0 vdd 0 {trim_bit1}} {etrim0 trim0 0 vdd 0 {trim_bit0}}}}
+
 test deck-no-netlist {a deck for a netlist that does not exist fails before it is written or run} -body {
     set folder [file join $agree_scratch no_netlist]
     set code [catch {agree::write_decks [agree_inputs [file join $agree_cases sizes.tcl]] models.lib \
-        [file join $agree_scratch nothing.spice] $folder} message]
+        [file join $agree_scratch nothing.spice] [agree_write [file join $agree_scratch trim_code.spice] \
+            ".param trim_bit3=1 trim_bit2=0 trim_bit1=0 trim_bit0=0\n"] $folder} message]
     list $code [string match {no netlist *nothing.spice*} $message] [file exists $folder]
+} -result {1 1 0}
+
+test deck-no-trim-code {a deck without the nominal trim code fails before it is written or run} -body {
+    set folder [file join $agree_scratch no_trim_code]
+    set netlist [agree_write [file join $agree_scratch olive_ref.spice] ".subckt olive_ref VDD VSS VREF IOUT TRIM3 TRIM2 TRIM1 TRIM0\n.ends\n"]
+    set code [catch {agree::write_decks [agree_inputs [file join $agree_cases sizes.tcl]] models.lib \
+        $netlist [file join $agree_scratch nothing.spice] $folder} message]
+    list $code [string match {no trim code *nothing.spice} $message] [file exists $folder]
 } -result {1 1 0}
 
 test run-wrong-kit {a kit that is not installed fails the run and leaves no results} -setup {

@@ -2,8 +2,8 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# figures a bench prints: name -> value
-proc bench {deck netlist args} {
+# figures a bench prints, in order: {name value ...}, with a name as often as it is printed
+proc bench_printed {deck netlist args} {
     global root
     set output [exec sh -c "cd $root && benches/run.sh $netlist $deck tt 1.2 27 $args 2>&1"]
     set figures {}
@@ -11,7 +11,18 @@ proc bench {deck netlist args} {
         if {![regexp {^tt 27: (\w+) += +(\S+)} $line -> name value] || ![string is double -strict $value]} {
             error "cannot read \"$line\""
         }
-        dict set figures $name $value
+        lappend figures $name $value
+    }
+    return $figures
+}
+
+# figures a bench prints: name -> value, the first one of a name printed more than once
+proc bench {deck netlist args} {
+    set figures {}
+    foreach {name value} [bench_printed $deck $netlist {*}$args] {
+        if {![dict exists $figures $name]} {
+            dict set figures $name $value
+        }
     }
     return $figures
 }
@@ -31,6 +42,164 @@ test op-currents {supply current counts the output, IREF is the load current} -b
         [near [dict get $figures vref_v] 0.53 1e-9] [near [dict get $figures vn1_mv] 50 1e-6] \
         [near [dict get $figures vn2_mv] 25 1e-6]
 } -result {near near near near near}
+
+# op at every trim code: the stand-in draws gtrim per volt on each TRIM input, so with gtrim of
+# 8, 4, 2 and 1 nS code c adds 1.2 c nA at 1.2 V
+set bench_binary {gtrim3=8n gtrim2=4n gtrim1=2n gtrim0=1n}
+
+# the supply currents printed after the nominal op, one a code
+proc bench_codes {figures} {
+    set values {}
+    foreach {name value} [lrange $figures 12 end] {
+        if {$name ne "supply_current_na"} {
+            error "$name among the codes' supply currents"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+test op-trim-codes {the nominal op at code 11, then codes 0 to 15 in order} -body {
+    set figures [bench_printed benches/op.sp tests/cases/standin.spice {*}$bench_binary \
+        trim_bit3=1 trim_bit2=0 trim_bit1=1 trim_bit0=1]
+    set codes [bench_codes $figures]
+    set wrong {}
+    for {set code 0} {$code < 16} {incr code} {
+        if {[near [lindex $codes $code] [expr {12 + 1.2 * $code}] 1e-6] ne "near"} {
+            lappend wrong $code
+        }
+    }
+    list [dict keys [lrange $figures 0 11]] [lindex $figures 11] [near [lindex $figures 1] 25.2 1e-6] \
+        [near [lindex $figures 3] 2 1e-6] [llength $codes] $wrong
+} -result {{supply_current_na iref_na vref_v vn1_mv vn2_mv trim_code_nominal} 11 near near 16 {}}
+
+test op-trim-nominal-file {without other bits the nominal code is the one in build/schematic/trim_code.spice} -body {
+    set channel [open [file join $root build schematic trim_code.spice]]
+    set text [read $channel]
+    close $channel
+    set code 0
+    foreach bit {3 2 1 0} {
+        if {![regexp "trim_bit$bit=(\[01\])" $text -> level]} {
+            error "trim_code.spice sets no trim_bit$bit"
+        }
+        incr code [expr {$level << $bit}]
+    }
+    set figures [bench benches/op.sp tests/cases/standin.spice {*}$bench_binary]
+    list [expr {[dict get $figures trim_code_nominal] == $code}] \
+        [near [dict get $figures supply_current_na] [expr {12 + 1.2 * $code}] 1e-6]
+} -result {1 near}
+
+# where the greatest supply current lies among the codes, and its value
+proc bench_worst {args} {
+    set codes [bench_codes [bench_printed benches/op.sp tests/cases/standin.spice {*}$args \
+        trim_bit3=1 trim_bit2=0 trim_bit1=0 trim_bit0=0]]
+    set greatest [tcl::mathfunc::max {*}$codes]
+    list [lsearch -all -exact -real $codes $greatest] [near $greatest 15 1e-6]
+}
+
+test op-trim-worst-low {a code below the nominal one draws the most: code 5 with 3 nA more} -body {
+    bench_worst gtrim3=-1n gtrim2=2n gtrim1=-0.2n gtrim0=0.5n
+} -result {5 near}
+
+test op-trim-worst-high {a code above the nominal one draws the most: code 10 with 3 nA more} -body {
+    bench_worst gtrim3=2n gtrim2=-1n gtrim1=0.5n gtrim0=-0.2n
+} -result {10 near}
+
+# Every copy of the block in a deck has TRIM nodes of its own, each driven as its bit of the nominal
+# code times that copy's supply, so that a high bit never rises above the block's VDD in a ramp.
+proc bench_trim_drivers {path} {
+    set channel [open [file join $::root $path]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set copies 0
+    set used {}
+    foreach line $lines {
+        if {![regexp {^x\S+ (\S+) 0 \S+ \S+ (\S+) (\S+) (\S+) (\S+) olive_ref$} $line -> supply t3 t2 t1 t0]} {
+            continue
+        }
+        incr copies
+        foreach bit {3 2 1 0} node [list $t3 $t2 $t1 $t0] {
+            if {$node in $used} {
+                error "$path: $node is shared by two copies"
+            }
+            lappend used $node
+            set drivers [lsearch -all -inline -regexp $lines "^\[ev\]\\S+ $node "]
+            if {$drivers ne [list "e$node $node 0 $supply 0 {trim_bit$bit}"]} {
+                error "$path: $node is driven by \"[join $drivers {", "}]\""
+            }
+        }
+    }
+    return $copies
+}
+
+test benches-trim-drivers {the TRIM inputs of every copy follow its supply} -body {
+    lmap deck {benches/line.sp benches/temp.sp benches/startup.sp review/ramp.sp review/event.sp review/kick.sp
+            review/supply_drop.sp tests/cases/decay.sp} {
+        bench_trim_drivers $deck
+    }
+} -result {1 1 2 1 1 1 1 1}
+
+test benches-trim-drivers-shared {a deck whose two copies share their TRIM nodes fails} -body {
+    set channel [open [file join $root benches startup.sp]]
+    set text [read $channel]
+    close $channel
+    file mkdir [file join $root build tests benches]
+    set channel [open [file join $root build tests benches shared.sp] w]
+    puts -nonewline $channel [string map {{trims3 trims2 trims1 trims0} {trimf3 trimf2 trimf1 trimf0}} $text]
+    close $channel
+    bench_trim_drivers build/tests/benches/shared.sp
+} -returnCodes error -result {build/tests/benches/shared.sp: trimf3 is shared by two copies}
+
+test benches-trim-drivers-fixed {a TRIM input held at a fixed level fails} -body {
+    set channel [open [file join $root benches line.sp]]
+    set text [read $channel]
+    close $channel
+    file mkdir [file join $root build tests benches]
+    set channel [open [file join $root build tests benches fixed.sp] w]
+    puts -nonewline $channel [string map {"etrim2 trim2 0 vdd 0 {trim_bit2}" "vtrim2 trim2 0 1.2"} $text]
+    close $channel
+    bench_trim_drivers build/tests/benches/fixed.sp
+} -returnCodes error -result {build/tests/benches/fixed.sp: trim2 is driven by "vtrim2 trim2 0 1.2"}
+
+# the runner in a copy of the tree, with the given trim code file or none
+proc bench_copy {name {trim ""}} {
+    global root
+    set folder [file join $root build tests benches $name]
+    file delete -force $folder
+    file mkdir [file join $folder benches]
+    file copy [file join $root benches run.sh] [file join $folder benches]
+    if {$trim ne ""} {
+        file mkdir [file join $folder build schematic]
+        set channel [open [file join $folder build schematic trim_code.spice] w]
+        puts $channel $trim
+        close $channel
+    }
+    set code [catch {exec sh -c {cd "$1" && sh benches/run.sh "$2" "$3" tt 1.2 27 2>&1} sh $folder \
+        [file join $root tests cases standin.spice] [file join $root benches op.sp]} output]
+    regsub {\nchild process exited abnormally$} $output {} output
+    return -code [expr {$code ? "error" : "ok"}] $output
+}
+
+test runner-trim-code {a copy with a trim code in the schematic's form runs, and includes it} -body {
+    set output [bench_copy trim_code "* nominal trim code 6\n.param trim_bit0=0 trim_bit1=1 trim_bit2=1 trim_bit3=0"]
+    set decks [glob -directory [file join $root build tests benches trim_code build runs] */deck.sp]
+    set channel [open [lindex $decks 0]]
+    set lines [split [read $channel] \n]
+    close $channel
+    list [regexp -line {^tt 27: trim_code_nominal = 6$} $output] [lrange $lines 2 3]
+} -match glob -result {1 {{.include */tests/cases/standin.spice} {.include */build/tests/benches/trim_code/build/schematic/trim_code.spice}}}
+
+test runner-no-trim-code {a tree without the trim code fails before ngspice} -body {
+    bench_copy no_trim_code
+} -returnCodes error -match glob -result {benches/run.sh: no trim code */no_trim_code/build/schematic/trim_code.spice}
+
+test runner-trim-code-short {a trim code without bit 0 fails} -body {
+    bench_copy short ".param trim_bit3=1 trim_bit2=0 trim_bit1=0"
+} -returnCodes error -match glob -result {benches/run.sh: */trim_code.spice sets no trim_bit0 of 0 or 1}
+
+test runner-trim-code-garbled {a bit of 2 fails} -body {
+    bench_copy garbled ".param trim_bit3=1 trim_bit2=2 trim_bit1=0 trim_bit0=0"
+} -returnCodes error -match glob -result {benches/run.sh: */trim_code.spice sets no trim_bit2 of 0 or 1}
 
 # line: (VREF(1.8) - VREF(1.0)) / (VREF(1.2) 0.8 V) on either side of 1 %/V, and either slope
 test line-past-limit {a slope of 5.05 mV/V on 0.5 V reads 1.01 %/V} -body {

@@ -57,6 +57,12 @@ proc leakage_standin {name params} {
     leakage::write $path [regsub -line {^\.param .*$} $text $line]
 }
 
+# a nominal trim code in the form that the schematic writes
+proc leakage_trim {folder} {
+    file mkdir $folder
+    leakage::write [file join $folder trim_code.spice] "* nominal trim code 8\n.param trim_bit0=0 trim_bit1=0 trim_bit2=0 trim_bit3=1\n"
+}
+
 proc leakage_near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance ? "near" : "$value, not $expected"}
 }
@@ -117,6 +123,23 @@ test leakage-garbled {a device line cut short fails} -body {
 test leakage-no-block {a netlist without olive_ref fails} -body {
     leakage::block [leakage_text [file join $root tests cases wrong_name.spice]]
 } -returnCodes error -result {no subcircuit olive_ref}
+
+test leakage-old-ports {a block with the ports before the trim fails} -body {
+    leakage::block [regsub -line {^(\.subckt olive_ref VDD VSS VREF IOUT) .*$} [leakage_text [file join $leakage_cases good.spice]] {\1}]
+} -returnCodes error -result {line 2: olive_ref has the ports "VDD VSS VREF IOUT", not "VDD VSS VREF IOUT TRIM3 TRIM2 TRIM1 TRIM0"}
+
+test leakage-reversed-ports {a block with its TRIM ports least significant first fails} -body {
+    leakage::block [string map {{TRIM3 TRIM2 TRIM1 TRIM0} {TRIM0 TRIM1 TRIM2 TRIM3}} [leakage_text [file join $leakage_cases good.spice]]]
+} -returnCodes error -result {line 2: olive_ref has the ports "VDD VSS VREF IOUT TRIM0 TRIM1 TRIM2 TRIM3", not "VDD VSS VREF IOUT TRIM3 TRIM2 TRIM1 TRIM0"}
+
+test leakage-trim-not-inner {the TRIM ports are no inner nets of the block} -body {
+    lsearch -all -inline -nocase [leakage::inner [leakage_block good]] trim*
+} -result {}
+
+test leakage-deck-trim {the deck drives every TRIM input from vdd at the nominal code} -body {
+    set lines [split [leakage::deck title header.spice block.spice {} 1.2 {} {}] \n]
+    list [lsearch -inline -regexp $lines {^xdut }] [lsearch -inline -all -regexp $lines {^etrim}]
+} -result {{xdut vdd 0 vref iout trim3 trim2 trim1 trim0 olive_ref} {{etrim3 trim3 0 vdd 0 {trim_bit3}} {etrim2 trim2 0 vdd 0 {trim_bit2}} {etrim1 trim1 0 vdd 0 {trim_bit1}} {etrim0 trim0 0 vdd 0 {trim_bit0}}}}
 
 test leakage-number {numbers with and without SPICE suffixes; a stray letter fails} -body {
     list [leakage::number 0.42] [leakage::number 420n] [leakage::number 1meg] [catch {leakage::number 8x}]
@@ -218,12 +241,29 @@ test leakage-signoff-environment {run as signoff runs it, from the SIGNOFF varia
     set folder [file join $leakage_scratch signoff]
     file mkdir $folder
     set header [leakage::write [file join $folder header.spice] \
-        "* tt\n.lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n"]
+        "* tt\n.lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include \"[leakage_trim $folder]\"\n.option seed=1\n.temp 27\n.param vdd=1.2\n"]
     set output [exec env SIGNOFF_NETLIST=[file join $leakage_cases standin.spice] SIGNOFF_HEADER=$header \
         SIGNOFF_DIR=$folder SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
         tclsh [file join $root benches leakage.tcl]]
     leakage_near [dict get [leakage_figures $output] iref_shift_pct] 7.0 0.01
 } -result near
+
+test leakage-signoff-no-trim-code {a signoff header without the nominal trim code fails} -body {
+    set folder [file join $leakage_scratch signoff_no_trim]
+    file mkdir $folder
+    set header [leakage::write [file join $folder header.spice] \
+        "* tt\n.lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.option seed=1\n.temp 27\n.param vdd=1.2\n"]
+    exec env SIGNOFF_NETLIST=[file join $leakage_cases standin.spice] SIGNOFF_HEADER=$header \
+        SIGNOFF_DIR=$folder SIGNOFF_CORNER=tt SIGNOFF_PROCESS=tt SIGNOFF_VDD=1.2 SIGNOFF_TEMP=27 SIGNOFF_SEED= \
+        tclsh [file join $root benches leakage.tcl]
+} -returnCodes error -match glob -result {*ngspice: Undefined parameter \[trim_bit*\]*}
+
+test leakage-no-trim-code {outside signoff, a tree without the nominal trim code fails before any run} -body {
+    set folder [file join $leakage_scratch no_trim_code]
+    file mkdir [file join $folder benches]
+    file copy -force [file join $root benches leakage.tcl] [file join $folder benches]
+    exec tclsh [file join $folder benches leakage.tcl] [file join $leakage_cases standin.spice] tt 1.2 27
+} -returnCodes error -match glob -result {leakage: no trim code *no_trim_code/build/schematic/trim_code.spice}
 
 test leakage-no-environment {without SIGNOFF_NETLIST the bench fails} -body {
     exec env -u SIGNOFF_NETLIST tclsh [file join $root benches leakage.tcl]
@@ -252,7 +292,7 @@ test leakage-time-out {an ngspice run past its time fails} -setup {
     set folder [file join $leakage_scratch time_out]
     file mkdir $folder
     set header [leakage::write [file join $folder header.spice] \
-        ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.temp 27\n"]
+        ".lib $env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt\n.include \"[leakage_trim $folder]\"\n.temp 27\n"]
     set deck [leakage::deck "time-out" $header [file join $leakage_cases standin.spice] {} 1.2 {} {}]
     leakage::simulate $folder built $deck {leakage_iref leakage_supply} 27
 } -cleanup {
@@ -261,8 +301,8 @@ test leakage-time-out {an ngspice run past its time fails} -setup {
 
 # A second estimate of the shift, written apart from the bench: the named devices stay in the netlist
 # at m=1e-3, where they leak 0.1 % of their full current, and neither op has a nodeset. It runs on
-# the schematic netlist, which make netlist writes, with the bench's gmin and tolerances, because the
-# default gmin alone moves IREF by 1 % at ff, 85 C.
+# the schematic netlist at its nominal trim code, which make netlist and the schematic write, with the
+# bench's gmin and tolerances, because the default gmin alone moves IREF by 1 % at ff, 85 C.
 proc leakage_scaled_shift {name netlist devices process vdd temp} {
     set folder [file join $::leakage_scratch $name]
     file mkdir $folder
@@ -279,8 +319,10 @@ proc leakage_scaled_shift {name netlist devices process vdd temp} {
         set deck [file join $folder [file rootname [file tail $copy]].sp]
         leakage::write $deck [join [list "* IREF of [file tail $copy]" \
             ".lib $::env(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice $process" \
-            ".include $copy" ".temp $temp" ".option gmin=1e-15 abstol=1e-15 reltol=1e-5" \
-            "vdd supply 0 $vdd" "xblock supply 0 reference output olive_ref" "cref reference 0 1p" \
+            ".include $copy" ".include [file join $::root build schematic trim_code.spice]" ".temp $temp" \
+            ".option gmin=1e-15 abstol=1e-15 reltol=1e-5" "vdd supply 0 $vdd" \
+            "xblock supply 0 reference output code3 code2 code1 code0 olive_ref" "cref reference 0 1p" \
+            {*}[lmap bit {3 2 1 0} {string cat "ecode$bit code$bit 0 supply 0 \{trim_bit$bit\}"}] \
             "vload output diode 0" "xdiode diode diode 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20" \
             ".control" "set numdgt=10" "op" "print i(vload)" ".endc" ".end"] \n]
         set output [exec env SPICE_USERINIT_DIR=$folder OMP_NUM_THREADS=1 ngspice -b $deck 2>@1]
@@ -365,12 +407,14 @@ test leakage-patch-moved {the patch removes the compensators from other lines, a
     }
 } -result {1 1}
 
-# the review script in a copy of the repository, which its runs also go to
+# the review script in a copy of the repository, which its runs also go to, with the nominal trim code
 proc leakage_review {folder} {
     foreach path {review/leakage_uncompensated.sh review/leakage_uncompensated.patch benches/leakage.tcl} {
         file mkdir [file join $folder [file dirname $path]]
         file copy -force [file join $::root $path] [file join $folder $path]
     }
+    file mkdir [file join $folder build schematic]
+    file copy -force [file join $::root build schematic trim_code.spice] [file join $folder build schematic]
     exec sh [file join $folder review leakage_uncompensated.sh]
 }
 
@@ -390,3 +434,10 @@ test leakage-review-sed {where the patch does not apply, sed removes the compens
 test leakage-review-no-compensators {a design without MSC1 and MSC2 fails before any run} -body {
     leakage_review [leakage_design review_bare 0]
 } -returnCodes error -match glob -result {*expected MSC1 and MSC2 once each in schematic.tcl and sizes.tcl, 0 lines went*}
+
+test leakage-review-no-trim-code {a copy without the nominal trim code fails before the design is copied} -body {
+    set folder [file join $leakage_scratch review_no_trim]
+    file mkdir [file join $folder review]
+    file copy -force [file join $root review leakage_uncompensated.sh] [file join $folder review]
+    exec sh [file join $folder review leakage_uncompensated.sh]
+} -returnCodes error -result {uncompensated: no trim code build/schematic/trim_code.spice, which the leakage bench includes}

@@ -124,6 +124,64 @@ test log-progress {a progress line that is not ngspice's fails} -body {
     mc::log $path $mc_tt
 } -returnCodes error -match glob -result {*progress.log:2: unrecognised line " 50 %*}
 
+# The op bench at every trim code: ss_cold.log with the nominal code and one op a code after it,
+# the supply current of code k being the k-th of supplies
+proc mc_codes_log {name supplies {nominal 8}} {
+    set channel [open [file join $::mc_cases logs ss_cold.log]]
+    set text [read $channel]
+    close $channel
+    set added "trim_code_nominal = $nominal\n"
+    foreach supply $supplies {
+        append added "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n\nUsing SPARSE 1.3 as Direct Linear Solver\n"
+        append added "\nNo. of Data Rows : 1\nsupply_current_na = $supply\n"
+    }
+    if {![regsub {Note: Simulation executed} $text "${added}&" text]} {
+        error "ss_cold.log has no end of the run"
+    }
+    set path [file join $::mc_scratch $name.log]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc mc_codes {first} {
+    set supplies {}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend supplies [format %.4f [expr {2.8 + 0.01 * $code}]]
+    }
+    lset supplies $first 3.5
+    return $supplies
+}
+
+test log-codes-greatest-late {the greatest supply current, at code 13, counts over the nominal one} -body {
+    set figures [mc::log [mc_codes_log late [mc_codes 13]] $mc_ss_cold]
+    list [dict get $figures supply_current_na] [dict get $figures trim_code_nominal] [dict get $figures iref_na]
+} -result {3.5 8 0.661477}
+
+test log-codes-greatest-early {the greatest at code 0, ahead of smaller ones, counts too} -body {
+    dict get [mc::log [mc_codes_log early [mc_codes 0]] $mc_ss_cold] supply_current_na
+} -result 3.5
+
+test log-codes-nominal-greatest {codes that all draw less than the nominal op leave the nominal value} -body {
+    dict get [mc::log [mc_codes_log nominal [lrepeat 16 2.7]] $mc_ss_cold] supply_current_na
+} -result 2.79335
+
+test log-codes-nan {a nan at one code fails} -body {
+    mc::log [mc_codes_log codes_nan [lreplace [mc_codes 3] 5 5 nan]] $mc_ss_cold
+} -returnCodes error -match glob -result {*codes_nan.log:*: figure supply_current_na: "nan" is not a number}
+
+test log-codes-nominal-twice {the nominal code printed twice fails} -body {
+    set path [mc_codes_log nominal_twice [mc_codes 3]]
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {trim_code_nominal = 8\n} $text "&&"]
+    close $channel
+    mc::log $path $mc_ss_cold
+} -returnCodes error -match glob -result {*nominal_twice.log:24: figure trim_code_nominal comes twice}
+
 # sample folders
 test samples-exact {the three folders of the good case give three samples of five figures} -body {
     set samples [mc_samples good 3]
@@ -158,6 +216,37 @@ test samples-other-corner {a corner that was not run fails} -body {
 test samples-other-bench {a bench that was not run fails} -body {
     mc_samples good 3 line
 } -returnCodes error -match glob -result {*good/spec/line: no runs of line}
+
+# the three samples of the good case, each with a nominal trim code
+proc mc_coded_samples {name codes} {
+    set folder [file join $::mc_scratch $name]
+    file delete -force $folder
+    file copy [file join $::mc_cases good] $folder
+    set k 0
+    foreach code $codes {
+        set path [file join $folder spec op tt_sample_[incr k] run.log]
+        set channel [open $path]
+        set text [read $channel]
+        close $channel
+        set channel [open $path w]
+        puts -nonewline $channel [regsub {Note: Simulation executed} $text "trim_code_nominal = $code\n&"]
+        close $channel
+    }
+    mc::samples $folder op tt $::mc_tt [llength $codes]
+}
+
+test samples-same-code {samples at one nominal code read, and the code has no statistics even at 0} -body {
+    set samples [mc_coded_samples same_code {0 0 0}]
+    list [dict get $samples 3 trim_code_nominal] [lsort [dict keys [mc::figures $samples]]]
+} -result {0 {iref_na supply_current_na vn1_mv vn2_mv vref_v}}
+
+test samples-other-code {a sample at another nominal code fails} -body {
+    mc_coded_samples other_code {8 8 9}
+} -returnCodes error -match glob -result {*other_code/spec/op/tt_sample_3/run.log: trim_code_nominal is 9, not 8 as in sample 1}
+
+test samples-other-code-first {a first sample at another nominal code fails on the next one} -body {
+    mc_coded_samples other_code_first {9 8 8}
+} -returnCodes error -match glob -result {*other_code_first/spec/op/tt_sample_2/run.log: trim_code_nominal is 8, not 9 as in sample 1}
 
 # olive mc
 set mc_limits {corners {tt {process tt vdd 1.2 temp 27}}}

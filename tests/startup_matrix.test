@@ -119,6 +119,26 @@ test startup-matrix-read-kit-warnings {the kit's Pdibl2 warnings at ss, -40 C do
     dict get [matrix::read_log [file join $startup_matrix_cases logs kit_warnings.log] ss 1.0 -40] t99_us
 } -result 1175.01
 
+# the kit warnings log with Pdibl2 renamed, in the scratch folder
+proc startup_matrix_warning {parameter} {
+    set channel [open [file join $::startup_matrix_cases logs kit_warnings.log]]
+    set text [read $channel]
+    close $channel
+    set path [file join $::startup_matrix_scratch [string tolower $parameter].log]
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list {Warning: Pdibl2 = } "Warning: $parameter = "] $text]
+    close $channel
+    matrix::read_log $path ss 1.0 -40
+}
+
+test startup-matrix-read-kit-warnings-eta0 {the kit's Eta0 warnings of the trim switches at ss do not stop the reader} -body {
+    dict get [startup_matrix_warning Eta0] t99_us
+} -result 1175.01
+
+test startup-matrix-read-kit-warnings-other {a warning of another negative parameter fails} -body {
+    startup_matrix_warning Vsat
+} -returnCodes error -match glob -result {*vsat.log:*: unrecognised line "Warning: Vsat = * is negative."}
+
 test startup-matrix-read-missing {a missing figure fails} -body {
     startup_matrix_log missing
 } -returnCodes error -match glob -result {*missing.log: no figure t99_us}
@@ -283,6 +303,23 @@ test startup-matrix-deck-inside-throughout {a dip of 0.5 % never leaves 1 % and 
 test startup-matrix-deck-unknown-event {an event code the deck does not know fails} -body {
     startup_matrix_deck 1.0 event=4 length=1m low=0 edge=1u
 } -returnCodes error -match glob -result {*ngspice reported an error*}
+
+test startup-matrix-deck-trim {the nominal trim code follows the netlist, and every TRIM input follows the event's supply} -body {
+    set lines [split [matrix::deck models.lib /netlist.spice tt 1.0 27 {event=dip length=1m low=0.5 edge=1u}] \n]
+    list [lsearch -inline -all -regexp $lines {^\.include }] [lsearch -inline -regexp $lines {^xevent }] \
+        [lsearch -inline -all -regexp $lines {^etrime}]
+} -result [list [list {.include /netlist.spice} ".include $matrix::trim"] {xevent vdde 0 vrefe ioute trime3 trime2 trime1 trime0 olive_ref} \
+    {{etrime3 trime3 0 vdde 0 {trim_bit3}} {etrime2 trime2 0 vdde 0 {trim_bit2}} {etrime1 trime1 0 vdde 0 {trim_bit1}}\
+    {etrime0 trime0 0 vdde 0 {trim_bit0}}}]
+
+test startup-matrix-options-no-trim-code {without the nominal trim code the matrix fails before any run} -setup {
+    set saved $matrix::trim
+    set matrix::trim [file join $startup_matrix_scratch nothing.spice]
+} -body {
+    matrix::options [list [file join $startup_matrix_cases standin.spice] --jobs 1]
+} -cleanup {
+    set matrix::trim $saved
+} -returnCodes error -match glob -result {no trim code *nothing.spice}
 
 # the script on the stand-ins, one condition each
 proc startup_matrix_script {name netlist args} {

@@ -239,7 +239,7 @@ proc agree::sweep {points} {
     return [list [lindex $points 0] [lindex $points end] [format %g $step]]
 }
 
-proc agree::deck {corner prediction sizes models netlist} {
+proc agree::deck {corner prediction sizes models netlist trim} {
     variable devices
     variable op_vdd
     variable supplies
@@ -247,13 +247,17 @@ proc agree::deck {corner prediction sizes models netlist} {
     set lines [list "* olive_ref agreement at $corner, written by tclsh tool/olive.tcl" \
         ".lib $models [dict get $prediction process]" \
         ".include $netlist" \
+        ".include $trim" \
         ".temp [dict get $prediction temp]" \
         "vsup vdd 0 $op_vdd" \
-        "xdut vdd 0 vref iout olive_ref" \
+        "xdut vdd 0 vref iout trim3 trim2 trim1 trim0 olive_ref" \
         "cload vref 0 1p" \
         "vmeas iout load 0" \
-        "xload load load 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20" \
-        "" .control]
+        "xload load load 0 0 sky130_fd_pr__nfet_01v8_lvt w=1 l=20"]
+    foreach bit {3 2 1 0} {
+        lappend lines "etrim$bit trim$bit 0 vdd 0 {trim_bit$bit}"
+    }
+    lappend lines "" .control
 
     set saved {}
     foreach device $devices {
@@ -313,11 +317,15 @@ proc agree::figure_names {} {
 }
 
 # Writes folder/CORNER/deck.sp for every corner and returns {corner run_folder} of each
-proc agree::write_decks {loaded models netlist folder} {
+proc agree::write_decks {loaded models netlist trim folder} {
     if {![file readable $netlist]} {
         error "no netlist $netlist; run make netlist"
     }
+    if {![file readable $trim]} {
+        error "no trim code $trim"
+    }
     set netlist [file normalize $netlist]
+    set trim [file normalize $trim]
     set sizes [dict get $loaded sizes]
     set written {}
     dict for {corner prediction} [dict get $loaded predictions] {
@@ -325,7 +333,7 @@ proc agree::write_decks {loaded models netlist folder} {
         file delete -force $run_folder
         file mkdir $run_folder
         set channel [open [file join $run_folder deck.sp] w]
-        puts -nonewline $channel [deck $corner $prediction $sizes $models $netlist]
+        puts -nonewline $channel [deck $corner $prediction $sizes $models $netlist $trim]
         close $channel
         lappend written [list $corner $run_folder]
     }
@@ -369,7 +377,7 @@ proc agree::output {path corner temp} {
             {^ Reference value :\s+\S+$} -
             {^Note: Simulation executed from \.control section $} -
             {^Checking parameters for BSIM 4\.5 model \S+$} -
-            {^Warning: Pdibl2 = \S+ is negative\.$} {}
+            {^Warning: (Pdibl2|Eta0) = \S+ is negative\.$} {}
             {^Circuit: \* olive_ref agreement at (\S+), written by tclsh tool/olive\.tcl$} {
                 if {[lindex $match 1] ne $corner || $title} {
                     fail $path $number "a deck of corner [lindex $match 1], not $corner"
@@ -596,7 +604,8 @@ proc agree::run {spec build jobs {sizes_path ""}} {
     set loaded [inputs $sizes_path [dict get $spec corners]]
     set runs [file join $folder runs]
     file delete -force $runs
-    set decks [write_decks $loaded [extract::models] [file join $build netlist olive_ref.spice] $runs]
+    set decks [write_decks $loaded [extract::models] [file join $build netlist olive_ref.spice] \
+        [file join $build schematic trim_code.spice] $runs]
     run::ngspice $decks $jobs [list ::agree::finished [list $loaded $runs]]
 
     set agreement [dict create]

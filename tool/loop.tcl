@@ -5,7 +5,7 @@ namespace eval loop {
     variable gates {
         pg   {M6 M7 M4 M11 MSP}
         ng   {M8 M9 MBN}
-        vref {M1 M2 M3 M8C}
+        vref {M1 M2 M3 M8C MT3 MT2 MT1 MT0}
         pc   {M6C M7C M4C M11C MBP}
     }
 }

@@ -4,6 +4,12 @@ namespace eval mc {
     variable root [file dirname [file dirname [file normalize [info script]]]]
     variable config signoff/olive_ref.toml
 
+    # The op bench prints the supply current once at the nominal trim code and once at each of the
+    # 16 codes, and the greatest counts, as in the specification's row. The nominal code is a setting,
+    # which every sample must print alike and which has no statistics.
+    variable greatest {supply_current_na}
+    variable settings {trim_code_nominal}
+
     # ngspice's own lines in a run of signoff sim, none of which carries a result
     variable notes {
         {^$}
@@ -15,6 +21,9 @@ namespace eval mc {
         {^Warning: Dynamic gmin stepping failed$}
         {^Note: Starting true gmin stepping$}
         {^Note: True gmin stepping completed$}
+        {^Warning: True gmin stepping failed$}
+        {^Note: Starting source stepping$}
+        {^Note: Source stepping completed$}
         {^No\. of Data Rows : \d+$}
         {^Note: \w+: dc value used for op instead of transient time=0 value\.$}
         {^Operating point simulation skipped by 'uic',$}
@@ -102,6 +111,7 @@ proc mc::statistics {figure values} {
 # title and the analysis temperature must be those of the corner ({process P vdd V temp T}).
 proc mc::log {path corner} {
     variable notes
+    variable greatest
     set lines [parse::lines $path log]
 
     set figures [dict create]
@@ -135,13 +145,15 @@ proc mc::log {path corner} {
         } elseif {$line eq "Note: Simulation executed from .control section "} {
             set done 1
         } elseif {[regexp {^([A-Za-z_]\w*)\s*=\s*(\S+)$} $line -> name value]} {
-            if {[dict exists $figures $name]} {
+            if {[dict exists $figures $name] && $name ni $greatest} {
                 fail $path $number "figure $name comes twice"
             }
             if {[catch {numbers [list $value]}]} {
                 fail $path $number "figure $name: \"$value\" is not a number"
             }
-            dict set figures $name $value
+            if {![dict exists $figures $name] || $value > [dict get $figures $name]} {
+                dict set figures $name $value
+            }
         } else {
             fail $path $number "unrecognised line \"$line\""
         }
@@ -164,8 +176,10 @@ proc mc::close_to {text value} {
 }
 
 # Reads samples 1 to count of a corner from OUT/spec/BENCH/CORNER_sample_K/run.log, and returns
-# {K {figure value}}. The folders must be exactly those, and every sample must print the same figures.
+# {K {figure value}}. The folders must be exactly those, every sample must print the same figures,
+# and the same value of each setting.
 proc mc::samples {out bench corner entry count} {
+    variable settings
     set folder [file join $out spec $bench]
     if {![file isdirectory $folder]} {
         error "$folder: no runs of $bench"
@@ -196,9 +210,26 @@ proc mc::samples {out bench corner entry count} {
             if {![dict exists $figures $name]} {
                 error "[file join $folder ${corner}_sample_$k run.log]: no figure $name"
             }
+            if {$name in $settings && [dict get $figures $name] != [dict get $samples 1 $name]} {
+                error "[file join $folder ${corner}_sample_$k run.log]: $name is [dict get $figures $name],\
+                    not [dict get $samples 1 $name] as in sample 1"
+            }
         }
     }
     return $samples
+}
+
+# statistics of every figure of the samples but the settings
+proc mc::figures {samples} {
+    variable settings
+    set figures [dict create]
+    foreach figure [dict keys [dict get $samples 1]] {
+        if {$figure in $settings} {
+            continue
+        }
+        dict set figures $figure [statistics $figure [lmap k [dict keys $samples] {dict get $samples $k $figure}]]
+    }
+    return $figures
 }
 
 # olive mc
@@ -308,10 +339,7 @@ proc mc::run {limits build jobs bench corner count netlist} {
     }
 
     set samples [samples $out $bench $corner $entry $count]
-    set figures [dict create]
-    foreach figure [dict keys [dict get $samples 1]] {
-        dict set figures $figure [statistics $figure [lmap k [dict keys $samples] {dict get $samples $k $figure}]]
-    }
+    set figures [figures $samples]
     set result [dict create bench $bench corner $corner netlist $netlist samples $count \
         seconds [format %.1f $seconds] sample $samples figure $figures]
     write $path $result

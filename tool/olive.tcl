@@ -2,7 +2,7 @@
 
 set tool [file dirname [file normalize [info script]]]
 set root [file dirname $tool]
-foreach module {acm deck parse run report extract limits core size sweep agree mc loop mismatch} {
+foreach module {acm deck parse run report extract limits core size trim calibrate sweep agree mc loop mismatch} {
     source [file join $tool $module.tcl]
 }
 source [file join $root design olive_ref schematic.tcl]
@@ -10,6 +10,7 @@ source [file join $root design olive_ref schematic.tcl]
 proc usage {} {
     puts stderr "usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree|mismatch \[--jobs N\] \[--spec FILE\] \[--build DIR\] \[--limits FILE\] \[--k K\]"
     puts stderr "       tclsh tool/olive.tcl mc --bench B --corner C --samples N \[--netlist schematic|extracted\] \[--jobs N\] \[--build DIR\] \[--limits FILE\]"
+    puts stderr "       tclsh tool/olive.tcl calibrate --corner C \[--seed N\] \[--netlist schematic|extracted\] | calibrate --write FILE"
     exit 2
 }
 
@@ -64,7 +65,7 @@ proc cores {} {
 set arguments [lassign $argv command]
 set options [dict create --jobs "" --spec [file join $root design olive_ref spec.tcl] --build [file join $root build] \
     --limits [file join $root signoff olive_ref.limits.toml] --k "" \
-    --bench "" --corner "" --samples "" --netlist schematic]
+    --bench "" --corner "" --samples "" --netlist schematic --seed "" --write ""]
 if {[llength $arguments] % 2} {
     usage
 }
@@ -92,6 +93,16 @@ if {[catch {
         mismatch {mismatch::run $spec $build $jobs}
         mc {mc::run [limits::read [dict get $options --limits]] $build $jobs [dict get $options --bench] \
             [dict get $options --corner] [dict get $options --samples] [dict get $options --netlist]}
+        calibrate {
+            if {[dict get $options --write] ne ""} {
+                set channel [open [dict get $options --write] w]
+                puts -nonewline $channel [calibrate::deck [calibrate::sense [file join $root design olive_ref sizes.tcl]]]
+                close $channel
+            } else {
+                calibrate::run [limits::read [dict get $options --limits]] $build [dict get $options --netlist] \
+                    [dict get $options --corner] [dict get $options --seed]
+            }
+        }
         default usage
     }
 } message]} {

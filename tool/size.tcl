@@ -222,7 +222,7 @@ proc size::gate_capacitance {mismatch sizes levels process temp device} {
     set size [dict get $sizes $device]
     if {[string match pfet* [dict get $size model]]} {
         set kind mirror
-    } elseif {$device in {M1 M2 M3}} {
+    } elseif {$device in {M1 M2 M3} || [string match MT* $device]} {
         set kind stack
     } else {
         set kind pair
@@ -242,13 +242,18 @@ proc size::area_of {size} {
 }
 
 # Predictions at one corner of the specification
-proc size::predict {acm spec limits counts corner} {
+# trim: the trim's units and switches with the device that carries them, {sizes {...} device M2};
+# counts then hold that device's series count at the nominal code
+proc size::predict {acm spec limits counts corner {trim {}}} {
     set sizing [dict get $spec sizing]
     set entry [dict get $limits corners $corner]
     set process [dict get $entry process]
     set temp [dict get $entry temp]
     set vdd [dict get $entry vdd]
     set sizes [sizes $spec $counts]
+    if {[dict exists $trim sizes]} {
+        set sizes [dict merge $sizes [dict remove [dict get $trim sizes] [dict get $trim device]]]
+    }
     set conditions [core::conditions $acm $sizing $process $temp]
     set ut [dict get $conditions ut]
 
@@ -336,6 +341,15 @@ proc size::predict {acm spec limits counts corner} {
             MSP [expr {[dict get $point i8] * [ratio [dict get $sizes MSP]] / [ratio [dict get $sizes M6]]}]] {
         set kind [expr {[string match pfet* [dict get $sizes $name model]] ? "mirror" : "pair"}]
         dict set levels $name [expr {$current / ([dict get $conditions $kind isq] * [ratio [dict get $sizes $name]])}]
+    }
+    # the units' gates sit on VREF whatever the code, at the level of the device they bridge
+    if {[dict exists $trim device]} {
+        set level [dict get $levels [dict get $trim device]]
+        foreach name [dict keys $sizes] {
+            if {[string match MT* $name]} {
+                dict set levels $name $level
+            }
+        }
     }
     set capacitance [list size::gate_capacitance [dict get $acm mismatch] $sizes $levels $process $temp]
     set loop [loop::time_constant $conditions $loop_model $loop_state $sizes \

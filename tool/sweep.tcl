@@ -2,7 +2,8 @@
 
 namespace eval sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable order {M1 M2 M3 M8 M9 M8C M6 M7 M4 M11 M6C M7C M4C M11C MBN MBP MSI1 MSI2 MSC1 MSC2 MSP MSF CS}
+    variable order {M1 M2 M3 M8 M9 M8C M6 M7 M4 M11 M6C M7C M4C M11C MBN MBP MSI1 MSI2 MSC1 MSC2 MSP MSF CS
+        MT3 MT2 MT1 MT0 MW3 MW2 MW1 MW0}
     # devices whose mismatch the sweep simulates
     variable matched {M1 M2 M3 M8 M9 M6 M7 M4 M11}
     # their V_T shift in volts
@@ -65,10 +66,13 @@ proc sweep::devices {index sizes} {
 }
 
 # the same devices inside a subcircuit olive_ref, for the benches
-proc sweep::subcircuit {sizes} {
+proc sweep::subcircuit {sizes {connections ""}} {
     global nets
+    if {$connections eq ""} {
+        set connections $nets
+    }
     set lines {}
-    foreach device [expand $sizes $nets] {
+    foreach device [expand $sizes $connections] {
         lassign $device instance size terminals
         lappend lines "x$instance [join $terminals] sky130_fd_pr__[dict get $size model] w=[dict get $size w] l=[dict get $size l]"
     }
@@ -253,7 +257,7 @@ proc sweep::startup_deck {spec limits models corner netlist bench} {
     close $channel
     return [join [list "* [file tail $bench] on [file tail $netlist] at $corner, written by tclsh tool/olive.tcl sweep" \
         ".lib $models [dict get $entry process]" ".include $netlist" ".param vdd=[dict get $entry vdd]" \
-        ".temp [dict get $entry temp]" {*}[lrange $lines 1 end]] \n]\n
+        ".param trim_bit3=0 trim_bit2=0 trim_bit1=0 trim_bit0=0" ".temp [dict get $entry temp]" {*}[lrange $lines 1 end]] \n]\n
 }
 
 # t99 of a start-up run, the only figure it must print once
@@ -409,8 +413,9 @@ proc sweep::simulate_startup {spec limits models folder candidates jobs progress
         set netlist [file join $folder candidates olive_ref_$index.spice]
         file mkdir [file dirname $netlist]
         set channel [open $netlist w]
+        # a candidate has no trim yet, so its TRIM inputs connect to nothing inside
         puts $channel [join [list "* candidate $index of the K sweep, written by tclsh tool/olive.tcl sweep" \
-            ".subckt olive_ref VDD VSS VREF IOUT" {*}[subcircuit $sizes] .ends] \n]
+            ".subckt olive_ref VDD VSS VREF IOUT TRIM3 TRIM2 TRIM1 TRIM0" {*}[subcircuit $sizes] .ends] \n]
         close $channel
         foreach corner [startup_corners $spec] {
             set name "$corner-startup-$index"
@@ -531,6 +536,23 @@ proc sweep::format_dict {value} {
     return [join $lines \n]
 }
 
+proc sweep::format_trim {map} {
+    set lines {}
+    foreach key {device fixed bridge unit tap source nominal sense rounds} {
+        lappend lines "    [format %-8s $key] [dict get $map $key]"
+    }
+    lappend lines "    bits     {[dict get $map bits]}" "    scale    {[join [dict get $map scale]]}" "    corners \{"
+    dict for {corner entry} [dict get $map corners] {
+        lappend lines "        $corner \{"
+        dict for {key value} $entry {
+            lappend lines "            [format %-18s $key] {$value}"
+        }
+        lappend lines "        \}"
+    }
+    lappend lines "    \}"
+    return [join $lines \n]
+}
+
 proc sweep::write_sizes {path result command} {
     variable order
     set sizes [dict get $result sizes]
@@ -551,6 +573,10 @@ proc sweep::write_sizes {path result command} {
     }
     lappend lines "\}" "" "# predicted before simulation, at each corner's temperature; IREF and VREF at the op supply" \
         "set predictions \{" [format_dict [dict get $result predictions]] "\}" "" \
+        "# The trim map, read by the schematic, the layout and the calibration: the units MT bridge the" \
+        "# lower segments of the device from the tap to its source through the switches MW; each port" \
+        "# drives the switch of its unit. Per corner, VREF and IREF are predicted at codes 0 to 15." \
+        "set trim \{" [format_trim [dict get $result trim]] "\}" "" \
         "set choice {k [number [dict get $result k]] k_real [number [dict get $result k_real]] margin [number [dict get $result simulated_margin]] worst {[dict get $result simulated_worst]}}"
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -871,6 +897,7 @@ proc sweep::run {spec limits acm build jobs} {
         }
         error $message
     }
+    set best [add_trim $acm $spec $limits $best $folder $jobs]
     write_sizes [file join $folder sizes.tcl] $best "tclsh tool/olive.tcl sweep"
     write_rst [file join $folder sizes.rst] $best
     puts [format "sweep: K = %.3f (M8 %d units, M9 %d), worst simulated margin %.1f %% on %s" \
@@ -879,7 +906,89 @@ proc sweep::run {spec limits acm build jobs} {
     if {[llength [dict get $best simulated_design]] > 0} {
         puts "sweep: no point meets the design budgets; the chosen one misses: [join [dict get $best simulated_design] {; }]"
     }
+    set map [dict get $best trim]
+    puts [format "sweep: trim on %s, %d fixed and %d bridged segments, units of %d to %d segments, nominal code %d, sense %+d" \
+        [dict get $map device] [dict get $map fixed] [dict get $map bridge] [dict get $map unit] \
+        [trim::unit_series [dict get $map unit] 0] [dict get $map nominal] [dict get $map sense]]
+    foreach miss [dict get $best trim_design] {
+        puts "sweep: trim misses $miss"
+    }
     return $best
+}
+
+# The trim of the chosen core. The model's leverage of the trimmed device has come out a third
+# below the simulation's, so the chosen design's code table is simulated at every corner, the
+# predictions are mapped onto it, and the design is chosen again until it repeats (at most three
+# rounds). The last simulated table judges the design; its devices join the sizes and its map goes
+# to sizes.tcl.
+proc sweep::add_trim {acm spec limits best folder jobs} {
+    global nets
+    set counts [dict get $best counts]
+    set base [trim::base $acm $spec $limits $counts [dict get $best predictions]]
+    set switch [dict get $spec sizing trim switch]
+    set fits {}
+    set previous ""
+    set rounds {}
+    for {set round 1} {$round <= 3} {incr round} {
+        set result [trim::choose $acm $counts $spec $base $limits $fits]
+        set design [dict get $result design]
+        if {$previous ne "" && [dict get $previous design] eq $design} {
+            break
+        }
+        set sizes [dict merge [dict get $best sizes] [trim::sizes $design $switch]]
+        set map [trim::map $result]
+        set simulated [simulate_trim $spec $limits [extract::models] [file join $folder trim-$round] $sizes \
+            [dict merge $nets [trim_nets $map]] [dict get $map sense] $jobs]
+        set raw [trim::evaluate $counts $spec $design $base $limits]
+        set fits [trim::fit $raw $simulated]
+        lappend rounds [dict create design [dict remove $design model w l segment coefficient] fits $fits]
+        set previous [dict create design $design simulated $simulated]
+    }
+    set design [dict get $previous design]
+    set judged [trim::evaluate $counts $spec $design $base $limits {} [dict get $previous simulated]]
+    dict set best sizes [dict merge [dict get $best sizes] [trim::sizes $design $switch]]
+    dict set best trim [dict merge [trim::map $judged] [dict create rounds [llength $rounds] \
+        scale [lmap {corner fit} [dict get [lindex $rounds end] fits] {list $corner [format %.3f [lindex [dict get $fit vref] 1]]}]]]
+    dict set best trim_design [concat [dict get $judged reasons] [trim::misses $judged $limits]]
+
+    # the predictions of sizes.tcl are those of the block as built, at the nominal code
+    set key [dict get $trim::keys [dict get $design device]]
+    set nominal [dict create [dict get $design device] [trim::count $design [dict get $judged nominal]]]
+    set counts [dict replace $counts $key [dict get $nominal [dict get $design device]]]
+    set trim [dict create sizes [trim::sizes $design $switch] device [dict get $design device]]
+    dict for {corner prediction} [dict get $best predictions] {
+        dict set best predictions $corner [size::predict $acm $spec $limits $counts $corner $trim]
+    }
+    return $best
+}
+
+# VREF and IREF of one trim design at every code and every corner: the candidate with its trim
+# in a subcircuit, and the calibration deck that also lists every code
+proc sweep::simulate_trim {spec limits models folder sizes connections sense jobs} {
+    file delete -force $folder
+    file mkdir $folder
+    set netlist [file join $folder olive_ref.spice]
+    set channel [open $netlist w]
+    puts $channel [join [list "* trim of the chosen point, written by tclsh tool/olive.tcl sweep" \
+        ".subckt olive_ref VDD VSS VREF IOUT TRIM3 TRIM2 TRIM1 TRIM0" {*}[subcircuit $sizes $connections] .ends] \n]
+    close $channel
+    set bench [calibrate::deck $sense 1]
+    set runs {}
+    dict for {corner entry} [dict get $limits corners] {
+        set run_folder [file join $folder $corner]
+        calibrate::prepare $run_folder [calibrate::run_deck $models [dict get $entry process] [dict get $entry vdd] \
+            [dict get $entry temp] [dict get $entry params vref_target] "" [file normalize $netlist] $bench]
+        lappend runs [list $corner $run_folder]
+    }
+    run::ngspice $runs $jobs
+    set tables {}
+    foreach run $runs {
+        lassign $run corner run_folder
+        set result [calibrate::read [file join $run_folder run.log] 1]
+        dict set tables $corner vrefs [lmap code [lsort -integer [dict keys [dict get $result codes]]] {dict get $result codes $code}]
+        dict set tables $corner irefs [lmap code [lsort -integer [dict keys [dict get $result irefs]]] {expr {1e-9 * [dict get $result irefs $code]}}]
+    }
+    return $tables
 }
 
 # Largest relative difference between two simulations of the same candidates

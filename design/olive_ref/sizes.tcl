@@ -3,7 +3,7 @@
 
 set sizes {
     M1   {model nfet_01v8_lvt w 0.5  l 10  series 5 parallel 1}
-    M2   {model nfet_01v8_lvt w 0.5  l 10  series 4 parallel 1}
+    M2   {model nfet_01v8_lvt w 0.5  l 10  series 5 parallel 1}
     M3   {model nfet_01v8_lvt w 0.5  l 10  series 2 parallel 1}
     M8   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 27}
     M9   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 6}
@@ -25,13 +25,110 @@ set sizes {
     MSP  {model pfet_01v8_lvt w 0.5  l 20  series 1 parallel 1}
     MSF  {model nfet_01v8_lvt w 0.42 l 0.5 series 1 parallel 1}
     CS   {model cap_mim_m3_1  w 4    l 4   series 1 parallel 1}
+    MT3  {model nfet_01v8_lvt w 0.5  l 10  series 5 parallel 1}
+    MT2  {model nfet_01v8_lvt w 0.5  l 10  series 10 parallel 1}
+    MT1  {model nfet_01v8_lvt w 0.5  l 10  series 20 parallel 1}
+    MT0  {model nfet_01v8_lvt w 0.5  l 10  series 40 parallel 1}
+    MW3  {model nfet_01v8_lvt w 0.42 l 1   series 1 parallel 1}
+    MW2  {model nfet_01v8_lvt w 0.42 l 1   series 1 parallel 1}
+    MW1  {model nfet_01v8_lvt w 0.42 l 1   series 1 parallel 1}
+    MW0  {model nfet_01v8_lvt w 0.42 l 1   series 1 parallel 1}
 }
 
 # predicted before simulation, at each corner's temperature; IREF and VREF at the op supply
 set predictions {
-    tt       {process tt vdd 1.2 temp 27 tau_us 144.294 t99_us 664.499 tau_loop_us 144.294 tau_pc_us 7.12237 cpg 6.56465e-13 cng 8.68561e-13 cvref 1.29624e-12 iref 2.79752e-09 vref 0.524393 vn1 0.0575138 vn2 0.018611 if1 2.13273 if2 5.5451 if3 8.10438 if8 0.00606921 if9 0.0273114 is {M1 1.31171e-09 M2 1.63964e-09 M3 3.27927e-09 M8 4.60937e-07 M9 1.0243e-07} supply 1.21475e-08 vref_ls 0.0940967 iref_ls 0.764493 vref_tc 27.6553 iref_tc 8136.42 vref_slope 0.909659 iref_slope 8136.42 sigma_vref 1.72914 sigma_lniref 0.1394 sigma_groups {stack {vref 0.00422569 lniref 0.0640873} pair {vref 0.00468041 lniref 0.0699959} mirror {vref 0.0065159 lniref 0.100148} output {vref 0 lniref 0.0199048}} gain 2.49577 g1 2.6 g2 3.8 q 0.0769163 headroom 0.0300833 vds8 0.133543 nodes {vref 0.524393 n1 0.0575138 n2 0.018611 ng 0.314289 pg 0.631351 d8 0.191074 pc 0.591351 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.382786}}
-    ss_cold  {process ss vdd 1 temp -40 tau_us 203.983 t99_us 939.375 tau_loop_us 203.983 tau_pc_us 11.6043 cpg 4.84398e-13 cng 8.52629e-13 cvref 1.29346e-12 iref 1.16214e-09 vref 0.546654 vn1 0.0446392 vn2 0.0144203 if1 2.10592 if2 5.47539 if3 8.00249 if8 0.00573687 if9 0.0258159 is {M1 5.51843e-10 M2 6.89804e-10 M3 1.37961e-09 M8 2.02573e-07 M9 4.50163e-08} supply 5.04558e-09 vref_ls 0.0823442 iref_ls 0.893116 vref_tc 25.8465 iref_tc 8096.27 vref_slope 0.190515 iref_slope 8096.27 sigma_vref 2.05927 sigma_lniref 0.223577 sigma_groups {stack {vref 0.00426158 lniref 0.0832991} pair {vref 0.00472607 lniref 0.0907375} mirror {vref 0.00928573 lniref 0.183069} output {vref 0 lniref 0.0360644}} gain 2.49577 g1 2.6 g2 3.8 q 0.0567775 headroom 0.0268246 vds8 0.10719 nodes {vref 0.546654 n1 0.0446392 n2 0.0144203 ng 0.378465 pg 0.478413 d8 0.151844 pc 0.438413 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.43178}}
-    ff_hot   {process ff vdd 1.8 temp 85 tau_us 123.284 t99_us 567.744 tau_loop_us 123.284 tau_pc_us 6.18955 cpg 7.20161e-13 cng 8.73174e-13 cvref 1.29714e-12 iref 4.42543e-09 vref 0.498786 vn1 0.0686581 vn2 0.0222378 if1 2.14753 if2 5.58357 if3 8.16061 if8 0.0064011 if9 0.028805 is {M1 2.06071e-09 M2 2.57588e-09 M3 5.15177e-09 M8 6.91354e-07 M9 1.53634e-07} supply 1.92178e-08 vref_ls 0.114261 iref_ls 0.744427 vref_tc 29.6726 iref_tc 8173.71 vref_slope 1.61951 iref_slope 8173.71 sigma_vref 1.5904 sigma_lniref 0.101641 sigma_groups {stack {vref 0.00420745 lniref 0.0533918} pair {vref 0.00464933 lniref 0.0583078} mirror {vref 0.0048589 lniref 0.0626381} output {vref 0 lniref 0.0125279}} gain 2.49577 g1 2.6 g2 3.8 q 0.0974096 headroom 0.0321413 vds8 0.155593 nodes {vref 0.498786 n1 0.0686581 n2 0.0222378 ng 0.253178 pg 0.776571 d8 0.224273 pc 0.736571 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.334955}}
+    tt       {process tt vdd 1.2 temp 27 tau_us 138.787 t99_us 639.14 tau_loop_us 138.787 tau_pc_us 5.88616 cpg 6.8799e-13 cng 8.71598e-13 cvref 2.99828e-12 iref 3.42577e-09 vref 0.536075 vn1 0.0592892 vn2 0.0203864 if1 2.61169 if2 6.4919 if3 9.62593 if8 0.00743219 if9 0.0334449 is {M1 1.31171e-09 M2 1.76576e-09 M3 3.27927e-09 M8 4.60937e-07 M9 1.0243e-07} supply 1.49589e-08 vref_ls 0.0920652 iref_ls 0.7217 vref_tc 74.6802 iref_tc 8125.51 vref_slope 72.0544 iref_slope 8125.51 sigma_vref 1.63276 sigma_lniref 0.126746 sigma_groups {stack {vref 0.00412787 lniref 0.0588476} pair {vref 0.00469523 lniref 0.0661651} mirror {vref 0.00612594 lniref 0.0887607} output {vref 0 lniref 0.0185773}} gain 2.35591 g1 2.48571 g2 3.68571 q 0.0754387 headroom 0.0322097 vds8 0.135669 nodes {vref 0.536075 n1 0.0592892 n2 0.0203864 ng 0.323274 pg 0.611196 d8 0.194978 pc 0.571196 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.390146}}
+    ss_cold  {process ss vdd 1 temp -40 tau_us 204.532 t99_us 941.906 tau_loop_us 204.532 tau_pc_us 9.18949 cpg 5.09809e-13 cng 8.55711e-13 cvref 2.98331e-12 iref 1.42497e-09 vref 0.555802 vn1 0.0460185 vn2 0.0157996 if1 2.58219 if2 6.4186 if3 9.51723 if8 0.00703432 if9 0.0316545 is {M1 5.51843e-10 M2 7.42866e-10 M3 1.37961e-09 M8 2.02573e-07 M9 4.50163e-08} supply 6.22128e-09 vref_ls 0.08093 iref_ls 0.841925 vref_tc 70.7796 iref_tc 8084.9 vref_slope 68.2969 iref_slope 8084.9 sigma_vref 1.9667 sigma_lniref 0.204694 sigma_groups {stack {vref 0.00415965 lniref 0.0764069} pair {vref 0.00473866 lniref 0.0857069} mirror {vref 0.00892909 lniref 0.16592} output {vref 0 lniref 0.0344453}} gain 2.35591 g1 2.48571 g2 3.68571 q 0.0559606 headroom 0.0284846 vds8 0.10885 nodes {vref 0.555802 n1 0.0460185 n2 0.0157996 ng 0.3855 pg 0.465815 d8 0.154885 pc 0.425815 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.437526}}
+    ff_hot   {process ff vdd 1.8 temp 85 tau_us 113.983 t99_us 524.913 tau_loop_us 113.983 tau_pc_us 5.20677 cpg 7.20161e-13 cng 8.76171e-13 cvref 3.00392e-12 iref 5.41542e-09 vref 0.512675 vn1 0.0707764 vn2 0.0243561 if1 2.62795 if2 6.53232 if3 9.68586 if8 0.00783307 if9 0.0352488 is {M1 2.06071e-09 M2 2.77403e-09 M3 5.15177e-09 M8 6.91354e-07 M9 1.53634e-07} supply 2.36488e-08 vref_ls 0.111266 iref_ls 0.703532 vref_tc 78.9053 iref_tc 8163.28 vref_slope 76.0629 iref_slope 8163.28 sigma_vref 1.502 sigma_lniref 0.0928849 sigma_groups {stack {vref 0.00411199 lniref 0.0490562} pair {vref 0.00466554 lniref 0.0551404} mirror {vref 0.00454092 lniref 0.0551874} output {vref 0 lniref 0.0116184}} gain 2.35591 g1 2.48571 g2 3.68571 q 0.0950615 headroom 0.0346732 vds8 0.158125 nodes {vref 0.512675 n1 0.0707764 n2 0.0243561 ng 0.26386 pg 0.749762 d8 0.228925 pc 0.709762 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.343736}}
 }
 
-set choice {k 4.5 k_real 4.5 margin 0.003105 worst {startup_time fs_cold}}
+# The trim map, read by the schematic, the layout and the calibration: the units MT bridge the
+# lower segments of the device from the tap to its source through the switches MW; each port
+# drives the switch of its unit. Per corner, VREF and IREF are predicted at codes 0 to 15.
+set trim {
+    device   M2
+    fixed    2
+    bridge   3
+    unit     5
+    tap      M2_2
+    source   N2
+    nominal  10
+    sense    1
+    rounds   3
+    bits     {TRIM3 MT3 TRIM2 MT2 TRIM1 MT1 TRIM0 MT0}
+    scale    {tt 1.377 ss_cold 1.715 ff_hot 1.257 fs_cold 1.727 sf_hot 1.252}
+    corners {
+        tt {
+            vref               {0.47236 0.48193 0.49053 0.49814 0.50523 0.51155 0.51743 0.52280 0.52791 0.53253 0.53690 0.54096 0.54483 0.54841 0.55183 0.55504}
+            iref_na            {1.001 1.216 1.441 1.667 1.903 2.135 2.37 2.601 2.837 3.064 3.291 3.512 3.733 3.947 4.159 4.366}
+            calibrated         {10}
+            step_pct           {1.789}
+            leverage_mv        {211.4}
+            used_step_pct      {1.002}
+            uncovered_mv       {0.0 2.0 4.7}
+            worst_supply_na    {18.96}
+            calibrated_iref_na {3.291}
+            calibrated_t99_us  {565}
+            switch_kohm        {11.9}
+            switch_leak_pa     {0.063}
+        }
+        ss_cold {
+            vref               {0.49956 0.50837 0.51672 0.52421 0.53121 0.53739 0.54317 0.54844 0.55347 0.55798 0.56227 0.56620 0.56995 0.57340 0.57668 0.57973}
+            iref_na            {0.3592 0.457 0.5702 0.6903 0.8221 0.9552 1.096 1.237 1.386 1.531 1.68 1.827 1.976 2.121 2.267 2.409}
+            calibrated         {5}
+            step_pct           {1.647}
+            leverage_mv        {205.1}
+            used_step_pct      {1.561}
+            uncovered_mv       {0.0 0.0 27.8}
+            worst_supply_na    {10.46}
+            calibrated_iref_na {0.955}
+            calibrated_t99_us  {1143}
+            switch_kohm        {25.6}
+            switch_leak_pa     {0.000127}
+        }
+        ff_hot {
+            vref               {0.44493 0.45497 0.46413 0.47227 0.47996 0.48677 0.49316 0.49898 0.50462 0.50965 0.51441 0.51884 0.52309 0.52702 0.53077 0.53428}
+            iref_na            {1.771 2.09 2.421 2.748 3.088 3.415 3.745 4.066 4.397 4.707 5.016 5.315 5.615 5.902 6.185 6.46}
+            calibrated         {15}
+            step_pct           {1.877}
+            leverage_mv        {232.2}
+            used_step_pct      {0.828}
+            uncovered_mv       {0.0 20.4 0.0}
+            worst_supply_na    {28.05}
+            calibrated_iref_na {6.460}
+            calibrated_t99_us  {389}
+            switch_kohm        {5.6}
+            switch_leak_pa     {2.45}
+        }
+        fs_cold {
+            vref               {0.50792 0.51675 0.52512 0.53257 0.53969 0.54586 0.55176 0.55703 0.56205 0.56663 0.57094 0.57491 0.57870 0.58219 0.58552 0.58862}
+            iref_na            {0.3941 0.502 0.6267 0.7589 0.9059 1.053 1.211 1.368 1.532 1.695 1.861 2.025 2.192 2.355 2.519 2.679}
+            calibrated         {3}
+            step_pct           {1.651}
+            leverage_mv        {207.0}
+            used_step_pct      {1.564}
+            uncovered_mv       {4.3 0.5 23.1}
+            worst_supply_na    {11.63}
+            calibrated_iref_na {0.759}
+            calibrated_t99_us  {1644}
+            switch_kohm        {23.7}
+            switch_leak_pa     {9.84e-05}
+        }
+        sf_hot {
+            vref               {0.43280 0.44271 0.45184 0.45999 0.46767 0.47445 0.48081 0.48661 0.49221 0.49722 0.50197 0.50636 0.51059 0.51446 0.51816 0.52160}
+            iref_na            {1.532 1.808 2.097 2.383 2.681 2.967 3.256 3.537 3.826 4.099 4.371 4.633 4.896 5.146 5.394 5.632}
+            calibrated         {15}
+            step_pct           {1.852}
+            leverage_mv        {230.2}
+            used_step_pct      {0.691}
+            uncovered_mv       {0.0 34.8 0.0}
+            worst_supply_na    {24.46}
+            calibrated_iref_na {5.632}
+            calibrated_t99_us  {401}
+            switch_kohm        {15.5}
+            switch_leak_pa     {2.82}
+        }
+    }
+}
+
+set choice {k 4.5 k_real 4.5 margin 0.013755 worst {startup_time fs_cold}}

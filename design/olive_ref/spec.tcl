@@ -38,7 +38,7 @@ set spec {
                 nfet_01v8_lvt {{w 0.5 l 10 current 10e-9} {w 2 l 20 current 20e-9}}
                 pfet_01v8_lvt {{w 0.5 l 20 current 1e-9}  {w 2 l 20 current 5e-9}}
             }
-            capacitance {devices {stack pair mirror} corners {tt ss ff} levels {0.01 0.1 1 10} vds 0.4}
+            capacitance {devices {stack pair mirror} corners {tt ss ff sf fs} levels {0.01 0.1 1 10} vds 0.4}
         }
     }
 
@@ -93,6 +93,19 @@ set spec {
             MSC1 {model pfet_01v8_lvt w 0.42 l 8   series 1 parallel 1}
             MSC2 {model pfet_01v8_lvt w 0.42 l 8   series 1 parallel 1}
             MSF  {model nfet_01v8_lvt w 0.42 l 0.5 series 1 parallel 1}
+        }
+
+        # Four binary units of the stack segment beside the lower part of M1 or M2, each through an
+        # nfet switch to the device's source. The LSB unit has 8 unit segments, so unit stops at 5.
+        trim {
+            devices {M1 M2}
+            fixed {0 6}
+            bridge {1 6}
+            unit {1 5}
+            step 1.6
+            landing 0.8
+            tolerance 2e-3
+            switch {model nfet_01v8_lvt w 0.42 l 1}
         }
 
         # MSP copies the mirror current times the mirrors' series count; CS holds the injectors

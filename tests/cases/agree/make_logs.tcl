@@ -11,7 +11,8 @@ source [file join $root design olive_ref spec.tcl]
 set loaded [agree::inputs [file join $here sizes.tcl] [dict get $spec corners]]
 dict set loaded predictions [dict filter [dict get $loaded predictions] key tt ss_cold]
 set folder [file join $root build tests agree_logs]
-set decks [agree::write_decks $loaded [extract::models] [file join $root build netlist olive_ref.spice] $folder]
+set decks [agree::write_decks $loaded [extract::models] [file join $root build netlist olive_ref.spice] \
+    [file join $root build schematic trim_code.spice] $folder]
 run::ngspice $decks 2
 foreach deck $decks {
     lassign $deck corner run_folder

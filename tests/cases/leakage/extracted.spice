@@ -1,5 +1,5 @@
 * olive_ref start-up in the extracted netlist's style, as signoff hands it to a command bench
-.subckt olive_ref VDD VSS VREF IOUT
+.subckt olive_ref VDD VSS VREF IOUT TRIM3 TRIM2 TRIM1 TRIM0
 X0 VDD pg sx VDD sky130_fd_pr__pfet_01v8_lvt ad=0.145 pd=1.58 as=0.145 ps=1.58 w=0.5 l=20
 X1 VDD sx ng VDD sky130_fd_pr__pfet_01v8_lvt ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=8
 X2 VREF sx VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=0.1218 pd=1.42

@@ -1,6 +1,6 @@
 * good.spice with MSC1 on SX in place of PG
-.subckt olive_ref VDD VSS VREF IOUT
-*.PININFO VDD:B VSS:B VREF:B IOUT:B
+.subckt olive_ref VDD VSS VREF IOUT TRIM3 TRIM2 TRIM1 TRIM0
+*.PININFO VDD:B VSS:B VREF:B IOUT:B TRIM3:B TRIM2:B TRIM1:B TRIM0:B
 XM9_0 NG NG N2 VSS sky130_fd_pr__nfet_01v8_lvt L=8 W=1 nf=1 m=1
 XMBP_0 PC PC MBP_1 VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 m=1
 XMBP_1 MBP_1 PC VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1 m=1

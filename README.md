@@ -12,6 +12,12 @@ the place of the resistor, and VREF is taken from its gate.
 | VSS | ground | substrate and NMOS bulks |
 | VREF | output | reference voltage, about 0.53 V at tt, drives gates only |
 | IOUT | output | reference current IREF, about 2.5 nA at tt, sourced from VDD |
+| TRIM3 to TRIM0 | input | 4-bit trim code, TRIM3 the most significant bit, digital at VDD level (high is the block's VDD, low is 0 V) |
+
+The benches apply the nominal trim code, which the schematic build writes as four parameters
+`trim_bit3` to `trim_bit0` in build/schematic/trim_code.spice. Each TRIM input follows the
+supply of its own copy of the block, also during a ramp. The op bench also reads the supply
+current at all 16 codes, because the specification limits the worst of them.
 
 The first sizing was worked by hand in doc/first_sizing.rst. The sizing tool, run as
 `tclsh tool/olive.tcl COMMAND`, now makes the sizes:
@@ -26,6 +32,8 @@ The first sizing was worked by hand in doc/first_sizing.rst. The sizing tool, ru
 | `sweep-timing` | `make sweep-timing` | the sweep's batched runs against one run per candidate and corner |
 | `agree` | `make agree` | the predictions in sizes.tcl against the op bench on the schematic netlist |
 | `mc --bench B --corner C --samples N` | `make mc` | seeded mismatch samples of a bench through `signoff sim`, with their statistics in build/mc/ |
+| `calibrate --corner C [--seed N]` | | the trim's calibration on one sample of the schematic or extracted netlist, with the code it chose |
+| `calibrate --write FILE` | `make calibration` | the trim bench, benches/trim.sp, from the sense of the trim law in sizes.tcl |
 
 The start-up (doc/startup.rst) has a bench and a run of its own:
 
@@ -33,6 +41,14 @@ The start-up (doc/startup.rst) has a bench and a run of its own:
 |---|---|---|
 | `tclsh benches/leakage.tcl` | sign-off bench | IREF shift from the start-up's off-state leakage, and the supply current with the core held off |
 | `tclsh review/startup_matrix.tcl NETLIST` | `make startup-matrix` | start-up after ramps, power-off gaps and dips at every process, temperature and supply, written to build/startup/ |
+
+The trim (doc/trim.rst) has two benches and a run of its own:
+
+| Command | Make target | What it does |
+|---|---|---|
+| benches/trim.sp | sign-off bench | the calibration of every mismatch sample, with the supply current and IREF at the chosen code |
+| `tclsh benches/calibrated.tcl` | sign-off bench | the line and start-up benches at the code that calibration picks for the corner's own sample |
+| `tclsh review/best_code.tcl NETLIST` | `make best-code` | the chosen code against all 16 codes on 8 seeded samples at tt, ss_cold and ff_hot, and the code table of doc/trim.rst |
 
 The design review table is doc/design_review.rst.
 
