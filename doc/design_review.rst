@@ -20,8 +20,8 @@ the project. It found no failure in the switches' off-state leakage (2.4 pA per 
 ff_hot against 284 pA in the smallest unit when on), in the order of the steps (none went
 backwards in 200 samples), in the search (the chosen code was the nearest of the 16 on all 200
 samples) or in the wiring, and a reversed bit order failed the 1 % limit on 8 of 9 runs at tt.
-The sweep's later rounds (R34, R42) came back to the same design, so the reviewed design is the
-one signed off.
+The sweep's later rounds (R34, R42) came back to the same design, so the review ran on the
+design that is signed off.
 
 .. list-table::
    :header-rows: 1
@@ -507,8 +507,8 @@ one signed off.
      - high
      - The sweep predicts IREF at every corner's calibrated code and the supply current at the
        worst code, and the second round chose M1, whose side effect per mV is smaller. IREF
-       stays tied to the trim until the core current is set apart from IREF (R25). The design
-       that the sign-off judges is the one reviewed here (R42).
+       stays tied to the trim until the core current is set apart from IREF (R25). The sign-off
+       judges the design that this review ran on (R42).
      - design_calibrated_iref and design_calibrated_supply_current in the sign-off, 40 samples
        at every corner.
    * - R38

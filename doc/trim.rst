@@ -99,8 +99,8 @@ approximation: from TRIM3 down, a bit stays set while VREF is still on the side 
 that the sense gives (at or below it for sense +1), and the code it ends on is then compared
 with the next code up, the nearer one kept. That costs five or six operating points. The code
 is switched with ``alter`` on four bit sources inside one ngspice run, so the run keeps its
-mismatch sample (design review R8), and each TRIM input is a behavioural source of the
-block's own supply times its bit.
+mismatch sample (design review R8, test calibration-same-sample). Each TRIM input is a
+behavioural source of the block's own supply times its bit.
 
 The bit order is not read from the map. The search always treats TRIM3 as the largest step,
 so a map that wires the bits in reverse makes it land on a wrong code; that is the

@@ -134,3 +134,21 @@ if {[file readable $calibration_best]} {
         } -result [list $nearest]
     }
 }
+
+# The search ends on its code, and the listing later runs every code in the same run;
+# the same VREF there, to the 10 uV that the printed digits allow, shows that the run kept its
+# mismatch sample (design review R8).
+test calibration-same-sample {switching to other codes and back returns the same VREF on every seeded sample} -body {
+    set channel [open $calibration_best]
+    set lines [lrange [split [string trim [read $channel]] \n] 1 end]
+    close $channel
+    set moved {}
+    foreach line $lines {
+        lassign [split $line ,] corner seed chosen nearest vref_chosen vref_nearest error_chosen error_nearest vref_search
+        if {![string is double -strict $vref_search] || abs($vref_search - $vref_chosen) > 1e-5} {
+            lappend moved "$corner $seed: $vref_search against $vref_chosen"
+        }
+    }
+    list [llength $lines] $moved
+} -result {27 {}}
+

@@ -4,25 +4,12 @@ namespace eval calibrate {
     variable ports {TRIM3 TRIM2 TRIM1 TRIM0}
 
     # ngspice's own lines in a calibration run, none of which carries a result
-    variable notes {
-        {^$}
-        {^Note: Compatibility modes selected: hs a$}
-        {^option SCALE: Scale is set to 1e-06 for instance and model parameters$}
-        {^Using SPARSE 1\.3 as Direct Linear Solver$}
-        {^Note: Starting dynamic gmin stepping$}
-        {^Note: Dynamic gmin stepping completed$}
-        {^Warning: Dynamic gmin stepping failed$}
-        {^Note: Starting true gmin stepping$}
-        {^Note: True gmin stepping completed$}
-        {^Warning: True gmin stepping failed$}
-        {^Note: Starting source stepping$}
-        {^Note: Source stepping completed$}
-        {^No\. of Data Rows : \d+$}
+    variable notes [concat $::parse::run_notes {
         {^Doing analysis at TEMP = \S+ and TNOM = \S+$}
         {^Note: Simulation executed from \.control section $}
         {^Circuit: \*.*$}
         {^\s*$}
-    }
+    }]
     # the figures of one calibration, in the order the deck prints them
     variable figures {trim_code vref_v vref_error_pct supply_current_na iref_na}
 }

@@ -11,24 +11,11 @@ namespace eval mc {
     variable settings {trim_code_nominal}
 
     # ngspice's own lines in a run of signoff sim, none of which carries a result
-    variable notes {
-        {^$}
-        {^Note: Compatibility modes selected: hs a$}
-        {^option SCALE: Scale is set to 1e-06 for instance and model parameters$}
-        {^Using SPARSE 1\.3 as Direct Linear Solver$}
-        {^Note: Starting dynamic gmin stepping$}
-        {^Note: Dynamic gmin stepping completed$}
-        {^Warning: Dynamic gmin stepping failed$}
-        {^Note: Starting true gmin stepping$}
-        {^Note: True gmin stepping completed$}
-        {^Warning: True gmin stepping failed$}
-        {^Note: Starting source stepping$}
-        {^Note: Source stepping completed$}
-        {^No\. of Data Rows : \d+$}
+    variable notes [concat $::parse::run_notes {
         {^Note: \w+: dc value used for op instead of transient time=0 value\.$}
         {^Operating point simulation skipped by 'uic',$}
         {^  now using transient initial conditions\.$}
-    }
+    }]
 }
 
 proc mc::fail {path number message} {

@@ -1,6 +1,24 @@
 # Strict reader of the extraction's ngspice output
 
-namespace eval parse {}
+namespace eval parse {
+    # ngspice's own lines in a run of ours or of signoff sim: its start, the solver and the
+    # convergence aids of an operating point, none of which carries a result
+    variable run_notes {
+        {^$}
+        {^Note: Compatibility modes selected: hs a$}
+        {^option SCALE: Scale is set to 1e-06 for instance and model parameters$}
+        {^Using SPARSE 1\.3 as Direct Linear Solver$}
+        {^Note: Starting dynamic gmin stepping$}
+        {^Note: Dynamic gmin stepping completed$}
+        {^Warning: Dynamic gmin stepping failed$}
+        {^Note: Starting true gmin stepping$}
+        {^Note: True gmin stepping completed$}
+        {^Warning: True gmin stepping failed$}
+        {^Note: Starting source stepping$}
+        {^Note: Source stepping completed$}
+        {^No\. of Data Rows : \d+$}
+    }
+}
 
 # the lines of an ngspice output file without its final newline; what names the file in the error
 proc parse::lines {path what} {
