@@ -474,7 +474,7 @@ design that is signed off.
        all codes, this led to M1 (R42); with the limit over the codes that the spread uses, the
        three rounds ended on the first design, whose steps there stay within 1.57 %.
      - The map's simulated tables and ``scale`` in sizes.tcl; the extracted table in
-       doc/trim.rst (``make best-code``); tests trim-fit, trim-line-*.
+       doc/trim.rst (``make best-code``); tests trim-fit and trim-fit-one-code.
    * - R35
      - A binary unit beside the whole of M1 or M2 must change S by about 3.5 % at the bottom of
        the range, which takes a unit of more than 100 segments, past the 40 that a stack may

@@ -58,7 +58,9 @@ to zero resistance.
 The sweep
 ---------
 
-For the chosen core the sweep tries M1 and M2, 0 to 6 fixed and 1 to 6 bridged segments and
+The sweep sizes the trim for the core it has already chosen, so the core's current level is not
+yet weighed against the trim's side effects on IREF and the start-up. For that core it tries M1
+and M2, 0 to 6 fixed and 1 to 6 bridged segments and
 units of 1 to 5 segments (TRIM0's unit has 8 times as many). Each design's code table comes
 from the core equations at the five corners with the series count of the trimmed device at
 each code, the on-resistance of the switches in series with their units and the off-state
@@ -125,8 +127,8 @@ The sweep's simulated table and the extracted layout both have +5.11 mV, 3 % mor
 Results
 -------
 
-The figures below come from ``make check`` on the working tree of this change (the sign-off on
-the extracted layout, 40 seeded samples per corner for the trim bench). The trimmed error holds
+The figures below come from the sign-off in ``.ci/run`` on a clean clone of commit 0b550c3 (the
+extracted layout, 40 seeded samples per corner for the trim bench). The trimmed error holds
 at tt, ss_cold and fs_cold and fails at the hot corners, where the top code cannot lift the
 low samples to the target.
 

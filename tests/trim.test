@@ -136,20 +136,7 @@ test trim-map-committed {four units on four distinct ports, a nominal code and a
         [expr {[dict get $trim nominal] >= 0 && [dict get $trim nominal] <= 15}] [expr {[dict get $trim sense] in {1 -1}}]
 } -result {{TRIM0 TRIM1 TRIM2 TRIM3} {MT0 MT1 MT2 MT3} 1 1}
 
-# the line through the simulated table against the predicted one
-test trim-line-exact {points on y = 0.1 + 1.3 x give that line} -body {
-    lassign [trim::line {0.4 0.5 0.6} {0.62 0.75 0.88}] offset slope
-    list [trim_near $offset 0.1 1e-12] [trim_near $slope 1.3 1e-12]
-} -result {near near}
-
-test trim-line-one-point {one point is no line} -body {
-    trim::line {0.5} {0.6}
-} -returnCodes error -result {a line needs two points or more, and as many x as y}
-
-test trim-line-same-x {two equal x are no line} -body {
-    trim::line {0.5 0.5} {0.6 0.7}
-} -returnCodes error -result {a line needs two distinct x}
-
+# the simulated table against the predicted one
 test trim-fit {a simulation 1.5 times as steep maps the prediction onto it, in VREF and ln IREF} -body {
     set predicted [dict create corners [dict create tt [dict create vrefs [trim_ramp 0.50 0.002] \
         irefs [lmap code [trim_ramp 0 1] {expr {1e-9 * exp(0.05 * $code)}}]]]]
@@ -160,3 +147,9 @@ test trim-fit {a simulation 1.5 times as steep maps the prediction onto it, in V
     lassign [dict get $fits tt iref] ioffset iscale
     list [trim_near $scale 1.5 1e-9] [trim_near $offset -0.25 1e-9] [trim_near $iscale 1.0 1e-9] [trim_near $ioffset [expr {log(2)}] 1e-9]
 } -result {near near near near}
+
+test trim-fit-one-code {a table of one code cannot be fitted} -body {
+    trim::fit [dict create corners [dict create tt [dict create vrefs {0.5} irefs {1e-9}]]] \
+        [dict create tt [dict create vrefs {0.5} irefs {1e-9}]]
+} -returnCodes error -match glob -result {*at least 2 needed}
+

@@ -285,27 +285,6 @@ proc trim::evaluate {counts spec design base limits {fits {}} {given {}}} {
     return $result
 }
 
-# Straight line through {x y} pairs by least squares: {offset slope}
-proc trim::line {xs ys} {
-    set count [llength $xs]
-    if {$count < 2 || $count != [llength $ys]} {
-        error "a line needs two points or more, and as many x as y"
-    }
-    set mx [expr {[tcl::mathop::+ {*}$xs] / double($count)}]
-    set my [expr {[tcl::mathop::+ {*}$ys] / double($count)}]
-    set sxy 0.0
-    set sxx 0.0
-    foreach x $xs y $ys {
-        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
-        set sxx [expr {$sxx + ($x - $mx) * ($x - $mx)}]
-    }
-    if {$sxx == 0.0} {
-        error "a line needs two distinct x"
-    }
-    set slope [expr {$sxy / $sxx}]
-    list [expr {$my - $slope * $mx}] $slope
-}
-
 # Per corner, the simulated code table against the predicted one of the same design: VREF as a
 # line in the predicted VREF and ln IREF as a line in the predicted ln IREF. The slope of the first
 # is how much the simulation's leverage exceeds the model's.
@@ -315,9 +294,11 @@ proc trim::fit {predicted simulated} {
         if {![dict exists $simulated $corner]} {
             continue
         }
-        dict set fits $corner vref [line [dict get $entry vrefs] [dict get $simulated $corner vrefs]]
-        dict set fits $corner iref [line [lmap value [dict get $entry irefs] {expr {log($value)}}] \
+        set line [acm::fit_line [dict get $entry vrefs] [dict get $simulated $corner vrefs]]
+        dict set fits $corner vref [list [dict get $line intercept] [dict get $line slope]]
+        set line [acm::fit_line [lmap value [dict get $entry irefs] {expr {log($value)}}] \
             [lmap value [dict get $simulated $corner irefs] {expr {log($value)}}]]
+        dict set fits $corner iref [list [dict get $line intercept] [dict get $line slope]]
     }
     return $fits
 }
@@ -475,6 +456,8 @@ proc trim::map {result} {
             worst_supply_na [format %.2f [expr {1e9 * [dict get $entry worst_supply]}]] \
             calibrated_iref_na [format %.3f [expr {1e9 * [dict get $entry codes [dict get $entry calibrated] iref]}]] \
             calibrated_t99_us [format %.0f [dict get $entry codes [dict get $entry calibrated] t99_us]] \
+            end_supply_na [lmap code {0 15} {format %.2f [expr {1e9 * [dict get $entry codes $code supply]}]}] \
+            end_t99_us [lmap code {0 15} {format %.0f [dict get $entry codes $code t99_us]}] \
             switch_kohm [format %.1f [expr {[dict get $entry switch_ohm] / 1e3}]] \
             switch_leak_pa [format %.3g [expr {[dict get $entry leak_a] * 1e12}]]]
     }

@@ -69,6 +69,8 @@ set trim {
             worst_supply_na    {18.96}
             calibrated_iref_na {3.291}
             calibrated_t99_us  {565}
+            end_supply_na      {4.35 18.96}
+            end_t99_us         {1857 426}
             switch_kohm        {11.9}
             switch_leak_pa     {0.063}
         }
@@ -83,6 +85,8 @@ set trim {
             worst_supply_na    {10.46}
             calibrated_iref_na {0.955}
             calibrated_t99_us  {1143}
+            end_supply_na      {1.56 10.46}
+            end_t99_us         {3039 453}
             switch_kohm        {25.6}
             switch_leak_pa     {0.000127}
         }
@@ -97,6 +101,8 @@ set trim {
             worst_supply_na    {28.05}
             calibrated_iref_na {6.460}
             calibrated_t99_us  {389}
+            end_supply_na      {7.69 28.05}
+            end_t99_us         {1419 389}
             switch_kohm        {5.6}
             switch_leak_pa     {2.45}
         }
@@ -111,6 +117,8 @@ set trim {
             worst_supply_na    {11.63}
             calibrated_iref_na {0.759}
             calibrated_t99_us  {1644}
+            end_supply_na      {1.71 11.63}
+            end_t99_us         {3165 466}
             switch_kohm        {23.7}
             switch_leak_pa     {9.84e-05}
         }
@@ -125,6 +133,8 @@ set trim {
             worst_supply_na    {24.46}
             calibrated_iref_na {5.632}
             calibrated_t99_us  {401}
+            end_supply_na      {6.65 24.46}
+            end_t99_us         {1474 401}
             switch_kohm        {15.5}
             switch_leak_pa     {2.82}
         }
