@@ -16,6 +16,7 @@ LAYOUT := $(BUILD)/layout/olive_ref.gds
 EXTRACTED := $(BUILD)/extracted/olive_ref.spice
 ACM := $(BUILD)/acm/params.csv
 MISMATCH := $(BUILD)/acm/mismatch.tcl
+DEGENERATION := $(BUILD)/acm/degeneration.tcl
 SWEEP := $(BUILD)/sweep/sizes.tcl
 AGREE := $(BUILD)/agree/results.tcl
 TOOL := $(wildcard tool/*.tcl)
@@ -25,7 +26,7 @@ TOOL := $(wildcard tool/*.tcl)
 all: acm sweep schematic netlist layout calibration
 
 # ACM parameters of every device, corner and temperature, one ngspice run per corner
-acm: $(ACM) $(MISMATCH)
+acm: $(ACM) $(MISMATCH) $(DEGENERATION)
 
 $(ACM): tool/olive.tcl tool/acm.tcl tool/deck.tcl tool/parse.tcl tool/run.tcl tool/extract.tcl tool/report.tcl design/olive_ref/spec.tcl
 	tclsh tool/olive.tcl extract
@@ -33,6 +34,10 @@ $(ACM): tool/olive.tcl tool/acm.tcl tool/deck.tcl tool/parse.tcl tool/run.tcl to
 # V_T mismatch coefficients and gate capacitance per area, three ngspice runs at a time on the shared cores
 $(MISMATCH): $(ACM) tool/mismatch.tcl design/olive_ref/spec.tcl
 	tclsh tool/olive.tcl mismatch --jobs 3
+
+# resistance of one degeneration segment at every process, temperature and supply
+$(DEGENERATION): tool/degeneration.tcl tool/olive.tcl design/olive_ref/spec.tcl
+	tclsh tool/olive.tcl degeneration
 
 acm-doc: $(ACM)
 	cp $(BUILD)/acm/acm_parameters.rst doc/acm_parameters.rst
@@ -44,14 +49,14 @@ acm-timing:
 # the K sweep: every point predicted, the feasible ones simulated at tt, ss_cold and ff_hot
 sweep: $(SWEEP)
 
-$(SWEEP): $(ACM) $(MISMATCH) $(TOOL) design/olive_ref/spec.tcl design/olive_ref/schematic.tcl signoff/olive_ref.limits.toml
+$(SWEEP): $(ACM) $(MISMATCH) $(DEGENERATION) $(TOOL) design/olive_ref/spec.tcl design/olive_ref/schematic.tcl signoff/olive_ref.limits.toml
 	tclsh tool/olive.tcl sweep
 
 # the schematic and the layout read the committed sizes, which the sign-off holds equal to the sweep's
 sizes: $(SWEEP)
 	cp $(SWEEP) design/olive_ref/sizes.tcl
 
-sweep-timing: $(ACM)
+sweep-timing: $(ACM) $(DEGENERATION)
 	tclsh tool/olive.tcl sweep-timing
 
 # the sizes' predictions against the operating point of the schematic netlist
@@ -73,6 +78,17 @@ $(BUILD)/mc/op-%-extracted.tcl: $(EXTRACTED) $(TRIM_CODE) signoff/olive_ref.toml
 	tclsh tool/olive.tcl mc --bench op --corner $* --samples 40 --netlist extracted
 
 mc: $(MC_EXTRACTED)
+
+# the schematic's op at 1.0 V at the headroom corners, which the agreement test holds the
+# predicted PG and D8 against
+HEADROOM := $(BUILD)/review/headroom-ss_cold.out $(BUILD)/review/headroom-sf_hot.out
+HEADROOM_ss_cold := ss 1.0 -40
+HEADROOM_sf_hot := sf 1.0 85
+
+$(BUILD)/review/headroom-%.out: $(NETLIST) $(TRIM_CODE) review/headroom.sp benches/run.sh
+	mkdir -p $(dir $@)
+	benches/run.sh $(NETLIST) review/headroom.sp $(HEADROOM_$*) > $@.part
+	mv $@.part $@
 
 # start-up after every supply event at every process, temperature and supply, on the extracted layout
 STARTUP := $(BUILD)/startup/matrix.csv
@@ -114,7 +130,7 @@ $(NETLIST): $(SCHEMATIC)
 	{ echo '* olive_ref netlist, written by xschem from the generated schematic'; \
 	  grep -v '^\*\* sch_path' $(BUILD)/xschem/olive_ref.spice; } > $@
 
-$(LAYOUT): layout/olive_ref.tcl layout/stack.tcl design/olive_ref/sizes.tcl
+$(LAYOUT): layout/olive_ref.tcl layout/stack.tcl layout/degeneration.tcl design/olive_ref/sizes.tcl
 	mkdir -p $(dir $@)
 	rm -f $@
 	cd $(dir $@) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/olive_ref.tcl) < /dev/null
@@ -124,11 +140,11 @@ $(EXTRACTED): $(NETLIST) $(LAYOUT) $(TRIM_CODE)
 	signoff extract signoff/olive_ref.toml olive_ref
 	test -s $@
 
-test: $(ACM) $(MISMATCH) $(SWEEP) $(SCHEMATIC) $(TRIM_CODE) $(CALIBRATION) $(NETLIST) $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP) $(BEST_CODE)
+test: $(ACM) $(MISMATCH) $(DEGENERATION) $(SWEEP) $(SCHEMATIC) $(TRIM_CODE) $(CALIBRATION) $(NETLIST) $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP) $(BEST_CODE) $(HEADROOM)
 	tclsh tests/all.tcl
 
 # the sign-off runs even when a test fails, and either one fails the target
-check: all $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP) $(BEST_CODE)
+check: all $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP) $(BEST_CODE) $(HEADROOM)
 	tclsh tests/all.tcl; tests=$$?; \
 	signoff run signoff/olive_ref.toml; signoff=$$?; \
 	test $$tests -eq 0 && test $$signoff -eq 0
@@ -148,8 +164,16 @@ review: $(NETLIST) $(ACM)
 	benches/run.sh $(NETLIST) review/kick.sp tt 1.2 27
 	benches/run.sh $(NETLIST) review/source_slope.sp tt 1.2 27
 	benches/run.sh $(NETLIST) review/gmid.sp tt 1.2 27
+	benches/run.sh $(NETLIST) review/headroom.sp sf 1.0 85
+	tclsh review/rdb_shorted.tcl > $(BUILD)/review/rdb_shorted.spice
+	for netlist in $(NETLIST) $(BUILD)/review/rdb_shorted.spice; do \
+	    name=$$(basename $$netlist .spice); \
+	    benches/run.sh $$netlist review/headroom.sp ss 1.0 -40 | grep -E 'pc_v|vsd_m6_v' | sed "s/^/$$name /"; \
+	    benches/run.sh $$netlist benches/line.sp ff 1.8 85 | sed "s/^/$$name /"; \
+	done
 	tclsh review/acm_window.tcl tt
 	review/leakage_uncompensated.sh
+	tclsh review/mirror_draw.tcl
 
 # start-up from ramps between the bench's two, on the extracted layout
 ramps: $(EXTRACTED)

@@ -30,11 +30,12 @@ proc calibrated::text {path} {
     return $text
 }
 
-# header, netlist and the bench without its title line, under the bench's own title
-proc calibrated::deck {title header netlist vdd target bench} {
+# header, netlist and the bench without its title line, under the bench's own title; settings are
+# lines that follow the header's own (a .temp there overrides the header's)
+proc calibrated::deck {title header netlist vdd target bench {settings {}}} {
     set body [lrange [split $bench \n] 1 end]
     join [concat [list "* $title" ".include \"$header\"" ".include \"$netlist\"" ".param vdd=$vdd" \
-        ".param vref_target=$target"] $body] \n
+        ".param vref_target=$target"] $settings $body] \n
 }
 
 # one ngspice run in the folder; its output goes to NAME.log
@@ -100,12 +101,18 @@ proc calibrated::at_code {bench code} {
     return $changed
 }
 
+# the trim bench on the header's sample, run as calibrate.log in the folder; returns its figures
+proc calibrated::calibration {netlist header folder vdd target {settings {}}} {
+    global root
+    set trim [text [file join $root benches trim.sp]]
+    set log [simulate $folder calibrate [deck "calibration of the corner's sample" $header $netlist $vdd $target $trim $settings]]
+    return [calibrate::read $log]
+}
+
 proc calibrated::figures_at {netlist header folder vdd target} {
     global root
     variable benches
-    set trim [text [file join $root benches trim.sp]]
-    set log [simulate $folder calibrate [deck "calibration of the corner's sample" $header $netlist $vdd $target $trim]]
-    set code [expr {int([dict get [calibrate::read $log] trim_code])}]
+    set code [expr {int([dict get [calibration $netlist $header $folder $vdd $target] trim_code])}]
     set result [list trim_code $code]
     dict for {name names} $benches {
         set bench [at_code [text [file join $root benches $name.sp]] $code]
@@ -131,6 +138,22 @@ proc calibrated::standalone_target {path} {
     return [lindex $targets 0]
 }
 
+# A new run folder with the header of a run outside signoff: the corner's models, and with a seed
+# one mismatch sample drawn as signoff draws it (the library's _mm section and ngspice's seed)
+proc calibrated::standalone_header {folder process vdd temp {seed ""}} {
+    file delete -force $folder
+    file mkdir $folder
+    set header [file join $folder header.spice]
+    set channel [open $header w]
+    if {$seed eq ""} {
+        puts $channel "* $process, $vdd V, $temp C\n.lib [extract::models] $process\n.temp $temp"
+    } else {
+        puts $channel "* $process, $vdd V, $temp C, sample $seed\n.lib [extract::models] ${process}_mm\n.option seed=$seed\n.temp $temp"
+    }
+    close $channel
+    return $header
+}
+
 proc calibrated::main {arguments} {
     global root
     if {[llength $arguments] == 0} {
@@ -145,12 +168,7 @@ proc calibrated::main {arguments} {
     } elseif {[llength $arguments] == 4} {
         lassign $arguments netlist process vdd temp
         set folder [file join $root build calibrated [file rootname [file tail $netlist]].$process.$vdd.$temp.[pid]]
-        file delete -force $folder
-        file mkdir $folder
-        set header [file join $folder header.spice]
-        set channel [open $header w]
-        puts $channel "* $process, $vdd V, $temp C\n.lib [extract::models] $process\n.temp $temp"
-        close $channel
+        set header [standalone_header $folder $process $vdd $temp]
         set target [standalone_target [file join $root signoff olive_ref.limits.toml]]
         set netlist [file normalize $netlist]
     } else {

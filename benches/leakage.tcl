@@ -35,6 +35,12 @@ proc leakage::same {value expected} {
     expr {abs($value - $expected) <= 1e-9 * abs($expected)}
 }
 
+# a whole number of lengths, one or more: the compensator on IOUT is r times as long as the others
+proc leakage::multiple {value unit} {
+    set count [expr {round($value / $unit)}]
+    expr {$count >= 1 && [same $value [expr {$count * $unit}]]}
+}
+
 # Reads the subcircuit olive_ref of a SPICE text. Returns a dict: lines (the physical lines), ports,
 # ends (index of the .ends line) and elements, each {name kind first last nodes model params}, where
 # first and last are the physical lines of the element with its continuations.
@@ -173,7 +179,8 @@ proc leakage::net {block wanted} {
     error "olive_ref has no net $wanted"
 }
 
-# The start-up pfets: model, W and L exactly, source and bulk on VDD, the drain on one target net each.
+# The start-up pfets: model, W exactly and L a whole multiple, source and bulk on VDD, the drain on one
+# target net each.
 # Returns {name net first last} in the order of targets.
 proc leakage::devices {block targets} {
     variable model
@@ -195,7 +202,7 @@ proc leakage::devices {block targets} {
             }
             set size($key) $value
         }
-        if {![same $size(w) $width] || ![same $size(l) $length]} {
+        if {![same $size(w) $width] || ![multiple $size(l) $length]} {
             continue
         }
         foreach key {m mult nf} {
@@ -233,7 +240,7 @@ proc leakage::devices {block targets} {
         }
     }
     if {[llength $missing] > 0} {
-        error "[dict size $found] pfet_01v8_lvt W=$width L=$length of the [llength $targets] on $targets; none on [join $missing {, }]"
+        error "[dict size $found] pfet_01v8_lvt W=$width L=$length (or a multiple) of the [llength $targets] on $targets; none on [join $missing {, }]"
     }
     lmap net $targets {dict get $found $net}
 }

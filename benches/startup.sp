@@ -41,8 +41,9 @@ let err_slow = abs(v(vrefs) / vref_op_slow - 1)
 let err_slow_i = abs(i(vmeass) / iref_op_slow - 1)
 let err_slow = err_slow * (err_slow ge err_slow_i) + err_slow_i * (err_slow_i gt err_slow)
 
-meas tran t_fast_vdd when v(vddf)=1.0 cross=1
-meas tran t_slow_vdd when v(vdds)=1.0 cross=1
+* 1 mV short of 1.0 V: a time point that lands exactly on the ramp's end at 1.0 V is no crossing
+meas tran t_fast_vdd when v(vddf)=0.999 cross=1
+meas tran t_slow_vdd when v(vdds)=0.999 cross=1
 let last = length(time) - 1
 let index = vector(length(time))
 let end_fast = 100 * err_fast[last]

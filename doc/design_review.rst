@@ -23,6 +23,11 @@ samples) or in the wiring, and a reversed bit order failed the 1 % limit on 8 of
 The sweep's later rounds (R34, R42) came back to the same design, so the review ran on the
 design that is signed off.
 
+R43 to R47 answer the third review round of the plan ("Design review of the olive-bias plan",
+section "Third round", D1 to D5), which reviewed the degenerated mirrors and the core
+current apart from IREF before they were built. R48 to R51 were found while the change was
+built, by the sweep's own headroom check, its start-up runs and the sign-off.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 27 25
@@ -561,4 +566,101 @@ design that is signed off.
        corners, and the step limit holds over the codes that the spread uses, where a sample
        can land. The sweep chose the first design again.
      - Tests trim-coverage-*; the trim row in the sign-off.
-
+   * - R43
+     - Third round D1: at sf_hot and 1.0 V a 30-segment stack under shrunk mirrors drops
+       177 mV, because the core current is three times its ss_cold value while a segment's
+       resistance falls only to 0.87 of it (2.42 MOhm against 2.11 MOhm per segment, from
+       ``tclsh tool/olive.tcl degeneration``). M8C was left 1.2 mV of V_DS.
+     - high
+     - The headroom is simulated, not predicted: an op at 1.0 V at ss_cold, fs_cold, sf_hot
+       and ff with 85 C of the best 120 predicted points, each device of M8C, M8, the mirrors
+       and their cascodes held to 4 U_T of V_DS. The degeneration's segment count is a
+       choice of the sweep, so the drop is judged where it peaks. On the present sizes the
+       sf_hot op gives 21 mV across each mirror stack and 185 mV on M8C.
+     - Tests headroom-just-under, headroom-just-over, headroom-worst-first and
+       headroom-worst-second; review/headroom.sp at sf_hot in ``make review``.
+   * - R44
+     - Third round D2: with only the mirrors degenerated, PC stays where MBP puts it and
+       M6's V_SD at ss_cold falls from 154 mV to 58 mV.
+     - high
+     - MBP has its own stack RDB, equal to the mirrors'. On the present sizes (2 segments)
+       ``make review`` gives, with RDB and with RDB shorted: PC 373.5 mV and 375.1 mV, V_SD
+       of M6 122.8 mV and 121.5 mV at ss_cold; VREF line sensitivity 0.547 %/V and
+       0.542 %/V and IREF 2.01 %/V and 1.75 %/V at ff_hot. With 3.4 mV across RDB at
+       sf_hot the stack moves little at these sizes; the review's 30-segment case was not
+       built.
+     - review/rdb_shorted.tcl in ``make review``.
+   * - R45
+     - Third round D3: the mirrors work in moderate inversion, and the current error of a
+       degenerated mirror must use its own g_m/I. The first version of the model took n from
+       the gm/ID fit and the level from the primary fit, which gave 28.5 /V against 19.1 /V
+       from ngspice (+49 %) on a 4 x 2/20 mirror over 8 segments at ss_cold.
+     - high
+     - g_m/I comes from the primary fit at the device's own level, and g_ms = n g_m with n
+       from the gm/ID fit. On the present sizes at ss_cold (2 x 1/20 over 2 segments,
+       1.67 nA): g_m/I 19.65 /V against 19.04 /V (+3.2 %), and the sigma of ln(I7/I6)
+       0.0342 predicted against 0.0378 in 200 seeded samples (-9.5 %).
+     - review/mirror_draw.tcl; test mirror-draw-bounds (25 % on sigma, 10 % on g_m/I).
+   * - R46
+     - Third round D4: with ideal mirrors the pair and the stack still leave 1.67 % to
+       1.80 % at ss_cold, so larger mirrors alone cannot meet 1.3 %.
+     - high
+     - The sweep computes the sigma that ideal mirrors leave for every simulated point and
+       writes it in its front (doc/sizing.rst, "The front"). On the present sweep it is
+       1.24 % to 1.73 % at ss_cold, 1.48 % for the chosen point; only points with K = 5.5
+       come under 1.3 %, and none of them meets the start-up row.
+     - The front in doc/sizing.rst; design_vref_sigma in the sign-off.
+   * - R47
+     - Third round D5: the tool's PG of 0.478 V at ss_cold was the op supply's (1.2 V),
+       while the simulated op at 1.0 V put PG at 0.279 V and M8C at 107 mV.
+     - medium
+     - sizes.tcl carries PG, D8 and the drop predicted at 1.0 V for the four headroom
+       corners, and the headroom itself is simulated (R43).
+     - Tests headroom-pg-ss_cold, headroom-d8-ss_cold, headroom-pg-sf_hot and
+       headroom-d8-sf_hot (20 mV against the schematic's op).
+   * - R48
+     - At ff, 85 C and 1.0 V, M6 and its cascode M6C share M6's V_SG, because M6C's drain is
+       PG. With 2 um wide mirrors V_SG6 is under the 8 U_T (247 mV) that both need, and 40
+       of the 142 points checked by the sweep failed there.
+     - medium
+     - None in the circuit; the check rejects such points, and the sweep's mirror widths
+       of 1 um and 2 um and MBP's series count set where PC splits V_SG6.
+     - The sweep's headroom check.
+   * - R49
+     - The start-up bench measured VDD's crossing of exactly 1.0 V. At ss_cold, where the
+       supply is 1.0 V, a time point landed on the ramp's end and the measure failed, which
+       stopped the sweep.
+     - low
+     - The crossing is measured at 0.999 V, and a start-up run that cannot be read makes its
+       candidate infeasible instead of stopping the sweep.
+     - The start-up bench in the sign-off; sweep runs.
+   * - R50
+     - The first point that the new sweep chose (K = 3.5, mirrors 2 x 1/20 on two-segment
+       stacks, r = 2) shifted IREF by 1.47 % at ff_hot through the start-up's leakage
+       (design_startup_leakage, met at 0.033 % before). The injector MSI1 leaks into VREF,
+       the loop takes that current out of the core branch, and IOUT passes the loss on over
+       r, while the compensator MSC2 adds its whole leakage to IOUT. The two cancel only at
+       r = 1: the same netlist cut back to r = 1 gave 0.047 %.
+     - high
+     - MSC2 is r times as long as the other three start-up pfets, so it leaks about 1/r as
+       much, and the leakage bench takes a compensator of a whole multiple of their length.
+       On the same r = 2 netlist with MSC2 at 0.42/16 the shift was -0.23 % at ff_hot and
+       -0.001 % at sf_hot.
+     - design_startup_leakage in the sign-off; tests leakage-ratio-two and
+       leakage-ratio-half.
+   * - R51
+     - With MSC2 scaled (R50), the sweep chose K = 4.5 with four 1 um by 20 um mirror segments
+       and r = 2, whose trim then went on M1 at nominal code 0 with sense -1, because its core
+       VREF of about 0.49 V at tt lies below the target. On the extracted layout the block
+       missed four rows of the specification: IREF 0.317 nA at ss_cold, IREF line
+       sensitivity 10.27 %/V at fs_cold, VREF TC 162.8 ppm/C at sf_hot and no start-up
+       within 6000 us at ss_cold; 197 of the 200 trimmed samples were above 1 %. The sweep
+       simulates a point's rows before its trim is chosen, and its own trim check listed
+       the 26 mV to 28 mV left uncovered at every corner, but nothing made the point
+       infeasible.
+     - high
+     - The mirrors' series count is held at two in spec.tcl, which leaves the point of R50
+       (K = 3.5, r = 2) as the sweep's choice. Judging a point by its rows with the trim in
+       place, and moving on to the next point when they miss, is not built yet and is listed
+       in signoff/pending.
+     - The sign-off of the chosen point.

@@ -3,11 +3,13 @@ Sizing of olive_ref by the tool
 
 The second step of the tool replaces the hand sizing of doc/first_sizing.rst.
 ``tclsh tool/olive.tcl sweep`` (``make sweep``) sizes the self-cascode core and the
-M8/M9 pair for 25 values of K from 2 to 8, each with mirrors of two, four or eight
-segments and with the pair at one or two times its least size, predicts every point
-at tt, ss_cold and ff_hot from the ACM parameters of the extraction, simulates the
-points that the predictions let through, and writes the best one as
-build/sweep/sizes.tcl.
+M8/M9 pair for 5 values of K from 3.5 to 5.5. Each K comes with mirrors of two or four
+segments of 1 um or 2 um by 20 um, the pair at one or two times its least size,
+degeneration stacks of 2, 4 or 8 segments, an output ratio 1/r of 1 or 1/2 and two
+sizes of M8C, 480 points in all. The sweep predicts every point at tt, ss_cold and
+ff_hot from the ACM parameters of the extraction, checks the headroom of the best
+predicted in a batched op at 1.0 V, simulates the best of those that keep it, and
+writes the best one as build/sweep/sizes.tcl.
 ``make sizes`` copies it to design/olive_ref/sizes.tcl, which the schematic
 generator and the layout script read, and the sign-off holds the two equal.
 ``tclsh tool/olive.tcl size --k K`` prints one point.
@@ -15,9 +17,8 @@ generator and the layout script read, and the sign-off holds the two equal.
 The base conditions are in the ``sizing`` section of design/olive_ref/spec.tcl: the
 IREF window at tt (2 nA to 3 nA, the architecture's target), at most 40 segments a
 stack, N = M = 1, the supplies of the benches and the devices that the sweep does not
-size (the cascodes, the PC bias and the start-up). The mirrors keep their 0.5 um by
-20 um segment, and the sweep chooses how many are in series. The limits come from
-the specification table, signoff/olive_ref.limits.toml.
+size (the cascodes, the PC bias and the start-up). The limits come from the
+specification table, signoff/olive_ref.limits.toml.
 
 How a point is sized
 --------------------
@@ -85,8 +86,10 @@ line sensitivities    the core solved at 1.0 V and 1.8 V, with the mirror ratios
                       its local conductance at 0.2 V times the V_DS8 shift,
                       Beta/n of M8C per volt of PG
 VREF and IREF TC      the core solved every 5 C from -40 C to 85 C, box method
-headroom              V_DS of M8 and of M8C above 4 U_T at 1.0 V, with PG one
-                      V_SG6 below VDD and M8C's source one V_GS below VREF
+PG and D8 at 1.0 V   PG one V_SG6 and the degeneration's drop below VDD, M8C's
+                      source one V_GS below VREF; the headroom itself is
+                      simulated (see "Degeneration, headroom and the core
+                      current")
 VREF and ln IREF      every matched device's V_T sigma through the loop model,
 sigma                 see "Mismatch and the slow time constant"
 slow time constant    the slowest eigenvalue of the loop model with the gate
@@ -95,8 +98,8 @@ area                  gate area times 9.66, the ratio of the first slice
 ====================  ===========================================================
 
 A point is infeasible when no counts fit, when G2 is not above G1, when i_f1 to
-i_f3 leave the model's range of 2 to 20, when i_f8 or i_f9 exceed 0.04, when the
-headroom is negative, or when a predicted row is missed. The predicted rows are
+i_f3 leave the model's range of 2 to 20, when i_f8 or i_f9 exceed 0.04, when a
+predicted row is missed, or when its simulated headroom is short. The predicted rows are
 the supply current, the reference current, both line sensitivities, the VREF TC and
 the area and, from the slow time constant, the start-up time. Q = V_DS2/(V_DS1 +
 V_DS2) is recorded for every point and flagged when it lies outside the
@@ -151,12 +154,16 @@ through M8C, and the mirror outputs are M6's current times their ratios. N1 and 
 are solved at every step because they settle fast against the gate nodes.
 
 The sigma of VREF and of ln IREF at IOUT adds up every matched device (M1, M2, M3,
-M8, M9, M6, M7, M4 and M11). Each device's V_T sigma is A_VT over the square root
-of its whole gate area, and its sensitivity is the change of the settled loop when
-its V_T rises by 1 mV. A stack or pair device shifts its own V_T in the model. A
-mirror device moves the ratios it takes part in by gm/I_D per volt, with n from the
-mirror's gm/ID fit, which is the weak-inversion slope itself, and the level from the
-primary fit. The slow time constant is the eigenvalue of C^-1 dI/dV nearest zero,
+M8, M9, M6, M7, M4 and M11, and the degeneration stacks RD6, RD7, RD4 and RD11).
+Each device's V_T sigma is A_VT over the square root of its whole gate area, and its
+sensitivity is one Newton step of the settled loop when its V_T rises by 1 mV. A
+stack or pair device shifts its own V_T in the model. A mirror device moves the
+ratios it takes part in by its own gm/I_D, from the primary fit at its own inversion
+level, over 1 + g_ms R, with g_ms = n g_m and n from the gm/ID fit. Its degeneration
+stack moves them by 1/V_ov times g_ms R / (1 + g_ms R), with V_ov the supply less the
+PMOS V_T0. In the loop itself the mirror current solves I = I_S F^-1((V_P - I R)/U_T),
+so the same 1 + g_ms R divides the mirror's transconductance in the slow time
+constant. The slow time constant is the eigenvalue of C^-1 dI/dV nearest zero,
 with the gate capacitances of the devices on each node and the 1 pF load on VREF.
 PC is a separate pole of MBP's gm and is far faster (7 us at tt).
 
@@ -164,11 +171,52 @@ A budget that a point misses does not make it infeasible, because no point of th
 present core meets all three (see "The front"). Every simulated point also gets a
 simulated sigma: each matched device of every candidate in the batch gets its V_T
 1 mV up with ``alter`` on delvto, one op per device, and the shifts are added with
-the same V_T sigmas. The start-up bench then runs on the eight best-ranked points,
-and the sweep chooses among the points that meet every row of the specification:
-the largest margin among those that meet all our budgets, else the least simulated
-sigma of VREF among those whose slowest sample starts within 2000 us, else the
-fastest start-up of the slowest sample.
+the same V_T sigmas. The same shifts without the mirror devices and their stacks give
+the sigma that ideal mirrors would leave. The start-up bench then runs on six points,
+three of the least simulated sigma and three of the fastest predicted start-up of the
+slowest sample, and the sweep chooses among the points that meet every row of the
+specification. Those that meet both budgets come first, then those whose slowest
+sample starts within 2000 us, then the rest. Within each, the point whose trim, chosen
+from the predictions alone, leaves the least spread uncovered wins, because the
+specification's trimmed VREF error follows it, and then the least simulated sigma.
+
+Degeneration, headroom and the core current
+-------------------------------------------
+
+Each PMOS mirror device (M4, M6, M7, M11) and the PC bias MBP sit on a degeneration
+stack (RD4, RD6, RD7, RD11, RDB) of 0.42 um by 20 um pfet_01v8_lvt segments, every gate
+on VSS, so that each segment is a strongly inverted triode device. MBP carries the same
+stack as the mirrors, so PC follows the mirrors' drop instead of taking it out of their
+V_SD (design review R44). ``tclsh tool/olive.tcl degeneration`` (part of ``make acm``)
+simulates one segment at V_SD = 50 mV over the five processes, -40 C to 85 C and 1.0 V
+to 1.8 V: 2.42 MOhm at ss, -40 C, 1.0 V, 1.08 MOhm at tt, 27 C, 1.2 V, 0.48 MOhm at ff,
+85 C, 1.8 V and 2.11 MOhm at sf, 85 C, 1.0 V. The current is highest at the hot corners
+and the resistance falls only to 0.87 of its ss_cold value at sf_hot, so the drop peaks
+there at 1.0 V.
+
+M11 and RD11 are r times as long as M6 and RD6, so IOUT carries the core branch over r
+while the drop of RD11 equals the others'. The core's IREF window of 2 nA to 3 nA at tt
+then applies to IOUT, and the core runs r times higher, which shortens the loop's slow
+mode and leaves room for gate area. The supply current is about (4 + 1/r) times the core
+branch, which the supply row holds at the trim's worst code.
+
+The headroom at 1.0 V is taken from simulation, because the tool's PG came out 0.2 V
+high against the schematic's op on the previous sizes (design review R47). The best 120
+predicted points, and the siblings of the simulated ones, run an op at 1.0 V at ss_cold, fs_cold, sf_hot and at ff with 85 C,
+eight candidates to a deck, and a point where M8C, M8, a mirror device or a cascode has
+less than 4 U_T of V_DS is rejected. On the sweep that chose the present sizes, 115 of
+the 140 points checked failed it, most often M6 or M6C at ff, 85 C (56), where M6 and M6C
+share the V_SG of M6, M4 at sf_hot (26) and M8 at ss_cold (9). M8C's size is a
+choice of the sweep, 4/4 or 1/4, which moves D8 by about 55 mV. The chosen point keeps
+121 mV on M4 at ss_cold, 109 mV on M4 at fs_cold (80 mV needed at -40 C), 142 mV on M4
+at sf_hot and 129 mV on M6 at ff, 85 C (123 mV needed at 85 C).
+
+``make review`` prints the op of the schematic at sf_hot and 1.0 V
+(review/headroom.sp). For the present sizes it gives 21 mV across RD6, RD7 and RD4,
+22 mV across RD11 and 3 mV across RDB, 185 mV of V_DS on M8C and 190 mV on M8, and
+143 mV to 168 mV of V_SD on the mirrors. The sweep chose two segments, the fewest it
+offers, so the degeneration of the present sizes is light: the model's g_ms R is 0.24 at
+ss_cold and 0.18 at tt, and about 0.5 at the hot corners.
 
 Simulation of the candidates
 ----------------------------
@@ -231,56 +279,60 @@ does not yet exclude.
 The chosen point
 ----------------
 
-``make sizes`` ran the sweep on this machine's eight cores in 543 s: 433 s for the
-points, of which 307 s went to the start-up runs, and about 110 s for the trim. It made 197 points, the 150 of K,
-mirror length and pair size and 47 siblings, and 24 met every row. The most common
-misses in simulation were the VREF TC and the VREF line sensitivity at ff_hot. The line
-sensitivity at ff_hot misses for most points with eight-segment mirrors or a doubled
-pair, so the lowest sigmas of the sweep are not reachable with these devices (design
-review R27). No point meets the design budgets. The sweep chose K = 4.5 (M8 27 units,
-M9 six), stacks of 5, 4 and 2 segments and mirrors of four segments: the fastest
-start-up of the slowest sample among the points that meet every row. With the
-comparator start-up and the guard, its smallest margin is 1.4 %, on the start-up at
-fs_cold. Q is 7.7 %, outside the dissertation's range, because the lower gain that
-matching needs takes i_f1 down to 2.1 and G1 up to 2.6. The trim (doc/trim.rst) then
-went on M2, which grows from 4 to 5 segments, 2 fixed and 3 bridged by the units MT3 to
-MT0 through the switches MW3 to MW0. The i_f column is predicted at the nominal code.
+``tclsh tool/olive.tcl sweep --jobs 8`` ran on this machine's eight cores in 609 s: about
+65 s to predict the 240 points, 151 s of ngspice for the headroom of the best 120, 57 s
+for the operating points, sweeps and simulated shifts of 20 points and their siblings,
+322 s for the start-up runs of six, and the rest for the trim. 142 points passed the
+predictions and 25 of the 140 checked kept their headroom. No point meets the design
+budgets. The sweep chose K = 3.5 (M8 35 units, M9 10), stacks of 6, 4 and 1 segments,
+mirrors of two 1 um by 20 um segments on two-segment degeneration stacks, r = 2 and M8C
+4/4. Of the points that meet every row, it is the only kind whose slowest sample starts
+within 2000 us (1945 us from the simulated t99 and sigma of ln IREF). Its smallest margin
+is 14.0 %, on the start-up at ff_hot. The core branch carries 4.0 nA at tt and IOUT half
+of it. The trim (doc/trim.rst) then went on M2, 2 fixed and 2 bridged segments, units of
+4 to 32 segments, nominal code 13. Four-segment mirrors are not offered (design review
+R51). The i_f column is predicted at the nominal code.
 
-======  =============  ======  ======  ========  =====  =======
+======  =============  ======  ======  ========  =====  ======
 Device  Model          W (um)  L (um)  Segments  Units  i_f
-======  =============  ======  ======  ========  =====  =======
-M1      nfet_01v8_lvt  0.5     10      5         1      2.61
-M2      nfet_01v8_lvt  0.5     10      5         1      6.49
-M3      nfet_01v8_lvt  0.5     10      2         1      9.63
-M8      nfet_01v8_lvt  1       8       1         27     0.00743
-M9      nfet_01v8_lvt  1       8       1         6      0.0334
+======  =============  ======  ======  ========  =====  ======
+M1      nfet_01v8_lvt  0.5     10      6         1      3.66
+M2      nfet_01v8_lvt  0.5     10      4         1      7.45
+M3      nfet_01v8_lvt  0.5     10      1         1      9.29
+M8      nfet_01v8_lvt  1       8       1         35     0.0067
+M9      nfet_01v8_lvt  1       8       1         10     0.0235
 M8C     nfet_01v8_lvt  4       4       1         1      -
-M6      pfet_01v8_lvt  0.5     20      4         1      -
-M7      pfet_01v8_lvt  0.5     20      4         1      -
-M4      pfet_01v8_lvt  0.5     20      4         1      -
-M11     pfet_01v8_lvt  0.5     20      4         1      -
+M6      pfet_01v8_lvt  1       20      2         1      -
+M7      pfet_01v8_lvt  1       20      2         1      -
+M4      pfet_01v8_lvt  1       20      2         1      -
+M11     pfet_01v8_lvt  1       20      4         1      -
 M6C     pfet_01v8_lvt  4       2       1         1      -
 M7C     pfet_01v8_lvt  4       2       1         1      -
 M4C     pfet_01v8_lvt  4       2       1         1      -
 M11C    pfet_01v8_lvt  4       2       1         1      -
+RD6     pfet_01v8_lvt  0.42    20      2         1      -
+RD7     pfet_01v8_lvt  0.42    20      2         1      -
+RD4     pfet_01v8_lvt  0.42    20      2         1      -
+RD11    pfet_01v8_lvt  0.42    20      4         1      -
+RDB     pfet_01v8_lvt  0.42    20      2         1      -
 MBN     nfet_01v8_lvt  1       8       1         1      -
 MBP     pfet_01v8_lvt  0.42    20      2         1      -
 MSI1    pfet_01v8_lvt  0.42    8       1         1      -
 MSI2    pfet_01v8_lvt  0.42    8       1         1      -
 MSC1    pfet_01v8_lvt  0.42    8       1         1      -
-MSC2    pfet_01v8_lvt  0.42    8       1         1      -
-MSP     pfet_01v8_lvt  0.5     20      1         1      -
+MSC2    pfet_01v8_lvt  0.42    16      1         1      -
+MSP     pfet_01v8_lvt  1       20      1         1      -
 MSF     nfet_01v8_lvt  0.42    0.5     1         1      -
-CS      cap_mim_m3_1   4       4       1         1      -
-MT3     nfet_01v8_lvt  0.5     10      5         1      -
-MT2     nfet_01v8_lvt  0.5     10      10        1      -
-MT1     nfet_01v8_lvt  0.5     10      20        1      -
-MT0     nfet_01v8_lvt  0.5     10      40        1      -
+CS      cap_mim_m3_1   3.5     3.5     1         1      -
+MT3     nfet_01v8_lvt  0.5     10      4         1      -
+MT2     nfet_01v8_lvt  0.5     10      8         1      -
+MT1     nfet_01v8_lvt  0.5     10      16        1      -
+MT0     nfet_01v8_lvt  0.5     10      32        1      -
 MW3     nfet_01v8_lvt  0.42    1       1         1      -
 MW2     nfet_01v8_lvt  0.42    1       1         1      -
 MW1     nfet_01v8_lvt  0.42    1       1         1      -
 MW0     nfet_01v8_lvt  0.42    1       1         1      -
-======  =============  ======  ======  ========  =====  =======
+======  =============  ======  ======  ========  =====  ======
 
 The table is written by the sweep (build/sweep/sizes.rst), and the test
 sizing-doc-generated holds this copy to it. i_f is predicted at tt and 27 C.
@@ -288,31 +340,29 @@ sizing-doc-generated holds this copy to it. i_f is predicted at tt and 27 C.
 The front
 ---------
 
-The simulated points that ran the start-up show the contradiction. The sigma is the
-worst of the three corners from the simulated shifts, and the slowest sample's t99 is
-t99 at ss_cold times exp(2.25 sigma ln IREF):
+The points whose start-up was simulated, reduced to those that no other beats in both
+the worst simulated sigma of VREF and the slowest sample's t99 (t99 at ss_cold times
+exp(2.25 sigma ln IREF)), with the sigma that ideal mirrors would leave at ss_cold and the
+spread that the trim, chosen from the predictions, leaves uncovered (build/sweep/front.rst
+of the same run):
 
-=====  ====  ========  =====  =====  ==========  ===========  =====================
-Point  K     Mirrors   M8:M9  sigma  sigma       t99 ss_cold  slowest sample
-                                     ln IREF     (us)         (us)
-=====  ====  ========  =====  =====  ==========  ===========  =====================
-62     4.5   4 x 20    27:6   2.48   0.288       1618         3097 (chosen)
-174    4.5   4 x 20    27:6   2.60   0.289       1688         3241 (k3 = 4)
-175    4.5   4 x 20    54:12  2.29   0.258       2176         3891
-194    5.75  4 x 20    46:8   1.99   0.220       1947         3198, crawls at tt
-185    5     4 x 20    50:10  1.98   0.220       2196         3606, crawls at tt
-=====  ====  ========  =====  =====  ==========  ===========  =====================
+=====  ====  ===================  ===========  =  ===  ==========  ==============  ==========================  ================  ===================  ===================================================================================================================================================================================================================================================
+Point  K     Mirror (series x W)  RD segments  r  M8C  Pair scale  Sigma VREF (%)  Ideal mirrors, ss_cold (%)  Slowest t99 (us)  Trim shortfall (mV)  Binding
+=====  ====  ===================  ===========  =  ===  ==========  ==============  ==========================  ================  ===================  ===================================================================================================================================================================================================================================================
+26     3.50  2 x 2                2            2  4/4  1           1.94            1.47                        3714              93.7                 tt: simulated sigma VREF 1.54 %; ss_cold: simulated sigma VREF 1.94 %; ff_hot: simulated sigma VREF 1.39 %; ss_cold: simulated sigma ln IREF 0.205; ss_cold: simulated t99 of the slowest sample 3714 us; simulated: row startup_time ff_hot missed
+2      3.50  2 x 1                2            2  4/4  1           2.22            1.48                        1945              102.9                tt: simulated sigma VREF 1.68 %; ss_cold: simulated sigma VREF 2.22 %; ff_hot: simulated sigma VREF 1.44 %; ss_cold: simulated sigma ln IREF 0.232
+=====  ====  ===================  ===========  =  ===  ==========  ==============  ==========================  ================  ===================  ===================================================================================================================================================================================================================================================
 
-The best point of each kind is therefore point 62 for the least sigma within the
-start-up row (2.48 % at ss_cold, 1618 us), and there is none within the sigma
-budget. Going from 2.5 % to 2.0 % costs 330 us to 580 us of start-up at ss_cold,
-and the slowest sample needs 3100 us at best. The
-predicted split of point 62 at ss_cold is 9.3 mV from the mirrors, 4.7 mV from the
-pair and 4.3 mV from the stack, of 11.3 mV, and 0.18 of the 0.22 sigma of ln IREF
-comes from the mirrors. The mirrors hold PG's capacitance and most of the sigma, so
-the front calls for mirrors whose ratio is set by strongly inverted, source-
-degenerated devices with their gates on a rail, which lower gm/I_D of the matched
-pair without loading PG (design review R25). That change is not built yet.
+Going from 2.22 % to 1.94 % doubles the slowest sample's start-up, from 1945 us to
+3714 us, and the wider mirrors of point 26 also miss the specification's start-up at
+ff_hot on the 1 ms ramp. On the sweep that still offered four-segment mirrors, the two
+K = 5.5 points of its front reached 1.71 % and 1.77 % but settled 4375 us and 4531 us after
+VDD reached 1.0 V on that ramp, because the injectors let go while the supply is still low
+and the slow mode takes the rest (design review R29). With ideal mirrors the pair and the
+stack leave 1.48 % at ss_cold on the chosen point, and no simulated point came under
+1.24 % (design review R46). The chosen point misses the sigma budget on the mirrors, and
+its trim leaves the most spread uncovered at the hot corners, which the trimmed VREF error
+shows (doc/trim.rst).
 
 Against the mismatch runs
 -------------------------
@@ -320,7 +370,8 @@ Against the mismatch runs
 ``make check`` runs 40 seeded samples of the op bench on the schematic netlist and
 on the extracted layout at tt and ss_cold (``tclsh tool/olive.tcl mc``), and the
 tests sigma-* and tau-* (tests/matching.test) hold the predictions in sizes.tcl to
-them. The time constant
+them. The table is from the sizes before the degeneration (K = 4.5) and was not made
+again; the tests run on the present sizes in every ``make test``. The time constant
 is measured on the last decade of IREF's approach in a 10 us ramp
 (tests/cases/decay.sp), from its last fall below 10 % to its last fall below 1 %.
 
@@ -359,7 +410,8 @@ sizes.tcl, which are never retuned. The simulated inversion levels are the
 simulated currents over the predicted specific currents:
 i_f1 = I_M1/I_S1, i_f2 = i_f1 + I_M2/I_S2, i_f3 = i_f2 + I_M3/I_S3, i_f8 = I_M8/I_S8
 and i_f9 = I_M9/I_S9, so they share the error of the currents. Predicted against
-simulated, from ``make agree`` on the committed sizes:
+simulated, from ``make agree`` on an earlier sizing; the tests run on the present
+sizes in every ``make test``, and this table was not made again:
 
 =========  ============================  ============================  ============================
 Figure     tt                            ss_cold                       ff_hot
@@ -429,7 +481,8 @@ Run time
 ngspice run per candidate and corner (the naive flow), at most eight runs at a time
 on this machine's eight cores. The figures below are from the sweep of the previous
 sizes, K alone from 2 to 6, before the mirror lengths, the pair sizes and the
-simulated shifts were added; it has not been run again since. Both modes simulated
+simulated shifts were added. It was not run on the present sweep, with its headroom op,
+because it runs the whole sweep twice; that is listed in signoff/pending. Both modes simulated
 the same 42 candidates, the first points and their siblings:
 
 =======  ==========================================  ==========================  =======
@@ -448,27 +501,52 @@ the point limit, so the whole sweep gains only 13 %.
 On the extracted layout
 -----------------------
 
-``signoff run signoff/olive_ref.toml`` on the sweep's sizes, worst corner of each row:
+``signoff run signoff/olive_ref.toml`` on the present sizes, worst corner of each row
+(report.json of that run):
 
 ===========================  ==============  ==========  ===============================
 Row                          Worst           Corner      Previous sizes (worst, corner)
 ===========================  ==============  ==========  ===============================
-supply current               17.26 nA        ff_hot      15.24 nA, ff_hot
-reference current            1.202 nA        ss_cold     1.131 nA, ss_cold
-VREF line sensitivity        0.720 %/V       ff_hot      0.650 %/V, ff_hot
-IREF line sensitivity        5.78 %/V        fs_cold     6.59 %/V, fs_cold
-VREF TC                      109.7 ppm/C     sf_hot      100.6 ppm/C, sf_hot
-start-up time                1899 us         fs_cold     1496 us, ss_cold
-area                         11622 um2       -           7910 um2
-design_vref_sigma            2.15 %          ss_cold     not run (4.2 % at tt on the
-                                                         schematic, 40 samples)
-design_startup_mismatch      4808 us         ss_cold     not run
+supply current               23.18 nA        ff_hot      28.1 nA, ff_hot
+reference current            1.091 nA        ss_cold     1.69 nA, ss_cold
+VREF line sensitivity        0.545 %/V       ff_hot      0.75 %/V, ff_hot
+IREF line sensitivity        4.71 %/V        ss_cold     5.48 %/V, fs_cold
+VREF TC                      124.7 ppm/C     sf_hot      87.5 ppm/C, sf_hot
+start-up time                1364 us         ss_cold     1832 us, fs_cold
+area                         22155 um2       -           15233 um2
+design_startup_leakage       -0.233 %        ff_hot      0.033 %
+design_vref_sigma            2.66 %          ss_cold     1.97 %, ss_cold
+design_startup_mismatch      5517 us         ss_cold     3609 us
+trimmed VREF error           91 of 200       sf_hot      38 of 200
 ===========================  ==============  ==========  ===============================
 
-Every row of the specification is still met, with the start-up at fs_cold 5 % inside
-its limit. DRC and LVS are clean. Our two rows are not met and are listed with these
-figures in signoff/pending. The sigma of VREF is 1.32 % to 2.15 % over the five
-corners, and 54 of the 80 start-up samples at ss_cold and fs_cold take longer than
-2000 us. The layout needed one change: with M3 and M2 together longer than M1, the
-check that M2 ends under M1's N1 contact compared two equal coordinates and failed on
-rounding, and it now allows 1 nm.
+Every row of the specification that was met is still met, and DRC and LVS are clean. The
+area of 22155 um2 is under the specification's 0.03 mm2. The budget rows and the trimmed
+VREF error are listed with these figures in signoff/pending.
+
+Attempts at the design budgets
+------------------------------
+
+Each attempt is a design change signed off on the extracted layout. The figures are the
+sigma of VREF at ss_cold, the start-up samples above 2000 us out of 80 at ss_cold and
+fs_cold, and the trimmed samples above 1 % out of 200.
+
+===  ==============================================  ======  ==========  ==========
+#    Design                                          Sigma   Start-up    Trimmed
+===  ==============================================  ======  ==========  ==========
+0    previous sizes: K = 4.5, mirrors 4 x 0.5/20,    1.97 %  28 (3609    38
+     no degeneration, r = 1                                  us)
+1    K = 3.5, mirrors 2 x 1/20 on two-segment        2.55 %  19 (6000    90
+     stacks, r = 2 (design review R50)                       us)
+2    K = 4.5, mirrors 4 x 1/20 on two-segment        3.51 %  80 (6000    197
+     stacks, r = 2, trim on M1 (R51)                         us)
+3    as 1, MSC2 0.42/16 (present sizes)              2.66 %  25 (5517    91
+                                                             us)
+===  ==============================================  ======  ==========  ==========
+
+The previous sizes do not keep 4 U_T on M8C at 1.0 V (79 mV at ss_cold and 86 mV at
+sf_hot on the schematic), so the sweep no longer offers them. Attempts 1 and 3 differ
+only in the compensator MSC2, and attempt 2 also missed four rows of the specification.
+No attempt meets either budget, and they stay listed with their best figures. The lever
+left is the start-up: the points of the front with lower sigma miss the start-up row on
+the 1 ms ramp at ff_hot, which the start-up circuit of design review R29 sets.

@@ -32,7 +32,7 @@ Operation
      - pfet_01v8_lvt 0.42/8, gates on SX
      - inject from VDD into VREF and NG while SX is low
    * - MSC1, MSC2
-     - pfet_01v8_lvt 0.42/8, gates on VDD
+     - pfet_01v8_lvt 0.42/8, MSC2 r times as long, gates on VDD
      - always off; their leakage goes into PG and IOUT
 
 On a supply ramp SX starts low, so MSI1 and MSI2 conduct and lift VREF and NG. M8C and the
@@ -70,10 +70,12 @@ carries 89.7 pA with V_SG = 0 and V_SD = 1.3 V. Following the dissertation (sect
 leakage-compensated start-up), a matched always-off device goes on each other node fed by the
 mirror, so that VREF (M1), PG (M8), NG (M9) and IOUT each receive one device's leakage. The
 ratios I8/I1 and K I9/I8 that the core solves for then keep their values, and IREF into IOUT
-keeps the core current, both to first order.
+keeps the core current over r, both to first order. IOUT passes on the core branch over the
+output ratio r, so MSC2 is r times as long as the others and leaks about 1/r as much (design
+review R50).
 
 The leakage bench (``benches/leakage.tcl``, a command bench of the sign-off) finds the four
-devices in the netlist by model and size and compares IREF as built with IREF of a copy of the
+devices in the netlist by model, width and a length of a whole multiple of 8 um and compares IREF as built with IREF of a copy of the
 netlist without them. It also prints the supply current with the core held off.
 
 The sign-off run of this change printed, on the extracted layout:
@@ -123,9 +125,14 @@ that miss are listed in signoff/pending.
 
 .. include:: startup_matrix.rst
 
-The table above was made by ``make startup-matrix`` on the working tree of the trim change
-(its first line names the parent commit), with the nominal trim code 10 on M2, in 501 s with
-eight runs at a time. 235 of the 270 cases settle within 2000 us. Every case at 1.8 V but fs,
+The table above was made by ``make startup-matrix`` on the working tree of the change that
+degenerated the mirrors (its first line names the parent commit), with the present sizes
+(K = 3.5, r = 2) at the nominal trim code 13. 247 of the 270 cases settle within 2000 us, and
+the 23 that miss are listed in signoff/pending with their figures. Two of them are new and
+were not analysed: the 10 ms ramp at tt, 85 C, 1.0 V, which is still 99 % off 4000 us after
+the ramp, and the 10 ms ramp at fs, 27 C, 1.8 V (2987 us). The rest of this section describes
+the matrix of the trim change, made in 501 s with eight runs at a time, with the nominal trim
+code 10 on M2. 235 of the 270 cases settle within 2000 us. Every case at 1.8 V but fs,
 85 C with a 1 ms ramp passes, and the slowest passing case is ff, 85 C, 1.0 V after a 1 ms
 ramp at 1923 us.
 

@@ -15,11 +15,11 @@ code. The choice below is the one in design/olive_ref/sizes.tcl, made by ``make 
      - Size
      - Role
    * - M2
-     - 5 segments in series
-     - lower self-cascode device; its first 2 segments from N1 are fixed, the last 3
+     - 4 segments in series
+     - lower self-cascode device; its first 2 segments from N1 are fixed, the last 2
        (tap M2_2 to N2) are bridged by the units
    * - MT3, MT2, MT1, MT0
-     - 5, 10, 20 and 40 segments in series
+     - 4, 8, 16 and 32 segments in series
      - units from the tap M2_2 to their switch, gates on VREF
    * - MW3, MW2, MW1, MW0
      - nfet_01v8_lvt 0.42/1
@@ -37,7 +37,7 @@ code. The choice below is the one in design/olive_ref/sizes.tcl, made by ``make 
        (design review R39).
 
 A unit that is on widens M2, and VREF rises: the law's sense is +1 at every corner. The
-nominal code, 10, is the code nearest 0.535 V at tt without mismatch. It is the untrimmed
+nominal code, 13, is the code nearest 0.535 V at tt without mismatch. It is the untrimmed
 setting of every other bench, which reads it from build/schematic/trim_code.spice. The map
 from ports to units lives once, in the ``trim`` map of sizes.tcl, and the schematic writer,
 the layout script and that file all read it.
@@ -128,9 +128,12 @@ Results
 -------
 
 The figures below come from the sign-off in ``.ci/run`` on a clean clone of commit 0b550c3 (the
-extracted layout, 40 seeded samples per corner for the trim bench). The trimmed error holds
-at tt, ss_cold and fs_cold and fails at the hot corners, where the top code cannot lift the
-low samples to the target.
+extracted layout, 40 seeded samples per corner for the trim bench), on the sizes before the
+degenerated mirrors. The trimmed error held at tt, ss_cold and fs_cold and failed at the hot
+corners, where the top code cannot lift the low samples to the target. On the present sizes
+(K = 3.5, M2 of four segments, units of 4 to 32 segments, nominal code 13) the sign-off of
+this change left 91 of the 200 samples above 1 %: all 40 at sf_hot (10.4 % at worst), 37 of
+40 at ff_hot, 6 at tt, 5 at fs_cold and 3 at ss_cold (design review R51).
 
 .. list-table::
    :header-rows: 1

@@ -1,8 +1,15 @@
 # olive_ref layout, drawn by Magic into the top cell olive_ref; writes olive_ref.gds here
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. design olive_ref sizes.tcl]
+
+# OLIVE_SIZES draws another set of sizes; a relative path is taken from the project's root
+set sizes_file design/olive_ref/sizes.tcl
+if {[info exists env(OLIVE_SIZES)] && $env(OLIVE_SIZES) ne ""} {
+    set sizes_file $env(OLIVE_SIZES)
+}
+source [file join $here .. $sizes_file]
 source [file join $here stack.tcl]
+source [file join $here degeneration.tcl]
 
 # um
 set margin 1.0
@@ -18,6 +25,7 @@ set stripe_clear 0.8
 set riser_pitch 1.0
 set msi_pitch 2.0
 set line_pitch 0.7
+set fold_space 0.4
 set cap_m3_space 1.4
 
 proc size {name key} {
@@ -311,34 +319,39 @@ proc on_bars {args} {
     return [expr {$right - $pad}]
 }
 
+# Horizontal tap centred at y, contacted from x1 to x2 and reaching a tap width beyond both
+proc tap_line {tap contact x1 x2 y} {
+    global tap_width ring_metal
+    set t $tap_width
+    set half_contact [expr {$stack::contact / 2.0}]
+    set li_half [expr {$half_contact + $stack::li_enclosure}]
+    set a [expr {$x1 - $t}]
+    set c [expr {$x2 + $t}]
+    rect $tap $a [expr {$y - $t / 2.0}] $c [expr {$y + $t / 2.0}]
+    set cut [list $x1 [expr {$y - $half_contact}] $x2 [expr {$y + $half_contact}]]
+    rect mcon {*}$cut
+    rect $contact {*}$cut
+    rect li $a [expr {$y - $li_half}] $c [expr {$y + $li_half}]
+    hwire m1 $a $c $y $ring_metal
+}
+
 # tap ring whose tap diffusion has the inner edges x1 y1 x2 y2
 proc ring {tap contact x1 y1 x2 y2} {
     global tap_width ring_metal
     set t $tap_width
     set half_contact [expr {$stack::contact / 2.0}]
     set li_half [expr {$half_contact + $stack::li_enclosure}]
-    foreach side [list \
-        [list [expr {$x1 - $t}] [expr {$y1 - $t}] [expr {$x2 + $t}] $y1 h] \
-        [list [expr {$x1 - $t}] $y2 [expr {$x2 + $t}] [expr {$y2 + $t}] h] \
-        [list [expr {$x1 - $t}] $y1 $x1 $y2 v] \
-        [list $x2 $y1 [expr {$x2 + $t}] $y2 v]] {
-        lassign $side a b c d direction
+    tap_line $tap $contact $x1 $x2 [expr {$y1 - $t / 2.0}]
+    tap_line $tap $contact $x1 $x2 [expr {$y2 + $t / 2.0}]
+    foreach side [list [list [expr {$x1 - $t}] $y1 $x1 $y2] [list $x2 $y1 [expr {$x2 + $t}] $y2]] {
+        lassign $side a b c d
         rect $tap $a $b $c $d
         set cx [expr {($a + $c) / 2.0}]
-        set cy [expr {($b + $d) / 2.0}]
-        if {$direction eq "h"} {
-            set cut [list [expr {$a + $t}] [expr {$cy - $half_contact}] [expr {$c - $t}] [expr {$cy + $half_contact}]]
-            rect mcon {*}$cut
-            rect $contact {*}$cut
-            rect li $a [expr {$cy - $li_half}] $c [expr {$cy + $li_half}]
-            hwire m1 $a $c $cy $ring_metal
-        } else {
-            set cut [list [expr {$cx - $half_contact}] [expr {$b + $t}] [expr {$cx + $half_contact}] [expr {$d - $t}]]
-            rect mcon {*}$cut
-            rect $contact {*}$cut
-            rect li [expr {$cx - $li_half}] [expr {$b - $t}] [expr {$cx + $li_half}] [expr {$d + $t}]
-            vwire m1 $cx [expr {$b - $t}] [expr {$d + $t}] $ring_metal
-        }
+        set cut [list [expr {$cx - $half_contact}] [expr {$b + $t}] [expr {$cx + $half_contact}] [expr {$d - $t}]]
+        rect mcon {*}$cut
+        rect $contact {*}$cut
+        rect li [expr {$cx - $li_half}] [expr {$b - $t}] [expr {$cx + $li_half}] [expr {$d + $t}]
+        vwire m1 $cx [expr {$b - $t}] [expr {$d + $t}] $ring_metal
     }
 }
 
@@ -391,7 +404,7 @@ if {[lsort [dict keys $bits]] ne {TRIM0 TRIM1 TRIM2 TRIM3} || [lsort [dict value
 foreach name [dict keys $sizes] {
     set series [size $name series]
     set parallel [size $name parallel]
-    if {$name in {M1 M2 M3 M6 M7 M4 M11 MBP MSP MT3 MT2 MT1 MT0}} {
+    if {$name in {M1 M2 M3 M6 M7 M4 M11 MBP MSP MT3 MT2 MT1 MT0 RD6 RD7 RD4 RD11 RDB}} {
         set drawable [expr {$parallel == 1}]
     } elseif {$name in {M8 M9}} {
         set drawable [expr {$series == 1}]
@@ -493,14 +506,29 @@ foreach net {VREF PG NG IOUT} {
 set stripe_right [expr {[dict get $risers IOUT] + $stripe_clear}]
 set cascode_right [expr {$stripe_right + [size M7C l] / 2.0 + $to_contact}]
 set right_column_x [expr {$cascode_right + [size M7C l] / 2.0 + 2 * $to_contact + $margin}]
-set right_column [expr {max([series_length M7], [series_length M11], \
-    $startup_width + 2 * $msi_pitch + [series_length MSP])}]
+set msp_column [expr {max([series_length M7], $startup_width + 2 * $msi_pitch + [series_length MSP])}]
+set right_column [expr {max([series_length M11], $msp_column)}]
 set pmos_inner_right [expr {$right_column_x + $right_column + $margin}]
 set inner_right [expr {max($nmos_inner_right, $pmos_inner_right)}]
 
-# pmos rows, bottom up: the start-up injectors and compensators; MBP and MSP; then M4 and M11
-# with their cascodes; then M6 and M7. The start-up row sits in the right column, because the
-# risers of MBN and M8C come up to their tracks under the left one.
+# Degeneration stacks, folded into strips as long as the mirror stacks that they degenerate (RDB
+# as long as the left column), all cut alike so that RD11 has the rows of RD4, each r times as long
+set folds [dict create RD6 [fold RD6 [series_length M6]] RD7 [fold RD7 [series_length M7]] \
+    RD4 [fold RD4 [series_length M4]] RD11 [fold RD11 [series_length M11]] RDB [fold RDB $left_column]]
+set fold_above 0.0
+set fold_below 0.0
+dict for {name rows} $folds {
+    set first [strip_cell $name olive_ref_${name}_[lindex $rows 0] [lindex $rows 0]]
+    set fold_above [expr {max($fold_above, [dict get $first top])}]
+    set fold_below [expr {max($fold_below, -[dict get $first bottom])}]
+}
+set fold_pitch [expr {$fold_above + $fold_below + $fold_space}]
+
+# pmos rows, bottom up: the start-up injectors and compensators beside RDB; MBP and MSP; an n-tap
+# line; RD4 and RD11; M4 and M11 with their cascodes; another n-tap line; M6 and M7; RD6 and RD7.
+# The start-up row sits in the right column, because the risers of MBN and M8C come up to their
+# tracks under the left one. Each degeneration stack has its drain row next to its mirror. The
+# tap lines keep every p-diffusion within 15 um of an n-tap (LU.3) when the stacks take many rows.
 set below_s [tcl::mathfunc::max {*}[lmap name $startup_row {dict get [mos_cell $name botc 0] below}]]
 set yPS [expr {$pmos_bottom + $margin + $below_s}]
 set x $right_column_x
@@ -510,19 +538,33 @@ foreach name $startup_row {
     dict set startup $name [mos $name [expr {$x + $half}] $yPS botc 0]
     set x [expr {$x + 2 * $half + $margin}]
 }
-set ps_top [tcl::mathfunc::max {*}[lmap name $startup_row {dict get $startup $name top}]]
+set y [expr {$pmos_bottom + $margin + $fold_below + ([fold_count RDB] - 1) * $fold_pitch}]
+set fold_y [dict create RDB [fold_rows $y [fold_count RDB] -1]]
+set ps_top [tcl::mathfunc::max [expr {$y + $fold_above}] \
+    {*}[lmap name $startup_row {dict get $startup $name top}]]
 
 set row_half [expr {max([size MBP w], [size MSP w]) / 2.0}]
 set yPC [expr {$ps_top + $margin + $row_half + $stack::poly_endcap}]
 set MBP [series MBP [expr {$margin + $left_column - [series_length MBP]}] $yPC right]
-set MSP [series MSP [expr {$right_column_x + $right_column - [series_length MSP]}] $yPC]
+set MSP [series MSP [expr {$right_column_x + $msp_column - [series_length MSP]}] $yPC]
 set pc_top [tcl::mathfunc::max {*}[lmap device [list $MBP $MSP] {dict get $device top}]]
+
+set yVDD [expr {$pc_top + $margin + $tap_width / 2.0}]
+set y [expr {$yVDD + $tap_width / 2.0 + $margin + $fold_below + ([fold_count RD4 RD11] - 1) * $fold_pitch}]
+foreach name {RD4 RD11} {
+    dict set fold_y $name [fold_rows $y [fold_count RD4 RD11] -1]
+}
 
 set above [tcl::mathfunc::max {*}[lmap name {M6C M4C M7C M11C} {dict get [mos_cell $name] above}]]
 set below [tcl::mathfunc::max {*}[lmap name {M6C M4C M7C M11C} {dict get [mos_cell $name] below}]]
-set yPB [expr {$pc_top + $margin + $below}]
-set yPA [expr {$yPB + $above + $margin + $below}]
-set pmos_top [expr {$yPA + $above + $margin}]
+set yPB [expr {$y + $fold_above + $margin + $below}]
+set yTap [expr {$yPB + $above + ($margin + $tap_width) / 2.0}]
+set yPA [expr {$yTap + ($margin + $tap_width) / 2.0 + $below}]
+set y [expr {$yPA + $above + $margin + $fold_below}]
+foreach name {RD6 RD7} {
+    dict set fold_y $name [fold_rows $y [fold_count RD6 RD7] 1]
+}
+set pmos_top [expr {$y + ([fold_count RD6 RD7] - 1) * $fold_pitch + $fold_above + $margin}]
 
 set pmos {}
 foreach {left cascode_l cascode_r right y} [list M4 M4C M11C M11 $yPB M6 M6C M7C M7 $yPA] {
@@ -531,6 +573,14 @@ foreach {left cascode_l cascode_r right y} [list M4 M4C M11C M11 $yPB M6 M6C M7C
     dict set pmos $cascode_l [mos $cascode_l $cascode_left $y]
     dict set pmos $cascode_r [mos $cascode_r $cascode_right $y]
 }
+
+# each stack's outer end at the source end of its mirror, RDB's at the left column's edge
+set degeneration {}
+foreach {name mirror side} {RD6 M6 left RD7 M7 right RD4 M4 left RD11 M11 right} {
+    set edge [expr {[dict get $pmos $mirror $side] + ($side eq "left" ? -1 : 1) * [stack::end]}]
+    dict set degeneration $name [snake $name [dict get $folds $name] $side $edge [dict get $fold_y $name]]
+}
+dict set degeneration RDB [snake RDB [dict get $folds RDB] left $margin [dict get $fold_y RDB]]
 
 # Trim units in rows under the core, the largest unit on top. Every unit is cut into equal strips,
 # all in the same orientation; a row holds strips of one unit only, in series left to right, and
@@ -593,6 +643,8 @@ set inner_right [expr {max($inner_right, $source_spine_x + $pad / 2.0 + $margin)
 # wells and rings
 ring psd psc 0 $trim_bottom $inner_right $inner_top
 ring nsd nsc 0 $pmos_bottom $inner_right $pmos_top
+tap_line nsd nsc 0 $inner_right $yVDD
+tap_line nsd nsc 0 $inner_right $yTap
 set block_left [expr {-$tap_width - $well_overhang}]
 set block_right [expr {$inner_right + $tap_width + $well_overhang}]
 rect nwell $block_left [expr {$pmos_bottom - $tap_width - $well_overhang}] \
@@ -800,10 +852,8 @@ foreach row $rows {
 vwire m2 $spine_x $tap_bottom $channel $pad
 vwire m2 $source_spine_x $source_bottom $channel $pad
 
-# pmos: VDD ends, X bridges to the cascodes, cascode drains to their risers
+# pmos: X bridges to the cascodes, cascode drains to their risers
 foreach {left cascode_l cascode_r right y} [list M4 M4C M11C M11 $yPB M6 M6C M7C M7 $yPA] {
-    hwire m1 $ring_left [dict get $pmos $left left] $y $wire
-    hwire m1 [dict get $pmos $right right] $ring_right $y $wire
     hwire m1 [dict get $pmos $left right] [lindex [dict get $pmos $cascode_l contacts] 0] $y $wire
     hwire m1 [lindex [dict get $pmos $cascode_r contacts] 1] [dict get $pmos $right left] $y $wire
 }
@@ -824,20 +874,60 @@ foreach {upper lower x} [list M6C M4C $cascode_left M7C M11C $cascode_right] {
 }
 hwire m1 [dict get $MBP right] $cascode_left $yPC $wire
 via via1 $cascode_left $yPC
-hwire m1 $ring_left [dict get $MBP left] $yPC $wire
+
+# degeneration: drains to the mirror sources, sources to the ring or the tap line under RD4 and RD11
+foreach {name mirror end y} [list RD6 M6 left $yPA RD7 M7 right $yPA RD4 M4 left $yPB RD11 M11 right $yPB] {
+    drop [dict get $degeneration $name drain] $y [dict get $pmos $mirror $end]
+}
+drop [dict get $degeneration RDB drain] $yPC [dict get $MBP left]
+foreach name {RD6 RD7} {
+    drop [dict get $degeneration $name source] [expr {$pmos_top + $tap_width / 2.0}]
+}
+foreach name {RD4 RD11} {
+    drop [dict get $degeneration $name source] $yVDD
+}
+drop [dict get $degeneration RDB source] $vdd_ring_bottom
+
+# VSS: a spine at each side of the block from the p-tap ring up to the gate bars
+set vss_y [expr {$inner_top + $tap_width / 2.0}]
+set vss_left [expr {$margin / 2.0}]
+set vss_right [expr {$inner_right - $margin / 2.0}]
+set left_gates [concat {*}[lmap name {RD6 RD4 RDB} {dict get $degeneration $name gates}]]
+set right_gates [concat {*}[lmap name {RD7 RD11} {dict get $degeneration $name gates}]]
+tie_gates $left_gates $vss_left $vss_y
+tie_gates $right_gates $vss_right $vss_y
 
 # PG: pmos gate bars
 set x [on_bars [dict get $pmos M6] [dict get $pmos M4]]
+keep_clear "the PG riser" $x $left_gates $vss_left
 via via1 $x [dict get $pmos M6 bar]
 vwire m2 $x [dict get $pmos M4 bar] [dict get $pmos M6 bar] $pad
 riser $x [dict get $pmos M4 bar] [dict get $tracks PG]
 dict lappend vias PG $x
-set x [on_bars [dict get $pmos M7] [dict get $pmos M11] $MSP]
-via via1 $x [dict get $pmos M7 bar]
-via via1 $x [dict get $pmos M11 bar]
-vwire m2 $x [dict get $MSP bar] [dict get $pmos M7 bar] $pad
-riser $x [dict get $MSP bar] [dict get $tracks PG]
-dict lappend vias PG $x
+# on the right the riser keeps to the left end of the bars, clear of the VSS wires to RD11
+set x [shared_bar [list [dict get $pmos M7] [dict get $pmos M11] $MSP]]
+if {$x ne ""} {
+    keep_clear "the PG riser" $x $right_gates $vss_right
+    via via1 $x [dict get $pmos M7 bar]
+    via via1 $x [dict get $pmos M11 bar]
+    vwire m2 $x [dict get $MSP bar] [dict get $pmos M7 bar] $pad
+    riser $x [dict get $MSP bar] [dict get $tracks PG]
+    dict lappend vias PG $x
+} else {
+    # short mirrors end before MSP begins, so MSP gets a riser of its own
+    set x [shared_bar [list [dict get $pmos M7] [dict get $pmos M11]]]
+    if {$x eq ""} {
+        error "the gate bars of M7 and M11 do not overlap"
+    }
+    keep_clear "the PG riser" $x $right_gates $vss_right
+    via via1 $x [dict get $pmos M7 bar]
+    vwire m2 $x [dict get $pmos M11 bar] [dict get $pmos M7 bar] $pad
+    riser $x [dict get $pmos M11 bar] [dict get $tracks PG]
+    dict lappend vias PG $x
+    set x [on_bars $MSP]
+    riser $x [dict get $MSP bar] [dict get $tracks PG]
+    dict lappend vias PG $x
+}
 
 # MSP: VDD at its right end, SX from its left end down to the track
 hwire m1 [dict get $MSP right] $ring_right $yPC $wire
@@ -871,6 +961,15 @@ vwire m1 $source $yF [expr {$inner_top + $tap_width / 2.0}] $stripe
 hwire m1 $source [gate_centre $MSF] [dict get $MSF gate] $stripe
 riser $drain $yF [dict get $tracks SX]
 dict lappend vias SX $drain
+
+# the VSS spines cross the bus between the rings
+foreach x [concat {*}[dict values $vias]] {
+    foreach spine [list $vss_left $vss_right] {
+        if {abs($x - $spine) < $pad + $m1_space} {
+            error "the riser at $x um runs into the VSS spine at $spine um"
+        }
+    }
+}
 
 # bus tracks, each from its leftmost to its rightmost via; VREF and IOUT out to the block's sides
 dict lappend vias VREF [expr {$block_left + $pad}]
@@ -910,6 +1009,10 @@ net_label NG m2 $nmos_ng [expr {$inner_top + $tap_width / 2.0}]
 net_label PG m2 [dict get $risers PG] [expr {($yPB + $yPA) / 2.0}]
 net_label PC m1 [expr {([dict get $MBP right] + $cascode_left) / 2.0}] $yPC
 net_label SX m2 $sx_x [expr {($sx_y + $vdd_ring_bottom) / 2.0}]
+foreach {net name y} [list S6 RD6 $yPA S7 RD7 $yPA S4 RD4 $yPB S11 RD11 $yPB SB RDB $yPC] {
+    lassign [dict get $degeneration $name drain] x drain_y
+    net_label $net m1 $x [expr {($drain_y + $y) / 2.0}]
+}
 
 select top cell
 gds write olive_ref.gds

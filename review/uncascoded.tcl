@@ -4,7 +4,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. design olive_ref schematic.tcl]
 
 # each cascode is replaced by a short from its source to its drain
-set dropped {M8C M6C M7C M4C M11C MBN MBP}
+set dropped {M8C M6C M7C M4C M11C MBN MBP RDB}
 set shorts {D8 PG X6 PG X7 NG X4 VREF X11 IOUT}
 
 foreach name $dropped {

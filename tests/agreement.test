@@ -417,3 +417,45 @@ foreach figure $agree::sensed {
         expr {$ratio >= 0.5 && $ratio <= 2.0}
     } -result 1
 }
+
+# PG and D8 predicted at 1.0 V against the schematic's op at the headroom corners (make's
+# build/review/headroom-CORNER.out), within 20 mV
+proc agree_headroom_op {corner} {
+    set path [file join $::root build review headroom-$corner.out]
+    set found {}
+    set number 0
+    foreach line [parse::lines $path "headroom op"] {
+        incr number
+        if {[regexp {^\S+ \S+: (pg_v|d8_v) = (\S+)$} $line -> name value]} {
+            dict set found $name [parse::number $path $number $value]
+        }
+    }
+    foreach name {pg_v d8_v} {
+        if {![dict exists $found $name]} {
+            error "$path: no $name"
+        }
+    }
+    return $found
+}
+
+proc agree_headroom_prediction {corner} {
+    source [file join $::root design olive_ref sizes.tcl]
+    if {![info exists headroom] || ![dict exists $headroom $corner]} {
+        error "sizes.tcl predicts no headroom at $corner"
+    }
+    dict get $headroom $corner
+}
+
+foreach corner {ss_cold sf_hot} {
+    foreach node {pg d8} {
+        test headroom-$node-$corner "predicted [string toupper $node] at $corner and 1.0 V within 20 mV of the schematic's op" -body {
+            set predicted [dict get [agree_headroom_prediction $corner] $node]
+            set simulated [dict get [agree_headroom_op $corner] ${node}_v]
+            set error [expr {1000 * ($predicted - $simulated)}]
+            if {abs($error) > 20} {
+                error [format "predicted %.3f V, simulated %.3f V (%+.0f mV)" $predicted $simulated $error]
+            }
+            return ok
+        } -result ok
+    }
+}

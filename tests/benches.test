@@ -249,13 +249,13 @@ test temp-cold-end {a bowl centred at 30 C, highest at -40 C} -body {
     near [dict get [standin temp curve=1e-6 center=30] vref_tc_ppm_per_c] [box [curve 30]] 1e-3
 } -result near
 
-# startup: VDD crosses 1.0 V at 8.33 us on the fast ramp and at 833.33 us on the slow one
+# startup: VDD crosses 0.999 V at 8.325 us on the fast ramp and at 832.5 us on the slow one
 test startup-fast-worse {VREF settling at 1.546 ms makes the fast ramp the worst} -body {
     set figures [standin startup tsettle=1.5m tau=10u]
     set settled [expr {1500 + 10 * log(100)}]
-    list [near [dict get $figures t99_fast_us] [expr {$settled - 8.333}] 1] \
-        [near [dict get $figures t99_slow_us] [expr {$settled - 833.333}] 1] \
-        [near [dict get $figures t99_us] [expr {$settled - 8.333}] 1]
+    list [near [dict get $figures t99_fast_us] [expr {$settled - 8.325}] 1] \
+        [near [dict get $figures t99_slow_us] [expr {$settled - 832.5}] 1] \
+        [near [dict get $figures t99_us] [expr {$settled - 8.325}] 1]
 } -result {near near near}
 
 test startup-slow-worse {IREF low while VDD is under 1.18 V makes the slow ramp the worst} -body {

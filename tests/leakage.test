@@ -90,7 +90,7 @@ test leakage-identify-two-of-four {asked for two nets, the full block fails on t
 
 test leakage-three {a netlist without MSC2 fails} -body {
     leakage_found three
-} -returnCodes error -match glob -result {3 pfet_01v8_lvt W=0.42 L=8 of the 4 on VREF NG PG IOUT; none on IOUT}
+} -returnCodes error -match glob -result {3 pfet_01v8_lvt W=0.42 L=8 (or a multiple) of the 4 on VREF NG PG IOUT; none on IOUT}
 
 test leakage-five {a fifth pfet on NG fails} -body {
     leakage_found five
@@ -107,6 +107,14 @@ test leakage-wide {MSC1 at W=0.425 is not one of them, so PG has none} -body {
 test leakage-long {MSI1 at L=8.005 is not one of them, so VREF has none} -body {
     leakage_found long
 } -returnCodes error -match glob -result {*none on VREF}
+
+test leakage-ratio-two {MSC2 at L=16, for an output ratio of 2, is one of them} -body {
+    leakage_found ratio_two
+} -result {{XMSI1 VREF} {XMSI2 NG} {XMSC1 PG} {XMSC2 IOUT}}
+
+test leakage-ratio-half {MSC2 at L=12, not a whole multiple of 8, is not one of them} -body {
+    leakage_found ratio_half
+} -returnCodes error -match glob -result {*none on IOUT}
 
 test leakage-wrong-bulk {MSC2 with its bulk on VSS fails} -body {
     leakage_found wrong_bulk
@@ -376,7 +384,7 @@ proc leakage_design {name {compensators 1}} {
     set design [file join $folder design olive_ref]
     set lines {
         schematic.tcl {{    MSC1 {PG   VDD  VDD  VDD}} {    MSC2 {IOUT VDD  VDD  VDD}}}
-        sizes.tcl {{    MSC1 {model pfet_01v8_lvt w 0.42 l 8   series 1 parallel 1}} {    MSC2 {model pfet_01v8_lvt w 0.42 l 8   series 1 parallel 1}}}
+        sizes.tcl {{    MSC1 {model pfet_01v8_lvt w 0.42 l 8   series 1 parallel 1}} {    MSC2 {model pfet_01v8_lvt w 0.42 l 16  series 1 parallel 1}}}
     }
     dict for {file added} $lines {
         set text [leakage_text [file join $design $file]]

@@ -1,7 +1,7 @@
 # The loop's slow time constant, the mismatch model of the core and the design budgets
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {acm run extract limits core size sweep loop} {
+foreach module {acm parse run extract limits core size sweep loop degeneration} {
     source [file join $root tool $module.tcl]
 }
 

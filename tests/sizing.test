@@ -167,6 +167,25 @@ test sizing-unconnected {a device missing from the connection table is refused} 
     expand {MX {model nfet_01v8_lvt w 0.5 l 10 series 1 parallel 1}} {M1 {VREF VREF N1 VSS}}
 } -returnCodes error -match glob -result {key "MX" not known*}
 
+test sizing-missing-size {a device of the netlist without its size is refused, by name} -body {
+    check_sizes [dict remove $sizes RD11] $nets
+} -returnCodes error -result {sizes.tcl has no RD11, which the netlist connects}
+
+test sizing-writer-missing-size {the schematic writer exits non-zero on sizes.tcl without RDB} -body {
+    set folder [file join $root build tests schematic_missing]
+    file delete -force $folder
+    file mkdir $folder
+    file copy [file join $root design olive_ref schematic.tcl] $folder
+    set channel [open [file join $root design olive_ref sizes.tcl]]
+    set lines [lsearch -all -inline -not -regexp [split [read $channel] \n] {^\s+RDB\s}]
+    close $channel
+    set channel [open [file join $folder sizes.tcl] w]
+    puts $channel [join $lines \n]
+    close $channel
+    list [catch {exec tclsh [file join $folder schematic.tcl] [file join $folder olive_ref.sch]} message] \
+        [string match "*sizes.tcl has no RDB*" $message] [file exists [file join $folder olive_ref.sch]]
+} -result {1 1 0}
+
 test sizing-garbled-table {a table row with a word for a width is refused} -body {
     sizing_table [file join $root tests cases first_sizing_garbled.rst]
 } -returnCodes error -match glob -result {*:8: cannot read "M2      nfet_01v8_lvt  half*}

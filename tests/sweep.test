@@ -1,7 +1,7 @@
 # The K sweep: the limits reader, the core, the predictions' margins, the run readers and the choice
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {acm run extract limits core size sweep loop mismatch} {
+foreach module {acm parse run extract limits core size sweep loop mismatch degeneration headroom} {
     source [file join $root tool $module.tcl]
 }
 
@@ -42,6 +42,8 @@ proc sweep_acm {} {
     }
     source [file join $::root build acm mismatch.tcl]
     dict set acm mismatch $mismatch
+    source [file join $::root build acm degeneration.tcl]
+    dict set acm degeneration $degeneration
     set acm
 }
 
@@ -447,6 +449,27 @@ test choose-larger-second {the larger simulated margin wins when it comes second
 test choose-larger-first {the larger simulated margin wins when it comes first} -body {
     sweep_pick high low
 } -result {1 none}
+
+# within a class the trim's shortfall decides, then the sigma
+test better-shortfall-first {the smaller shortfall wins when it comes first} -body {
+    list [sweep::better {1 0.050 2.4} {1 0.090 1.9}] [sweep::better {1 0.090 1.9} {1 0.050 2.4}]
+} -result {1 0}
+
+test better-shortfall-tolerance {shortfalls 1.9 mV apart tie, and the sigma decides} -body {
+    list [sweep::better {1 0.0500 2.4} {1 0.0519 1.9}] [sweep::better {1 0.0519 1.9} {1 0.0500 2.4}]
+} -result {0 1}
+
+test better-shortfall-past-tolerance {shortfalls 2.1 mV apart do not tie} -body {
+    sweep::better {1 0.0521 1.9} {1 0.0500 2.4}
+} -result 0
+
+test better-shortfall-infinite {a point without a trim design loses to one with it, and two without tie} -body {
+    list [sweep::better {1 Inf 1.0} {1 0.2 3.0}] [sweep::better {1 Inf 1.0} {1 Inf 3.0}]
+} -result {0 1}
+
+test better-class-first {the class comes before the shortfall} -body {
+    sweep::better {2 0.01 1.0} {1 0.2 3.0}
+} -result 0
 
 test choose-incomplete {a feasible point without its start-up is never chosen} -body {
     list [sweep_pick unstarted low] [sweep_pick low unstarted] [sweep_pick unstarted]

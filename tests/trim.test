@@ -2,7 +2,7 @@
 # and the choice among designs
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {acm run extract limits core size trim loop mismatch} {
+foreach module {acm parse run extract limits core size trim loop mismatch degeneration} {
     source [file join $root tool $module.tcl]
 }
 

@@ -36,9 +36,35 @@ proc loop::currents {model pg ng vref n1 n2} {
     set i9 [expr {$is9 * [acm::Finv [expr {(($ng - $vt9) / [dict get $pair n] - $source9) / $ut}]]}]
 
     set vpm [expr {($vdd - $pg - [dict get $mirror vt0]) / [dict get $mirror n]}]
-    set i6 [expr {$is6 * [acm::Finv [expr {$vpm / $ut}]]}]
+    set i6 [degenerated $is6 $vpm $ut $r6]
     return [dict create i1 $i1 i2 $i2 i3 $i3 i8 $i8 i9 $i9 i6 $i6 i7 [expr {$i6 * $r7}] i4 [expr {$i6 * $r4}] \
         i11 [expr {$i6 * $r11}]]
+}
+
+# Current of a mirror device whose source sits I R below its bulk: i = I_S Finv((V_P - I R) / U_T),
+# by Newton from the undegenerated current, which is the largest
+proc loop::degenerated {is vp ut resistance} {
+    variable last
+    set current [expr {$is * [acm::Finv [expr {$vp / $ut}]]}]
+    if {$resistance == 0.0} {
+        return $current
+    }
+    # the previous call's current is usually a few percent away, the undegenerated one is not
+    if {[info exists last] && $last < $current && $last > 0.2 * $current} {
+        set current $last
+    }
+    for {set iteration 0} {$iteration < 50} {incr iteration} {
+        set level [acm::Finv [expr {($vp - $current * $resistance) / $ut}]]
+        set error [expr {$current - $is * $level}]
+        set slope [expr {1.0 + $is * 2.0 * (sqrt(1.0 + $level) - 1.0) * $resistance / $ut}]
+        set next [expr {max($current - $error / $slope, 0.1 * $current)}]
+        if {abs($next - $current) <= 1e-11 * $current} {
+            set last $next
+            return $next
+        }
+        set current $next
+    }
+    error "the degenerated mirror current did not settle"
 }
 
 # N1 and N2 settle fast against the gate nodes, so they are solved for at every pg, ng and vref
@@ -83,7 +109,7 @@ proc loop::charge {model x guess} {
 
 # The ACM loop at one corner: devices of the sizes at their W/L, and the op point of core::solve
 # as the first guess of pg, ng, vref, n1 and n2
-proc loop::model {conditions point sizes segment unit vdd} {
+proc loop::model {conditions point sizes segment unit vdd {resistance 0.0}} {
     set ut [dict get $conditions ut]
     set stack [dict get $conditions stack]
     set pair [dict get $conditions pair]
@@ -96,6 +122,7 @@ proc loop::model {conditions point sizes segment unit vdd} {
     dict set model is8 [expr {[dict get $pair isq] * [size::ratio [dict get $sizes M8]]}]
     dict set model is9 [expr {[dict get $pair isq] * [size::ratio [dict get $sizes M9]]}]
     dict set model is6 [expr {[dict get $mirror isq] * [size::ratio [dict get $sizes M6]]}]
+    dict set model r6 [expr {[dict exists $sizes RD6] ? $resistance * [dict get $sizes RD6 series] : 0.0}]
     foreach name {M7 M4 M11} key {r7 r4 r11} {
         dict set model $key [expr {[size::ratio [dict get $sizes $name]] / [size::ratio [dict get $sizes M6]]}]
     }
@@ -124,8 +151,9 @@ proc loop::first_guess {model point node} {
             ([dict get $point vn2] + $ut * [acm::F [expr {[dict get $point i9] / [dict get $model is9]}]])}]
     }
     set mirror [dict get $model mirror]
-    expr {[dict get $model vdd] - [dict get $mirror vt0] - [dict get $mirror n] * $ut * \
-        [acm::F [expr {[dict get $point i8] / [dict get $model is6]}]]}
+    set i8 [dict get $point i8]
+    expr {[dict get $model vdd] - [dict get $mirror vt0] - [dict get $mirror n] * \
+        ($ut * [acm::F [expr {$i8 / [dict get $model is6]}]] + $i8 * [dict get $model r6])}
 }
 
 # Equilibrium of PG, NG and VREF by Newton, from the core's operating point or from a given start
@@ -257,6 +285,9 @@ proc loop::time_constant {conditions model state sizes load capacitance ibias} {
     set mirror [dict get $conditions mirror]
     set level [expr {$ibias / ([dict get $mirror isq] * [size::ratio [dict get $sizes MBP]])}]
     set gm [expr {$ibias * [size::gm_over_id [dict get $mirror n] $ut $level]}]
+    if {[dict exists $sizes RDB]} {
+        set gm [expr {$gm / (1.0 + [dict get $mirror n] * $gm * [dict get $model r6] * [dict get $sizes RDB series] / [dict get $sizes RD6 series])}]
+    }
     set tau_pc [expr {$cap(pc) / $gm}]
     return [dict create tau [expr {max($tau_loop, $tau_pc)}] tau_loop $tau_loop tau_pc $tau_pc \
         oscillating [expr {[lindex $slowest 1] != 0.0}] \

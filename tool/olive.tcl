@@ -2,13 +2,13 @@
 
 set tool [file dirname [file normalize [info script]]]
 set root [file dirname $tool]
-foreach module {acm deck parse run report extract limits core size trim calibrate sweep agree mc loop mismatch} {
+foreach module {acm deck parse run report extract limits core size trim calibrate sweep agree mc loop mismatch degeneration headroom} {
     source [file join $tool $module.tcl]
 }
 source [file join $root design olive_ref schematic.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree|mismatch \[--jobs N\] \[--spec FILE\] \[--build DIR\] \[--limits FILE\] \[--k K\]"
+    puts stderr "usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree|mismatch|degeneration \[--jobs N\] \[--spec FILE\] \[--build DIR\] \[--limits FILE\] \[--k K\]"
     puts stderr "       tclsh tool/olive.tcl mc --bench B --corner C --samples N \[--netlist schematic|extracted\] \[--jobs N\] \[--build DIR\] \[--limits FILE\]"
     puts stderr "       tclsh tool/olive.tcl calibrate --corner C \[--seed N\] \[--netlist schematic|extracted\] | calibrate --write FILE"
     exit 2
@@ -30,6 +30,12 @@ proc load_acm {spec build} {
     }
     source $path
     dict set acm mismatch $mismatch
+    set path [file join $build acm degeneration.tcl]
+    if {![file readable $path]} {
+        error "no degeneration resistances $path: run tclsh tool/olive.tcl degeneration first"
+    }
+    source $path
+    dict set acm degeneration $degeneration
     return $acm
 }
 
@@ -52,6 +58,9 @@ proc size_command {spec limits acm k} {
     }
     foreach reason [dict get $result reasons] {
         puts "infeasible: $reason"
+    }
+    if {[llength [dict get $result reasons]] > 0} {
+        error "K = $k is infeasible"
     }
 }
 
@@ -91,6 +100,7 @@ if {[catch {
         sweep-timing {sweep::timing $spec [limits::read [dict get $options --limits]] [load_acm $spec $build] $build $jobs}
         agree {agree::run $spec $build $jobs}
         mismatch {mismatch::run $spec $build $jobs}
+        degeneration {degeneration::run $spec $build $jobs}
         mc {mc::run [limits::read [dict get $options --limits]] $build $jobs [dict get $options --bench] \
             [dict get $options --corner] [dict get $options --samples] [dict get $options --netlist]}
         calibrate {

@@ -195,3 +195,26 @@ proc parse::known {line patterns} {
     }
     return 0
 }
+
+# The lines of a run that start with "olive ", without the word, each as {number text}. An
+# ngspice error line fails, and so does a run without its closing "olive done".
+proc parse::olive_lines {path what} {
+    set found {}
+    set done 0
+    set number 0
+    foreach line [lines $path $what] {
+        incr number
+        if {[regexp -nocase {^\s*(error|fatal)\M} $line]} {
+            fail $path $number "ngspice: $line"
+        }
+        if {$line eq "olive done"} {
+            set done 1
+        } elseif {[regexp {^olive (.*)$} $line -> text]} {
+            lappend found [list $number $text]
+        }
+    }
+    if {!$done} {
+        error "$path: the run did not finish"
+    }
+    return $found
+}

@@ -55,13 +55,13 @@ proc size::zero_tc_level {acm spec} {
 # Series counts k1, k2, k3 of the stack segment and pair units a, b for one K. Among the counts
 # that put IREF at tt inside the target window, the one nearest the zero-TC level of M3 wins,
 # then the highest i_f1. Returns {counts reason}, with counts empty when none fits.
-proc size::counts {acm spec k} {
+proc size::counts {acm spec k {ratio 1}} {
     set sizing [dict get $spec sizing]
     set max [dict get $sizing max_segments]
     set tt [core::conditions $acm $sizing tt 27]
     set isegment [expr {[dict get $tt stack isq] * [dict get [segment $spec] ratio]}]
     set target [zero_tc_level $acm $spec]
-    lassign [dict get $sizing iref_window] low high
+    lassign [lmap value [dict get $sizing iref_window] {expr {$value * $ratio}}] low high
 
     # enough M9 units to keep the pair weakly inverted at the top of the window
     set iunit [expr {[dict get $tt pair isq] * [dict get [unit $spec] ratio]}]
@@ -123,12 +123,45 @@ proc size::sizes {spec counts} {
         M8 [list model [dict get $unit model] w [dict get $unit w] l [dict get $unit l] series 1 parallel $a] \
         M9 [list model [dict get $unit model] w [dict get $unit w] l [dict get $unit l] series 1 parallel $b]]
     set sizes [dict merge $core [dict get $spec sizing fixed]]
-    if {[dict exists $counts m]} {
-        foreach name {M6 M7 M4 M11} {
+    set choice [choices $spec $counts]
+    foreach name {M6 M7 M4 M11} {
+        if {[dict exists $counts m]} {
             dict set sizes $name series [dict get $counts m]
         }
+        dict set sizes $name w [dict get $choice w]
     }
+    dict set sizes M11 series [expr {[dict get $choice r] * [dict get $sizes M6 series]}]
+
+    # degeneration stacks, RD11 r times longer so that its drop equals the others'
+    set degeneration [dict get $spec sizing degeneration]
+    foreach name {RD6 RD7 RD4 RD11 RDB} {
+        set series [expr {$name eq "RD11" ? [dict get $choice r] * [dict get $choice d] : [dict get $choice d]}]
+        dict set sizes $name [list model [dict get $degeneration model] w [dict get $degeneration w] \
+            l [dict get $degeneration l] series $series parallel 1]
+    }
+    dict set sizes MBP series [dict get $choice bias]
+
+    # The compensator on IOUT cancels the injector's leakage into VREF, which the loop takes
+    # out of the core branch and IOUT passes on over r, so it leaks 1/r as much
+    dict set sizes MSC2 l [expr {[dict get $sizes MSC2 l] * [dict get $choice r]}]
+    dict set sizes M8C w [dict get $choice c w]
+    dict set sizes M8C l [dict get $choice c l]
     return [dict merge $sizes [startup_copy $sizes]]
+}
+
+# The sweep's choices of a candidate beyond the core's counts: mirror segment width w,
+# degeneration segments d, output ratio r, M8C's size c and MBP's series count bias; the first of
+# each list when unset
+proc size::choices {spec counts} {
+    set sizing [dict get $spec sizing]
+    set result {}
+    foreach key {w d r c bias} list {mirror_width degeneration_segments output_ratio cascode_sizes bias_series} {
+        dict set result $key [expr {[dict exists $counts $key] ? [dict get $counts $key] : [lindex [dict get $sizing $list] 0]}]
+    }
+    if {[dict get $result d] < 1 || [dict get $result r] < 1 || int([dict get $result r]) != [dict get $result r]} {
+        error "degeneration of [dict get $result d] segments and output ratio [dict get $result r] are not whole counts"
+    }
+    return $result
 }
 
 # MSP of the start-up: one segment of M6, so it copies the mirror current times M6's series count
@@ -181,8 +214,16 @@ proc size::ratio {size} {
     }
 }
 
+# The sweep's choices beyond the core's counts leave the core equations alone, so the points that
+# share a core share its solutions
 proc size::solve {conditions counts spec {r4 1.0} {r7 1.0} {d8 1.0}} {
-    core::solve $conditions $counts [dict get [segment $spec] ratio] [dict get [unit $spec] ratio] $r4 $r7 $d8
+    variable solved
+    set core [dict filter $counts key k1 k2 k3 a b]
+    set key [list [dict remove $conditions degeneration vdd] $core [dict get [segment $spec] ratio] [dict get [unit $spec] ratio] $r4 $r7 $d8]
+    if {![info exists solved] || ![dict exists $solved $key]} {
+        dict set solved $key [core::solve $conditions $core [dict get [segment $spec] ratio] [dict get [unit $spec] ratio] $r4 $r7 $d8]
+    }
+    dict get $solved $key
 }
 
 # gate-source voltage of a device of ratio S carrying I with its source at vs, bulk at the rail
@@ -199,15 +240,16 @@ proc size::source_voltage {device ut current ratio vg} {
 
 # headroom of M8 and its cascode at the lowest supply: the smaller of V_DS8 and V_DS of M8C
 # above their saturation voltage. PG sits V_SG6 below VDD, and M8C's source follows VREF.
-proc size::headroom {spec conditions point sizes vdd} {
+proc size::headroom {spec conditions point sizes vdd {resistance 0.0}} {
     set ut [dict get $conditions ut]
     set saturation [expr {[dict get $spec sizing saturation] * $ut}]
     set i8 [dict get $point i8]
-    set vsg6 [gate_voltage [dict get $conditions mirror] $ut $i8 [ratio [dict get $sizes M6]] 0.0]
+    set drop [expr {[dict exists $sizes RD6] ? $i8 * $resistance * [dict get $sizes RD6 series] : 0.0}]
+    set vsg6 [gate_voltage [dict get $conditions mirror] $ut $i8 [ratio [dict get $sizes M6]] $drop]
     set pg [expr {$vdd - $vsg6}]
     set d8 [source_voltage [dict get $conditions pair] $ut $i8 [ratio [dict get $sizes M8C]] [dict get $point vref]]
     set vds8 [expr {$d8 - [dict get $point vn1]}]
-    return [dict create pg $pg d8 $d8 vds8 $vds8 \
+    return [dict create pg $pg d8 $d8 vds8 $vds8 drop $drop \
         headroom [expr {min($vds8 - $saturation, $pg - $d8 - $saturation)}]]
 }
 
@@ -256,8 +298,17 @@ proc size::predict {acm spec limits counts corner {trim {}}} {
     }
     set conditions [core::conditions $acm $sizing $process $temp]
     set ut [dict get $conditions ut]
+    set ratio [dict get [choices $spec $counts] r]
+    if {![dict exists $acm degeneration]} {
+        error "no degeneration resistances"
+    }
+    foreach supply_vdd [list $vdd [lindex [dict get $sizing line_vdd] 0]] {
+        set resistance($supply_vdd) [degeneration::resistance [dict get $acm degeneration] $process $temp $supply_vdd]
+    }
+    dict set conditions degeneration [expr {$resistance($vdd) * [dict get $sizes RD6 series]}]
+    dict set conditions vdd $vdd
 
-    # operating point at the specification's op supply
+    # operating point at the specification's op supply; IOUT carries the core branch over r
     set op_vdd [dict get $sizing op_vdd]
     set point [solve $conditions $counts $spec]
 
@@ -265,7 +316,7 @@ proc size::predict {acm spec limits counts corner {trim {}}} {
     # source N2 lower by V(N2)
     set ibias [expr {[dict get $point i9] * [ratio [dict get $sizes MBN]] / [ratio [dict get $sizes M9]] \
         * exp([dict get $point vn2] / $ut)}]
-    set supply [expr {[dict get $point iref] * 2.0 + [dict get $point i8] + [dict get $point i9] + $ibias}]
+    set supply [expr {[dict get $point iref] * (1.0 + 1.0 / $ratio) + [dict get $point i8] + [dict get $point i9] + $ibias}]
 
     # line: the drain voltages that follow VDD move the mirror ratios and M8's current
     set g8 [expr {[dict get $conditions g8_local] * [dict get $conditions pair beta] / [dict get $conditions pair n]}]
@@ -298,7 +349,7 @@ proc size::predict {acm spec limits counts corner {trim {}}} {
 
     # the loop model at the corner's supply, settled once for the mismatch and the slow mode
     set loop_model [loop::model $conditions $point $sizes [dict get [segment $spec] ratio] \
-        [dict get [unit $spec] ratio] $vdd]
+        [dict get [unit $spec] ratio] $vdd $resistance($vdd)]
     set loop_state [loop::settle $loop_model $point]
 
     # mismatch of every device through the loop model
@@ -312,7 +363,7 @@ proc size::predict {acm spec limits counts corner {trim {}}} {
 
     set room [headroom $spec $conditions [solve $conditions $counts $spec \
         [expr {1.0 + $gmirror * ($low - $op_vdd)}] [expr {1.0 + $gmirror * ($low - $op_vdd)}] \
-        [expr {1.0 + $g8 * ($low - $op_vdd)}]] $sizes $low]
+        [expr {1.0 + $g8 * ($low - $op_vdd)}]] $sizes $low $resistance($low)]
 
     set segment_ratio [dict get [segment $spec] ratio]
     set unit_ratio [dict get [unit $spec] ratio]
@@ -323,21 +374,24 @@ proc size::predict {acm spec limits counts corner {trim {}}} {
         M8 [expr {$iunit * $a}] M9 [expr {$iunit * $b}]]
 
     # node voltages at the op supply, for the simulator's first guess
-    set op_room [headroom $spec $conditions $point $sizes $op_vdd]
+    set op_room [headroom $spec $conditions $point $sizes $op_vdd $resistance($vdd)]
     set load [dict get $sizing load]
     set mirror_drain [expr {$op_vdd - [dict get $sizing mirror_drop]}]
     set nodes [dict create vref [dict get $point vref] n1 [dict get $point vn1] n2 [dict get $point vn2] \
         ng [gate_voltage $pair $ut [dict get $point i9] [ratio [dict get $sizes M9]] [dict get $point vn2]] \
         pg [dict get $op_room pg] d8 [dict get $op_room d8] pc [expr {[dict get $op_room pg] - [dict get $sizing cascode_offset]}] \
         x6 $mirror_drain x7 $mirror_drain x4 $mirror_drain x11 $mirror_drain sx $op_vdd \
-        iout [gate_voltage $pair $ut [dict get $point iref] [expr {double([dict get $load w]) / [dict get $load l]}] 0.0]]
+        s6 [expr {$op_vdd - [dict get $op_room drop]}] s7 [expr {$op_vdd - [dict get $op_room drop]}] \
+        s4 [expr {$op_vdd - [dict get $op_room drop]}] s11 [expr {$op_vdd - [dict get $op_room drop]}] \
+        sb [expr {$op_vdd - [dict get $op_room drop]}] \
+        iout [gate_voltage $pair $ut [expr {[dict get $point iref] / $ratio}] [expr {double([dict get $load w]) / [dict get $load l]}] 0.0]]
 
     # slow time constant of the loop at the corner's supply, and t99 as ln 100 of them
     set levels [dict create M1 [dict get $point if1] M2 [dict get $point if2] M3 [dict get $point if3] \
         M8 [dict get $point if8] M9 [dict get $point if9]]
     foreach {name current} [list M8C [dict get $point i8] MBN $ibias MBP $ibias \
-            M6 [dict get $point i8] M7 [dict get $point i9] M4 [dict get $point iref] M11 [dict get $point iref] \
-            M6C [dict get $point i8] M7C [dict get $point i9] M4C [dict get $point iref] M11C [dict get $point iref] \
+            M6 [dict get $point i8] M7 [dict get $point i9] M4 [dict get $point iref] M11 [expr {[dict get $point i8] / $ratio}] \
+            M6C [dict get $point i8] M7C [dict get $point i9] M4C [dict get $point iref] M11C [expr {[dict get $point i8] / $ratio}] \
             MSP [expr {[dict get $point i8] * [ratio [dict get $sizes MSP]] / [ratio [dict get $sizes M6]]}]] {
         set kind [expr {[string match pfet* [dict get $sizes $name model]] ? "mirror" : "pair"}]
         dict set levels $name [expr {$current / ([dict get $conditions $kind isq] * [ratio [dict get $sizes $name]])}]
@@ -360,7 +414,7 @@ proc size::predict {acm spec limits counts corner {trim {}}} {
         tau_us [expr {1e6 * [dict get $loop tau]}] t99_us [expr {log(100.0) * 1e6 * [dict get $loop tau]}] \
         tau_loop_us [expr {1e6 * [dict get $loop tau_loop]}] tau_pc_us [expr {1e6 * [dict get $loop tau_pc]}] \
         cpg [dict get $loop cpg] cng [dict get $loop cng] cvref [dict get $loop cvref] \
-        iref [dict get $point iref] vref [dict get $point vref] vn1 [dict get $point vn1] vn2 [dict get $point vn2] \
+        iref [expr {[dict get $point iref] / $ratio}] icore [dict get $point iref] vref [dict get $point vref] vn1 [dict get $point vn1] vn2 [dict get $point vn2] \
         if1 [dict get $point if1] if2 [dict get $point if2] if3 [dict get $point if3] \
         if8 [dict get $point if8] if9 [dict get $point if9] is $specific \
         supply $supply vref_ls $vref_ls iref_ls $iref_ls \
@@ -369,23 +423,63 @@ proc size::predict {acm spec limits counts corner {trim {}}} {
         sigma_groups [dict get $spread groups] \
         gain [dict get $point gain] g1 [dict get $point g1] g2 [dict get $point g2] \
         q [expr {$vds2 / ([dict get $point vref] - [dict get $point vn2])}] \
-        headroom [dict get $room headroom] vds8 [dict get $room vds8] nodes $nodes]
+        headroom [dict get $room headroom] vds8 [dict get $room vds8] nodes $nodes \
+        low_nodes [dict create pg [dict get $room pg] d8 [dict get $room d8] drop [dict get $room drop]]]
+}
+
+# A mirror device of size carrying current, degenerated by resistance (ohm) at supply vdd: its
+# gm / I_D (1/V) at its own level, g_ms R, and d ln I / dV_T of the device and of its degeneration.
+# gm / I_D comes from the primary fit, which the currents use, at its own level; it lands within
+# 5 % of ngspice's in review/mirror_draw.tcl. The source's g_ms is n g_m with n from the gm/ID
+# fit, the weak-inversion slope, because the primary fit's n of about 2.2 overstates it.
+proc size::degenerated_mirror {conditions size current resistance vdd} {
+    set ut [dict get $conditions ut]
+    set level [expr {$current / ([dict get $conditions mirror isq] * [ratio $size])}]
+    set gm [gm_over_id [dict get $conditions mirror n] $ut $level]
+    set gmr [expr {[dict get $conditions mirror_gmid n] * $gm * $current * $resistance}]
+    set overdrive [expr {$vdd - [dict get $conditions mirror_gmid vt0]}]
+    if {$gmr > 0.0 && $overdrive <= 0} {
+        error "the degeneration segments are not on at $vdd V"
+    }
+    dict create gm_over_id $gm gmr $gmr level $level own [expr {$gm / (1.0 + $gmr)}] \
+        stack [expr {$gmr > 0.0 ? $gmr / (1.0 + $gmr) / $overdrive : 0.0}]
+}
+
+# Predicted sigma of ln(I7 / I6) of two equal degenerated mirror devices from their own and
+# their stacks' V_T sigma
+proc size::mirror_pair_sigma {conditions coefficient size stack current resistance vdd} {
+    set mirror [degenerated_mirror $conditions $size $current $resistance $vdd]
+    set own [expr {[dict get $mirror own] * [vt_sigma $coefficient $size]}]
+    set degeneration 0.0
+    if {[dict get $mirror gmr] > 0.0} {
+        set degeneration [expr {[dict get $mirror stack] * [vt_sigma $coefficient $stack]}]
+    }
+    dict merge $mirror [dict create sigma [expr {sqrt(2.0 * ($own * $own + $degeneration * $degeneration))}]]
 }
 
 # What a V_T rise of one volt in each device does in the loop model: a V_T shift of a stack or
 # pair device, or d ln r per volt of the mirror ratios r4 = I4 / I6, r7 = I7 / I6 and
-# r11 = I11 / I6, because a higher |V_T| lowers a mirror's current by gm / I_D per volt. gm / I_D
-# takes n from the mirror's gm/ID fit, which is the weak-inversion slope itself, and the level
-# from the primary fit that the currents use; the primary fit's n lies 14 % to 30 % above it.
+# r11 = I11 / I6, because a higher |V_T| lowers a mirror's current by gm / I_D per volt
 proc size::mismatch_effects {conditions point sizes} {
-    set ut [dict get $conditions ut]
-    set mirror [dict get $conditions mirror]
-    set level [expr {[dict get $point i8] / ([dict get $mirror isq] * [ratio [dict get $sizes M6]])}]
-    set gm [gm_over_id [dict get $conditions mirror_gmid n] $ut $level]
-    return [dict create \
+    # Source degeneration divides a mirror device's error by 1 + gms R, and a degeneration
+    # segment's V_T error moves its resistance by dV_T / V_ov
+    set resistance [expr {[dict exists $conditions degeneration] && [dict exists $sizes RD6] ? [dict get $conditions degeneration] : 0.0}]
+    set vdd [expr {[dict exists $conditions vdd] ? [dict get $conditions vdd] : 0.0}]
+    set mirror [degenerated_mirror $conditions [dict get $sizes M6] [dict get $point i8] $resistance $vdd]
+    set gmr [dict get $mirror gmr]
+    set own [dict get $mirror own]
+    set effects [dict create \
         M1 {t1 1} M2 {t2 1} M3 {t3 1} M8 {t8 1} M9 {t9 1} \
-        M6 [list r4 $gm r7 $gm r11 $gm] M7 [list r7 [expr {-$gm}]] M4 [list r4 [expr {-$gm}]] \
-        M11 [list r11 [expr {-$gm}]]]
+        M6 [list r4 $own r7 $own r11 $own] M7 [list r7 [expr {-$own}]] M4 [list r4 [expr {-$own}]] \
+        M11 [list r11 [expr {-$own}]]]
+    if {$gmr > 0.0} {
+        set stack [dict get $mirror stack]
+        dict set effects RD6 [list r4 $stack r7 $stack r11 $stack]
+        dict set effects RD7 [list r7 [expr {-$stack}]]
+        dict set effects RD4 [list r4 [expr {-$stack}]]
+        dict set effects RD11 [list r11 [expr {-$stack}]]
+    }
+    return $effects
 }
 
 # Sigma of VREF (V) and of ln IREF at IOUT from every device's own V_T sigma, each device's
@@ -394,8 +488,10 @@ proc size::mismatch_effects {conditions point sizes} {
 # the two sigmas and, per device group, its share of each.
 proc size::mismatch {conditions point sizes model base coefficients} {
     set step 1e-3
-    set groups {pair {M8 M9} mirror {M4 M6 M7} output {M11} stack {M1 M2 M3}}
+    set groups {pair {M8 M9} mirror {M4 M6 M7 RD4 RD6 RD7} output {M11 RD11} stack {M1 M2 M3}}
     lassign [loop::outputs $model $base] vref iout
+    lassign $base x guess
+    set jacobian [loop::jacobian $model $x $guess]
     set total_v 0.0
     set total_i 0.0
     set shares {}
@@ -414,7 +510,12 @@ proc size::mismatch {conditions point sizes model base coefficients} {
                 dict set shifted $key [expr {[dict get $model $key] * exp($value * $step)}]
             }
         }
-        lassign [loop::outputs $shifted [loop::settle $shifted $point $base]] vref_shifted iout_shifted
+        # one Newton step from the settled state, which is the linear response the sigma needs
+        lassign [loop::charge $shifted $x $guess] residual moved
+        set delta [acm::solve $jacobian [lmap value $residual {expr {-$value}}]]
+        set moved_x [lmap value $x change $delta {expr {$value + $change}}]
+        set state [list $moved_x [loop::inner $shifted {*}$moved_x $moved]]
+        lassign [loop::outputs $shifted $state] vref_shifted iout_shifted
         set v [expr {pow(($vref_shifted - $vref) / $step * $sigma, 2)}]
         set i [expr {pow(log($iout_shifted / $iout) / $step * $sigma, 2)}]
         set total_v [expr {$total_v + $v}]
@@ -498,7 +599,12 @@ proc size::candidate {acm spec limits k {counts ""} {options {}}} {
     set sizing [dict get $spec sizing]
     set result [dict create k $k reasons {} design {}]
     if {$counts eq ""} {
-        lassign [counts $acm $spec $k] counts reason
+        set ratio [expr {[dict exists $options r] ? [dict get $options r] : 1}]
+        if {[catch {counts $acm $spec $k $ratio} found]} {
+            dict lappend result reasons $found
+            return $result
+        }
+        lassign $found counts reason
         if {$counts eq ""} {
             dict lappend result reasons $reason
             return $result
@@ -508,8 +614,10 @@ proc size::candidate {acm spec limits k {counts ""} {options {}}} {
             dict set counts a [expr {[dict get $counts a] * [dict get $options scale]}]
             dict set counts b [expr {[dict get $counts b] * [dict get $options scale]}]
         }
-        if {[dict exists $options m]} {
-            dict set counts m [dict get $options m]
+        foreach key {m w d r c bias} {
+            if {[dict exists $options $key]} {
+                dict set counts $key [dict get $options $key]
+            }
         }
     }
     dict set result counts $counts
@@ -527,7 +635,7 @@ proc size::candidate {acm spec limits k {counts ""} {options {}}} {
         dict set predictions $corner $prediction
     }
     dict set result predictions $predictions
-    if {[catch {startup_capacitor $spec $sizes [dict get $predictions tt iref]} parts]} {
+    if {[catch {startup_capacitor $spec $sizes [dict get $predictions tt icore]} parts]} {
         dict lappend result reasons "start-up: $parts"
         return $result
     }
@@ -536,7 +644,7 @@ proc size::candidate {acm spec limits k {counts ""} {options {}}} {
     dict set result area [expr {[dict get $sizing area_factor] * [gate_area $sizes]}]
 
     set max [dict get $sizing max_segments]
-    dict for {name count} $counts {
+    dict for {name count} [dict remove $counts c w bias] {
         if {$count < 1 || ($name in {k1 k2 k3} && $count > $max)} {
             dict lappend result reasons "$name = $count is outside 1 to $max"
         }
@@ -558,10 +666,6 @@ proc size::candidate {acm spec limits k {counts ""} {options {}}} {
             if {$value <= $pair_low || $value > $pair_high} {
                 dict lappend result reasons [format "%s: %s = %.3g is above the model's range for the pair (at most %g)" $corner $level $value $pair_high]
             }
-        }
-        if {[dict get $prediction headroom] < 0} {
-            dict lappend result reasons [format "%s: headroom of M8 and M8C at %g V is %.0f mV short" \
-                $corner [lindex [dict get $sizing line_vdd] 0] [expr {-1000 * [dict get $prediction headroom]}]]
         }
     }
     set margins [margins $limits $predictions [dict get $result area]]

@@ -2,10 +2,12 @@
 
 namespace eval sweep {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    variable order {M1 M2 M3 M8 M9 M8C M6 M7 M4 M11 M6C M7C M4C M11C MBN MBP MSI1 MSI2 MSC1 MSC2 MSP MSF CS
+    variable order {M1 M2 M3 M8 M9 M8C M6 M7 M4 M11 M6C M7C M4C M11C RD6 RD7 RD4 RD11 RDB MBN MBP MSI1 MSI2 MSC1 MSC2 MSP MSF CS
         MT3 MT2 MT1 MT0 MW3 MW2 MW1 MW0}
     # devices whose mismatch the sweep simulates
-    variable matched {M1 M2 M3 M8 M9 M6 M7 M4 M11}
+    variable matched {M1 M2 M3 M8 M9 M6 M7 M4 M11 RD6 RD7 RD4 RD11}
+    # the mirror group, left out of the sigma with ideal mirrors
+    variable mirrors {M6 M7 M4 M11 RD6 RD7 RD4 RD11}
     # their V_T shift in volts
     variable shift 1e-3
 }
@@ -13,27 +15,39 @@ namespace eval sweep {
 # instance names of one device after its series stack and parallel units are expanded
 proc sweep::instances {device sizes} {
     global nets
-    lmap entry [expand [dict create $device [dict get $sizes $device]] $nets] {string tolower [lindex $entry 0]}
+    lmap entry [expand [dict create $device [dict get $sizes $device]] [dict create $device [dict get $nets $device]]] {
+        string tolower [lindex $entry 0]
+    }
 }
 
 # Sigma of VREF (V) and of ln IREF from the simulated shift of each matched device, each device
 # with its own V_T sigma from its whole gate area
 proc sweep::simulated_sigma {values sizes coefficients} {
     variable matched
+    variable mirrors
     variable shift
     lassign [dict get $values op] iref vref
     set total_v 0.0
     set total_i 0.0
+    set ideal 0.0
     foreach device $matched {
+        if {![dict exists $sizes $device]} {
+            continue
+        }
         lassign [dict get $values shift_$device] shifted_iref shifted_vref
         if {$shifted_iref <= 0 || $iref <= 0} {
             error "no operating point with $device shifted"
         }
         set sigma [size::vt_sigma [dict get $coefficients [dict get $sizes $device model]] [dict get $sizes $device]]
-        set total_v [expr {$total_v + pow(($shifted_vref - $vref) / $shift * $sigma, 2)}]
+        set v [expr {pow(($shifted_vref - $vref) / $shift * $sigma, 2)}]
+        set total_v [expr {$total_v + $v}]
         set total_i [expr {$total_i + pow(log($shifted_iref / $iref) / $shift * $sigma, 2)}]
+        if {$device ni $mirrors} {
+            set ideal [expr {$ideal + $v}]
+        }
     }
-    return [dict create sigma_vref [expr {100.0 * sqrt($total_v) / $vref}] sigma_lniref [expr {sqrt($total_i)}]]
+    return [dict create sigma_vref [expr {100.0 * sqrt($total_v) / $vref}] sigma_lniref [expr {sqrt($total_i)}] \
+        sigma_vref_ideal [expr {100.0 * sqrt($ideal) / $vref}]]
 }
 
 proc sweep::points {spec} {
@@ -130,13 +144,7 @@ proc sweep::deck {spec limits models corner candidates} {
     set indices {}
     foreach candidate $candidates {
         lassign $candidate index sizes predictions
-        set nodes [dict get $predictions $corner nodes]
-        set guesses [list "v(vref_$index)=[number [dict get $nodes vref]]" "v(iout_$index)=[number [dict get $nodes iout]]" \
-            "v(load_$index)=[number [dict get $nodes iout]]"]
-        foreach node {n1 n2 ng pg d8 pc x6 x7 x4 x11 sx} {
-            lappend guesses "v(c${index}_$node)=[number [dict get $nodes $node]]"
-        }
-        lappend lines "* candidate $index" {*}[devices $index $sizes] ".nodeset [join $guesses]" \
+        lappend lines "* candidate $index" {*}[devices $index $sizes] [nodeset $index [dict get $predictions $corner nodes]] \
             "vsupply_$index vdd vdd_$index 0" \
             "cload_$index vref_$index 0 1p" \
             "vmeas_$index iout_$index load_$index 0" \
@@ -159,6 +167,9 @@ proc sweep::deck {spec limits models corner candidates} {
         foreach sign {+ -} {
             foreach candidate $candidates {
                 lassign $candidate index sizes
+                if {![dict exists $sizes $device]} {
+                    continue
+                }
                 foreach instance [instances $device $sizes] {
                     set parameter "@m.x${instance}_$index.msky130_fd_pr__[dict get $sizes $device model]\[delvto\]"
                     lappend lines "let olive_d = $parameter $sign $shift" "alter $parameter = \$&olive_d"
@@ -189,6 +200,16 @@ proc sweep::deck {spec limits models corner candidates} {
     }
     lappend lines "echo olive done" .endc .end
     return [list "[join $lines \n]\n" [list $indices $kinds]]
+}
+
+# the predicted node voltages of one candidate as the simulator's first guess
+proc sweep::nodeset {index nodes} {
+    set guesses [list "v(vref_$index)=[number [dict get $nodes vref]]" "v(iout_$index)=[number [dict get $nodes iout]]" \
+        "v(load_$index)=[number [dict get $nodes iout]]"]
+    foreach node {n1 n2 ng pg d8 pc x6 x7 x4 x11 sx s6 s7 s4 s11 sb} {
+        lappend guesses "v(c${index}_$node)=[number [dict get $nodes $node]]"
+    }
+    return ".nodeset [join $guesses]"
 }
 
 # Strict reader of one run: every candidate of the manifest prints every kind once, with its
@@ -437,9 +458,14 @@ proc sweep::simulate_startup {spec limits models folder candidates jobs progress
     }
     set seconds [run::ngspice $runs $jobs [corner_progress $spec [llength $candidates] "start-up of [llength $candidates] candidates" $progress [startup_corners $spec]]]
     set results {}
+    # a run that cannot be read makes its candidate infeasible, not the sweep
     foreach start $starts {
         lassign $start run_folder corner index
-        dict set results $index $corner [read_startup [file join $run_folder run.log]]
+        if {[catch {read_startup [file join $run_folder run.log]} figures]} {
+            dict set results $index $corner [list error $figures]
+        } else {
+            dict set results $index $corner $figures
+        }
     }
     return [list $results $seconds]
 }
@@ -453,18 +479,21 @@ proc sweep::number {value} {
 
 proc sweep::table {path results} {
     set corners {tt ss_cold ff_hot}
-    set header {point refined_from k k_real k1 k2 k3 m8_units m9_units mirror_series q dissertation_q area_um2}
+    set header {point refined_from k k_real k1 k2 k3 m8_units m9_units mirror_series mirror_width degeneration_segments output_ratio bias_series m8c_w m8c_l q dissertation_q area_um2}
     foreach corner $corners {
         foreach key {iref_na vref_v if1 if2 if3 if8 if9 supply_na vref_ls iref_ls vref_tc sigma_vref_pct sigma_lniref tau_us t99_us headroom_mv} {
             lappend header ${corner}_$key
         }
     }
     foreach corner $corners {
-        foreach key {iref_na vref_v vref_tc iref_ls sigma_vref_pct sigma_lniref t99_us points} {
+        foreach key {iref_na vref_v vref_tc iref_ls sigma_vref_pct sigma_vref_ideal_pct sigma_lniref t99_us points} {
             lappend header ${corner}_simulated_$key
         }
     }
-    lappend header predicted_margin predicted_worst simulated_margin simulated_worst simulated_t99_mismatch_us \
+    foreach corner {ss_cold fs_cold sf_hot ff_hot} {
+        lappend header ${corner}_headroom_device ${corner}_headroom_vds_mv ${corner}_headroom_limit_mv
+    }
+    lappend header predicted_margin predicted_worst simulated_margin simulated_worst simulated_t99_mismatch_us trim_shortfall_v \
         feasible chosen reasons design_misses simulated_design_misses
     set channel [open $path w]
     puts $channel [join $header ,]
@@ -473,11 +502,18 @@ proc sweep::table {path results} {
             [number [dict get $result k]]]
         if {[dict exists $result counts]} {
             dict with result counts {
-                lappend row [number [dict get $result k_real]] $k1 $k2 $k3 $a $b \
-                    [expr {[dict exists $result counts m] ? [dict get $result counts m] : ""}]
+                lappend row [number [dict get $result k_real]] $k1 $k2 $k3 $a $b
+            }
+            foreach key {m w d r bias} {
+                lappend row [expr {[dict exists $result counts $key] ? [dict get $result counts $key] : ""}]
+            }
+            if {[dict exists $result counts c]} {
+                lappend row [dict get $result counts c w] [dict get $result counts c l]
+            } else {
+                lappend row {} {}
             }
         } else {
-            lappend row {} {} {} {} {} {} {}
+            lappend row {*}[lrepeat 13 {}]
         }
         foreach key {q dissertation area} {
             lappend row [expr {[dict exists $result $key] ? [number [dict get $result $key]] : ""}]
@@ -496,12 +532,20 @@ proc sweep::table {path results} {
             }
         }
         foreach corner $corners {
-            foreach {key scale} {iref 1e9 vref 1 vref_tc 1 iref_ls 1 sigma_vref 1 sigma_lniref 1 t99_us 1 points 1} {
+            foreach {key scale} {iref 1e9 vref 1 vref_tc 1 iref_ls 1 sigma_vref 1 sigma_vref_ideal 1 sigma_lniref 1 t99_us 1 points 1} {
                 lappend row [expr {[dict exists $result simulated $corner $key]
                     ? [number [expr {[dict get $result simulated $corner $key] * $scale}]] : ""}]
             }
         }
-        foreach key {margin worst simulated_margin simulated_worst simulated_t99_mismatch} {
+        foreach corner {ss_cold fs_cold sf_hot ff_hot} {
+            if {[dict exists $result headroom $corner worst]} {
+                lassign [dict get $result headroom $corner worst] device vds limit
+                lappend row $device [number [expr {1000 * $vds}]] [number [expr {1000 * $limit}]]
+            } else {
+                lappend row {} {} {}
+            }
+        }
+        foreach key {margin worst simulated_margin simulated_worst simulated_t99_mismatch trim_shortfall} {
             lappend row [expr {[dict exists $result $key] ? [number [dict get $result $key]] : ""}]
         }
         lappend row [expr {[llength [dict get $result reasons]] == 0}] \
@@ -520,7 +564,7 @@ proc sweep::format_dict {value} {
     dict for {key entry} $value {
         set words {}
         dict for {name item} $entry {
-            if {$name in {is nodes}} {
+            if {$name in {is nodes low_nodes}} {
                 lappend words $name "{[join [lmap {field amount} $item {list $field [number $amount]}]]}"
             } elseif {$name eq "sigma_groups"} {
                 set groups [lmap {group shares} $item {
@@ -577,13 +621,62 @@ proc sweep::write_sizes {path result command} {
         "# lower segments of the device from the tap to its source through the switches MW; each port" \
         "# drives the switch of its unit. Per corner, VREF and IREF are predicted at codes 0 to 15." \
         "set trim \{" [format_trim [dict get $result trim]] "\}" "" \
-        "set choice {k [number [dict get $result k]] k_real [number [dict get $result k_real]] margin [number [dict get $result simulated_margin]] worst {[dict get $result simulated_worst]}}"
+        "# predicted PG, D8 and the degeneration's drop in V at [dict get $result headroom_supply] V" \
+        "set headroom \{" [format_dict [dict get $result headroom_nodes]] "\}" "" \
+        "set choice {k [number [dict get $result k]] k_real [number [dict get $result k_real]] [choice_text $result] margin [number [dict get $result simulated_margin]] worst {[dict get $result simulated_worst]}}"
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
 }
 
 # the chosen sizes as the reStructuredText table of doc/sizing.rst, with i_f at tt
+# The simulated front of the worst sigma of VREF against the start-up of the slowest sample at
+# the start-up corner, over the points whose start-up was simulated, as an rst table
+proc sweep::write_front {path results} {
+    set figures {}
+    set points {}
+    foreach result $results {
+        if {![dict exists $result complete] || ![dict exists $result simulated_t99_mismatch]} {
+            continue
+        }
+        dict set figures [dict get $result index] [list [dict get $result simulated_sigma_vref] [dict get $result simulated_t99_mismatch]]
+        dict set points [dict get $result index] $result
+    }
+    set header {Point K {Mirror (series x W)} {RD segments} r M8C {Pair scale} {Sigma VREF (%)} {Ideal mirrors, ss_cold (%)} {Slowest t99 (us)} {Trim shortfall (mV)} {Binding}}
+    set rows {}
+    foreach index [front $figures] {
+        set result [dict get $points $index]
+        set counts [dict get $result counts]
+        set binding [concat [dict get $result simulated_design] [dict get $result reasons]]
+        lappend rows [list $index [format %.2f [dict get $result k_real]] \
+            "[dict get $counts m] x [dict get $counts w]" [dict get $counts d] [dict get $counts r] \
+            "[dict get $counts c w]/[dict get $counts c l]" [dict get $result scale] \
+            [format %.2f [dict get $result simulated_sigma_vref]] \
+            [format %.2f [dict get $result simulated ss_cold sigma_vref_ideal]] \
+            [format %.0f [dict get $result simulated_t99_mismatch]] \
+            [format %.1f [expr {1000 * [dict get $result trim_shortfall]}]] \
+            [expr {[llength $binding] ? [join $binding {; }] : "none"}]]
+    }
+    set channel [open $path w]
+    puts $channel [report::table $header $rows]
+    close $channel
+}
+
+# the sweep's choices of a point beyond K, as written in sizes.tcl
+proc sweep::choice_text {result} {
+    set counts [dict get $result counts]
+    set words {}
+    foreach {key name} {m mirror_series w mirror_width d degeneration_segments r output_ratio bias bias_series} {
+        if {[dict exists $counts $key]} {
+            lappend words $name [dict get $counts $key]
+        }
+    }
+    if {[dict exists $counts c]} {
+        lappend words m8c [list [dict get $counts c]]
+    }
+    join $words
+}
+
 proc sweep::write_rst {path result} {
     variable order
     set sizes [dict get $result sizes]
@@ -625,21 +718,45 @@ proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
     }
     dict set spec sizing coefficients $coefficients
 
+    set sizing [dict get $spec sizing]
     set results {}
     set index 0
     foreach k [points $spec] {
-        foreach m [dict get $spec sizing mirror_series] {
-            foreach scale [dict get $spec sizing pair_scale] {
-                set result [size::candidate $acm $spec $limits $k {} [dict create m $m scale $scale]]
-                dict set result index $index
-                lappend results $result
-                incr index
+        foreach m [dict get $sizing mirror_series] {
+            foreach w [dict get $sizing mirror_width] {
+                foreach scale [dict get $sizing pair_scale] {
+                    foreach d [dict get $sizing degeneration_segments] {
+                        foreach r [dict get $sizing output_ratio] {
+                            foreach c [dict get $sizing cascode_sizes] {
+                                foreach bias [dict get $sizing bias_series] {
+                                    set result [size::candidate $acm $spec $limits $k {} \
+                                        [dict create m $m w $w scale $scale d $d r $r c $c bias $bias]]
+                                    dict set result index $index
+                                    dict set result scale $scale
+                                    lappend results $result
+                                    incr index
+                                }
+                            }
+                        }
+                    }
+                }
             }
         }
     }
+    if {$progress ne ""} {
+        {*}$progress "[llength $results] points predicted, [llength [feasible $results]] feasible"
+    }
 
-    # operating points and sweeps of every candidate that the predictions let through
-    set seconds [dict create dc 0.0 startup 0.0 dc_runs 0 startup_runs 0]
+    # headroom from a batched op of every point the predictions let through, then the full
+    # operating points and sweeps of the best predicted
+    set seconds [dict create dc 0.0 startup 0.0 headroom 0.0 dc_runs 0 startup_runs 0]
+    set count [dict get $sizing simulated_candidates]
+    set results [select $results [expr {5 * $count}] [dict get $sizing budgets] shortlisted]
+    set results [check_headroom $spec $limits $models $folder $jobs $results seconds]
+    set results [select $results $count [dict get $sizing budgets] selected]
+    if {$progress ne ""} {
+        {*}$progress "[llength [selected $results]] points with headroom chosen to simulate"
+    }
     set results [simulate_dc $spec $limits $models $folder $jobs $batch $progress $results seconds]
 
     # The predicted VREF slope misses the simulated one by a steady amount (design review R21),
@@ -656,11 +773,17 @@ proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
             continue
         }
         set sibling [size::candidate $acm $spec $limits [dict get $result k] [dict replace $counts k3 $k3]]
+        # the sibling moves the predicted slope off zero by the bias on purpose, so its predicted
+        # temperature rows do not judge it; the simulation does
+        dict set sibling reasons [lsearch -all -inline -not -glob [dict get $sibling reasons] "row vref_temperature_coefficient *"]
         dict set sibling index $count
+        dict set sibling scale [dict get $result scale]
         dict set sibling refined_from [dict get $result index]
+        dict set sibling selected 1
         lappend results $sibling
         incr count
     }
+    set results [check_headroom $spec $limits $models $folder $jobs $results seconds]
     set results [simulate_dc $spec $limits $models $folder $jobs $batch $progress $results seconds]
 
     # The start-up bench on the best-ranked points only, because a start-up run costs as much as
@@ -669,7 +792,26 @@ proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
         if {[llength [dict get $result reasons]] > 0 || ![dict exists $result simulated_sigma_vref]} continue
         list [dict get $result index] [llength [dict get $result simulated_design]] [rank $result]
     }]]]
-    set chosen [lmap entry [lrange $ranked 0 [expr {[dict get $spec sizing startup_candidates] - 1}]] {lindex $entry 0}]
+    # Half go by that rank and half by the slowest sample's start-up as the predicted t99 and the
+    # simulated sigma of ln IREF give it, because no point has met both budgets and the lowest
+    # sigmas start slowest
+    set budgets [dict get $spec sizing budgets]
+    set count [dict get $spec sizing startup_candidates]
+    set slowest [lsort -real -index 1 [lmap result $results {
+        if {[llength [dict get $result reasons]] > 0 || ![dict exists $result simulated_sigma_vref]} continue
+        set corner [dict get $budgets startup_corner]
+        list [dict get $result index] [expr {[dict get $result predictions $corner t99_us] \
+            * exp([dict get $budgets samples_z] * [dict get $result simulated $corner sigma_lniref])}]
+    }]]
+    set chosen [lmap entry [lrange $ranked 0 [expr {($count + 1) / 2 - 1}]] {lindex $entry 0}]
+    foreach entry $slowest {
+        if {[llength $chosen] >= $count} {
+            break
+        }
+        if {[lindex $entry 0] ni $chosen} {
+            lappend chosen [lindex $entry 0]
+        }
+    }
     set candidates [lmap candidate [feasible $results] {
         if {[lindex $candidate 0] ni $chosen} continue
         set candidate
@@ -681,6 +823,12 @@ proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
         set results [lmap result $results {
             set index [dict get $result index]
             if {[dict exists $starts $index]} {
+                set failed [lmap {corner start} [dict get $starts $index] {
+                    expr {[lindex $start 0] eq "error" ? "$corner: start-up: [lindex $start 1]" : [continue]}
+                }]
+                dict lappend result reasons {*}$failed
+            }
+            if {[dict exists $starts $index] && [llength $failed] == 0} {
                 dict for {corner start} [dict get $starts $index] {
                     lassign $start t99 stopped points
                     set key [expr {$corner in [dict get $spec sizing corners] ? "simulated" : "startup_only"}]
@@ -692,6 +840,7 @@ proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
                 }
                 dict set result complete 1
                 set result [score $result $limits [dict get $spec sizing budgets]]
+                dict set result trim_shortfall [trim_shortfall $acm $spec $limits $result]
             }
             set result
         }]
@@ -703,7 +852,7 @@ proc sweep::evaluate {spec limits acm models folder jobs batch progress} {
 # to the caller's seconds
 proc sweep::simulate_dc {spec limits models folder jobs batch progress results seconds_name} {
     upvar 1 $seconds_name seconds
-    set candidates [lmap candidate [feasible $results] {
+    set candidates [lmap candidate [selected $results] {
         set index [lindex $candidate 0]
         if {[dict exists [lindex $results $index] simulated]} continue
         set candidate
@@ -732,6 +881,104 @@ proc sweep::simulate_dc {spec limits models folder jobs batch progress results s
         }
         set result
     }
+}
+
+# The batched op at the headroom corners of every feasible point not checked yet; a point
+# without 4 U_T on every device becomes infeasible
+proc sweep::check_headroom {spec limits models folder jobs results seconds_name} {
+    upvar 1 $seconds_name seconds
+    set candidates [lmap candidate [feasible $results] {
+        set result [lindex $results [lindex $candidate 0]]
+        if {[dict exists $result headroom] || !([dict exists $result shortlisted] || [dict exists $result selected])} continue
+        set candidate
+    }]
+    if {[llength $candidates] == 0} {
+        return $results
+    }
+    lassign [headroom::simulate $spec $limits $models $folder $candidates $jobs] voltages more
+    dict set seconds headroom [expr {[dict get $seconds headroom] + $more}]
+    lmap result $results {
+        set index [dict get $result index]
+        if {[dict exists $voltages $index]} {
+            lassign [headroom::judge $spec $limits [dict get $voltages $index]] figures reasons
+            dict set result headroom $figures
+            foreach reason $reasons {
+                dict lappend result reasons "headroom: $reason"
+            }
+        }
+        set result
+    }
+}
+
+# predicted {worst sigma of VREF, t99 of the slowest sample} of a point
+proc sweep::predicted_front_figures {result budgets} {
+    set sigma 0.0
+    dict for {corner prediction} [dict get $result predictions] {
+        set sigma [expr {max($sigma, [dict get $prediction sigma_vref])}]
+    }
+    set t99 [size::t99_mismatch $budgets [dict get $result predictions [dict get $budgets startup_corner]]]
+    list $sigma $t99
+}
+
+# Indices of the points of figures {index {a b}} that no other point beats in both, in
+# rising order of a
+proc sweep::front {figures} {
+    set sorted [lsort -real -index 1 [lsort -real -index 2 [lmap {index pair} $figures {list $index {*}$pair}]]]
+    set front {}
+    set best Inf
+    foreach entry $sorted {
+        lassign $entry index a b
+        if {$b < $best} {
+            lappend front $index
+            set best $b
+        }
+    }
+    return $front
+}
+
+# Marks at most count feasible points with mark: the predicted front of sigma against the
+# slowest sample's start-up, then the next fronts, a front too long for the count thinned evenly.
+# Only points whose headroom was simulated can be selected.
+proc sweep::select {results count budgets mark} {
+    set left {}
+    foreach result $results {
+        if {[llength [dict get $result reasons]] == 0 && ($mark ne "selected" || [dict exists $result headroom])} {
+            dict set left [dict get $result index] [predicted_front_figures $result $budgets]
+        }
+    }
+    set chosen {}
+    while {[llength $chosen] < $count && [dict size $left] > 0} {
+        set layer [front $left]
+        set room [expr {$count - [llength $chosen]}]
+        if {[llength $layer] > $room} {
+            set step [expr {double([llength $layer] - 1) / max($room - 1, 1)}]
+            set thinned {}
+            for {set position 0} {$position < $room} {incr position} {
+                lappend thinned [lindex $layer [expr {round($position * $step)}]]
+            }
+            set layer [lsort -unique -integer $thinned]
+        }
+        lappend chosen {*}$layer
+        foreach index $layer {
+            dict unset left $index
+        }
+    }
+    lmap result $results {
+        if {[dict get $result index] in $chosen} {
+            dict set result $mark 1
+        }
+        set result
+    }
+}
+
+proc sweep::selected {results} {
+    set candidates {}
+    foreach result $results {
+        if {[llength [dict get $result reasons]] == 0 && [dict exists $result selected]} {
+            lappend candidates [list [dict get $result index] [dict get $result sizes] [dict get $result predictions]]
+        }
+    }
+    return $candidates
 }
 
 proc sweep::feasible {results} {
@@ -795,22 +1042,45 @@ proc sweep::score {result limits budgets} {
     return $result
 }
 
-# {class value} of a complete point, smaller is better
+# The spread that the trim, chosen from the predictions alone, leaves uncovered over the corners
+# (V); a point without a trim design gets Inf
+proc sweep::trim_shortfall {acm spec limits result} {
+    set counts [dict get $result counts]
+    if {[catch {
+        trim::choose $acm $counts $spec [trim::base $acm $spec $limits $counts [dict get $result predictions]] $limits
+    } chosen]} {
+        return Inf
+    }
+    dict get $chosen shortfall
+}
+
+# {class shortfall value} of a complete point, smaller is better
 proc sweep::preference {result} {
+    set shortfall [expr {[dict exists $result trim_shortfall] ? [dict get $result trim_shortfall] : Inf}]
     if {[llength [dict get $result simulated_design]] == 0} {
-        return [list 0 [expr {-[dict get $result simulated_margin]}]]
+        return [list 0 $shortfall [expr {-[dict get $result simulated_margin]}]]
     }
     set misses [join [dict get $result simulated_design]]
     if {![string match "*t99*" $misses]} {
-        return [list 1 [dict get $result simulated_sigma_vref]]
+        return [list 1 $shortfall [dict get $result simulated_sigma_vref]]
     }
-    return [list 2 [dict get $result simulated_t99_mismatch]]
+    return [list 2 $shortfall [dict get $result simulated_sigma_vref]]
 }
 
-proc sweep::better {first second} {
-    lassign $first class value
-    lassign $second other_class other_value
-    expr {$class < $other_class || ($class == $other_class && $value < $other_value)}
+# Within a class the trim's shortfall decides, because the trimmed VREF error of the
+# specification follows it; shortfalls within the trim's tolerance count as equal
+proc sweep::better {first second {tolerance 2e-3}} {
+    lassign $first class shortfall value
+    lassign $second other_class other_shortfall other_value
+    if {$class != $other_class} {
+        return [expr {$class < $other_class}]
+    }
+    set same [expr {$shortfall == $other_shortfall
+        || ($shortfall != Inf && $other_shortfall != Inf && abs($shortfall - $other_shortfall) <= $tolerance)}]
+    if {!$same} {
+        return [expr {$shortfall < $other_shortfall}]
+    }
+    expr {$value < $other_value}
 }
 
 # order of a simulated point before its start-up run: the largest margin among the points that
@@ -822,9 +1092,10 @@ proc sweep::rank {result} {
     return [dict get $result simulated_sigma_vref]
 }
 
-# Among the points that meet every row: the largest margin of those that also meet the design
-# budgets, else the least sigma of VREF within the start-up budget, else the fastest start-up of
-# the slowest sample. The nearest infeasible point when none meets the rows.
+# Among the points that meet every row: those that also meet the design budgets, else those
+# within the start-up budget, else the rest; within each, the least spread left to the trim, then
+# the largest margin or the least sigma of VREF. The nearest infeasible point when none meets
+# the rows.
 proc sweep::choose {results} {
     set best {}
     set nearest {}
@@ -886,9 +1157,10 @@ proc sweep::run {spec limits acm build jobs} {
         }]
     }
     table [file join $folder table.csv] $results
+    write_front [file join $folder front.rst] $results
     set feasible [llength [lsearch -all -exact [lmap result $results {llength [dict get $result reasons]}] 0]]
-    puts [format "sweep: %d points, %d feasible, %.1f s of ngspice for the operating points and sweeps, %.1f s for the start-up, %.1f s in all" \
-        [llength $results] $feasible [dict get $seconds dc] [dict get $seconds startup] \
+    puts [format "sweep: %d points, %d feasible, %.1f s of ngspice for the headroom, %.1f s for the operating points and sweeps, %.1f s for the start-up, %.1f s in all" \
+        [llength $results] $feasible [dict get $seconds headroom] [dict get $seconds dc] [dict get $seconds startup] \
         [expr {([clock milliseconds] - $started) / 1000.0}]]
     if {$best eq ""} {
         set message "no point of the sweep is feasible"
@@ -958,6 +1230,14 @@ proc sweep::add_trim {acm spec limits best folder jobs} {
     set trim [dict create sizes [trim::sizes $design $switch] device [dict get $design device]]
     dict for {corner prediction} [dict get $best predictions] {
         dict set best predictions $corner [size::predict $acm $spec $limits $counts $corner $trim]
+    }
+
+    dict set best headroom_supply [dict get $spec sizing headroom vdd]
+
+    # PG, D8 and the degeneration's drop at the headroom supply, which the agreement test holds
+    # against the schematic's op
+    foreach corner [dict get $spec sizing headroom corners] {
+        dict set best headroom_nodes $corner [dict get [size::predict $acm $spec $limits $counts $corner $trim] low_nodes]
     }
     return $best
 }

@@ -2,33 +2,38 @@
 # Each device: model, W and L of one segment in um, segments in series, units in parallel.
 
 set sizes {
-    M1   {model nfet_01v8_lvt w 0.5  l 10  series 5 parallel 1}
-    M2   {model nfet_01v8_lvt w 0.5  l 10  series 5 parallel 1}
-    M3   {model nfet_01v8_lvt w 0.5  l 10  series 2 parallel 1}
-    M8   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 27}
-    M9   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 6}
+    M1   {model nfet_01v8_lvt w 0.5  l 10  series 6 parallel 1}
+    M2   {model nfet_01v8_lvt w 0.5  l 10  series 4 parallel 1}
+    M3   {model nfet_01v8_lvt w 0.5  l 10  series 1 parallel 1}
+    M8   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 35}
+    M9   {model nfet_01v8_lvt w 1    l 8   series 1 parallel 10}
     M8C  {model nfet_01v8_lvt w 4    l 4   series 1 parallel 1}
-    M6   {model pfet_01v8_lvt w 0.5  l 20  series 4 parallel 1}
-    M7   {model pfet_01v8_lvt w 0.5  l 20  series 4 parallel 1}
-    M4   {model pfet_01v8_lvt w 0.5  l 20  series 4 parallel 1}
-    M11  {model pfet_01v8_lvt w 0.5  l 20  series 4 parallel 1}
+    M6   {model pfet_01v8_lvt w 1    l 20  series 2 parallel 1}
+    M7   {model pfet_01v8_lvt w 1    l 20  series 2 parallel 1}
+    M4   {model pfet_01v8_lvt w 1    l 20  series 2 parallel 1}
+    M11  {model pfet_01v8_lvt w 1    l 20  series 4 parallel 1}
     M6C  {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
     M7C  {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
     M4C  {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
     M11C {model pfet_01v8_lvt w 4    l 2   series 1 parallel 1}
+    RD6  {model pfet_01v8_lvt w 0.42 l 20  series 2 parallel 1}
+    RD7  {model pfet_01v8_lvt w 0.42 l 20  series 2 parallel 1}
+    RD4  {model pfet_01v8_lvt w 0.42 l 20  series 2 parallel 1}
+    RD11 {model pfet_01v8_lvt w 0.42 l 20  series 4 parallel 1}
+    RDB  {model pfet_01v8_lvt w 0.42 l 20  series 2 parallel 1}
     MBN  {model nfet_01v8_lvt w 1    l 8   series 1 parallel 1}
     MBP  {model pfet_01v8_lvt w 0.42 l 20  series 2 parallel 1}
     MSI1 {model pfet_01v8_lvt w 0.42 l 8   series 1 parallel 1}
     MSI2 {model pfet_01v8_lvt w 0.42 l 8   series 1 parallel 1}
     MSC1 {model pfet_01v8_lvt w 0.42 l 8   series 1 parallel 1}
-    MSC2 {model pfet_01v8_lvt w 0.42 l 8   series 1 parallel 1}
-    MSP  {model pfet_01v8_lvt w 0.5  l 20  series 1 parallel 1}
+    MSC2 {model pfet_01v8_lvt w 0.42 l 16  series 1 parallel 1}
+    MSP  {model pfet_01v8_lvt w 1    l 20  series 1 parallel 1}
     MSF  {model nfet_01v8_lvt w 0.42 l 0.5 series 1 parallel 1}
-    CS   {model cap_mim_m3_1  w 4    l 4   series 1 parallel 1}
-    MT3  {model nfet_01v8_lvt w 0.5  l 10  series 5 parallel 1}
-    MT2  {model nfet_01v8_lvt w 0.5  l 10  series 10 parallel 1}
-    MT1  {model nfet_01v8_lvt w 0.5  l 10  series 20 parallel 1}
-    MT0  {model nfet_01v8_lvt w 0.5  l 10  series 40 parallel 1}
+    CS   {model cap_mim_m3_1  w 3.5  l 3.5 series 1 parallel 1}
+    MT3  {model nfet_01v8_lvt w 0.5  l 10  series 4 parallel 1}
+    MT2  {model nfet_01v8_lvt w 0.5  l 10  series 8 parallel 1}
+    MT1  {model nfet_01v8_lvt w 0.5  l 10  series 16 parallel 1}
+    MT0  {model nfet_01v8_lvt w 0.5  l 10  series 32 parallel 1}
     MW3  {model nfet_01v8_lvt w 0.42 l 1   series 1 parallel 1}
     MW2  {model nfet_01v8_lvt w 0.42 l 1   series 1 parallel 1}
     MW1  {model nfet_01v8_lvt w 0.42 l 1   series 1 parallel 1}
@@ -37,9 +42,9 @@ set sizes {
 
 # predicted before simulation, at each corner's temperature; IREF and VREF at the op supply
 set predictions {
-    tt       {process tt vdd 1.2 temp 27 tau_us 138.787 t99_us 639.14 tau_loop_us 138.787 tau_pc_us 5.88616 cpg 6.8799e-13 cng 8.71598e-13 cvref 2.99828e-12 iref 3.42577e-09 vref 0.536075 vn1 0.0592892 vn2 0.0203864 if1 2.61169 if2 6.4919 if3 9.62593 if8 0.00743219 if9 0.0334449 is {M1 1.31171e-09 M2 1.76576e-09 M3 3.27927e-09 M8 4.60937e-07 M9 1.0243e-07} supply 1.49589e-08 vref_ls 0.0920652 iref_ls 0.7217 vref_tc 74.6802 iref_tc 8125.51 vref_slope 72.0544 iref_slope 8125.51 sigma_vref 1.63276 sigma_lniref 0.126746 sigma_groups {stack {vref 0.00412787 lniref 0.0588476} pair {vref 0.00469523 lniref 0.0661651} mirror {vref 0.00612594 lniref 0.0887607} output {vref 0 lniref 0.0185773}} gain 2.35591 g1 2.48571 g2 3.68571 q 0.0754387 headroom 0.0322097 vds8 0.135669 nodes {vref 0.536075 n1 0.0592892 n2 0.0203864 ng 0.323274 pg 0.611196 d8 0.194978 pc 0.571196 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.390146}}
-    ss_cold  {process ss vdd 1 temp -40 tau_us 204.532 t99_us 941.906 tau_loop_us 204.532 tau_pc_us 9.18949 cpg 5.09809e-13 cng 8.55711e-13 cvref 2.98331e-12 iref 1.42497e-09 vref 0.555802 vn1 0.0460185 vn2 0.0157996 if1 2.58219 if2 6.4186 if3 9.51723 if8 0.00703432 if9 0.0316545 is {M1 5.51843e-10 M2 7.42866e-10 M3 1.37961e-09 M8 2.02573e-07 M9 4.50163e-08} supply 6.22128e-09 vref_ls 0.08093 iref_ls 0.841925 vref_tc 70.7796 iref_tc 8084.9 vref_slope 68.2969 iref_slope 8084.9 sigma_vref 1.9667 sigma_lniref 0.204694 sigma_groups {stack {vref 0.00415965 lniref 0.0764069} pair {vref 0.00473866 lniref 0.0857069} mirror {vref 0.00892909 lniref 0.16592} output {vref 0 lniref 0.0344453}} gain 2.35591 g1 2.48571 g2 3.68571 q 0.0559606 headroom 0.0284846 vds8 0.10885 nodes {vref 0.555802 n1 0.0460185 n2 0.0157996 ng 0.3855 pg 0.465815 d8 0.154885 pc 0.425815 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.437526}}
-    ff_hot   {process ff vdd 1.8 temp 85 tau_us 113.983 t99_us 524.913 tau_loop_us 113.983 tau_pc_us 5.20677 cpg 7.20161e-13 cng 8.76171e-13 cvref 3.00392e-12 iref 5.41542e-09 vref 0.512675 vn1 0.0707764 vn2 0.0243561 if1 2.62795 if2 6.53232 if3 9.68586 if8 0.00783307 if9 0.0352488 is {M1 2.06071e-09 M2 2.77403e-09 M3 5.15177e-09 M8 6.91354e-07 M9 1.53634e-07} supply 2.36488e-08 vref_ls 0.111266 iref_ls 0.703532 vref_tc 78.9053 iref_tc 8163.28 vref_slope 76.0629 iref_slope 8163.28 sigma_vref 1.502 sigma_lniref 0.0928849 sigma_groups {stack {vref 0.00411199 lniref 0.0490562} pair {vref 0.00466554 lniref 0.0551404} mirror {vref 0.00454092 lniref 0.0551874} output {vref 0 lniref 0.0116184}} gain 2.35591 g1 2.48571 g2 3.68571 q 0.0950615 headroom 0.0346732 vds8 0.158125 nodes {vref 0.512675 n1 0.0707764 n2 0.0243561 ng 0.26386 pg 0.749762 d8 0.228925 pc 0.709762 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 iout 0.343736}}
+    tt       {process tt vdd 1.2 temp 27 tau_us 118.965 t99_us 547.856 tau_loop_us 118.965 tau_pc_us 10.2309 cpg 6.72939e-13 cng 1.17372e-12 cvref 2.65518e-12 iref 2.00243e-09 icore 4.00485e-09 vref 0.533539 vn1 0.0439616 vn2 0.011559 if1 3.66379 if2 7.45392 if3 9.28581 if8 0.00670257 if9 0.023459 is {M1 1.09309e-09 M2 2.11331e-09 M3 6.55854e-09 M8 5.97511e-07 M9 1.70717e-07} supply 1.46431e-08 vref_ls 0.101639 iref_ls 0.799153 vref_tc 59.8898 iref_tc 8102.35 vref_slope 53.3994 iref_slope 8102.35 sigma_vref 1.60773 sigma_lniref 0.125141 sigma_groups {stack {vref 0.0037997 lniref 0.0548382} pair {vref 0.00410782 lniref 0.0586626} mirror {vref 0.00650138 lniref 0.0951115} output {vref 3.33261e-09 lniref 0.0128636}} gain 2.64514 g1 2.03448 g2 2.53448 q 0.0620763 headroom 0.0414725 vds8 0.144932 nodes {vref 0.533539 n1 0.0439616 n2 0.011559 ng 0.300268 pg 0.700029 d8 0.18892 pc 0.660029 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 s6 1.19137 s7 1.19137 s4 1.19137 s11 1.19137 sb 1.19137 iout 0.370885} low_nodes {pg 0.490925 d8 0.188874 drop 0.0135897}}
+    ss_cold  {process ss vdd 1 temp -40 tau_us 196.236 t99_us 903.7 tau_loop_us 196.236 tau_pc_us 18.2851 cpg 4.99332e-13 cng 1.15206e-12 cvref 2.64259e-12 iref 8.35213e-10 icore 1.67043e-09 vref 0.553968 vn1 0.034136 vn2 0.00896635 if1 3.63239 if2 7.39004 if3 9.20623 if8 0.00636122 if9 0.0222643 is {M1 4.5987e-10 M2 8.89081e-10 M3 2.75922e-09 M8 2.62595e-07 M9 7.50272e-08} supply 6.10749e-09 vref_ls 0.0892457 iref_ls 0.932617 vref_tc 56.6366 iref_tc 8060.83 vref_slope 50.4459 iref_slope 8060.83 sigma_vref 1.59422 sigma_lniref 0.165535 sigma_groups {stack {vref 0.00382397 lniref 0.0710077} pair {vref 0.0041378 lniref 0.0758046} mirror {vref 0.00680081 lniref 0.127753} output {vref 2.21686e-09 lniref 0.0171037}} gain 2.64514 g1 2.03448 g2 2.53448 q 0.0461827 headroom 0.0357115 vds8 0.116077 nodes {vref 0.553968 n1 0.034136 n2 0.00896635 ng 0.367673 pg 0.517123 d8 0.150236 pc 0.477123 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 s6 1.19191 s7 1.19191 s4 1.19191 s11 1.19191 sb 1.19191 iout 0.422649} low_nodes {pg 0.317245 d8 0.150194 drop 0.00807927}}
+    ff_hot   {process ff vdd 1.8 temp 85 tau_us 95.9102 t99_us 441.683 tau_loop_us 95.9102 tau_pc_us 8.56145 cpg 7.93718e-13 cng 1.18009e-12 cvref 2.66016e-12 iref 3.16069e-09 icore 6.32138e-09 vref 0.509534 vn1 0.052467 vn2 0.013803 if1 3.68109 if2 7.48912 if3 9.32967 if8 0.00705354 if9 0.0246874 is {M1 1.71726e-09 M2 3.32003e-09 M3 1.03035e-08 M8 8.962e-07 M9 2.56057e-07} supply 2.31135e-08 vref_ls 0.122859 iref_ls 0.777412 vref_tc 63.4939 iref_tc 8141.14 vref_slope 56.5742 iref_slope 8141.14 sigma_vref 1.6667 sigma_lniref 0.103887 sigma_groups {stack {vref 0.00378755 lniref 0.0457697} pair {vref 0.00408609 lniref 0.0489963} mirror {vref 0.0064093 lniref 0.0786285} output {vref 4.70702e-09 lniref 0.0107044}} gain 2.64514 g1 2.03448 g2 2.53448 q 0.0779939 headroom 0.0456973 vds8 0.169149 nodes {vref 0.509534 n1 0.052467 n2 0.013803 ng 0.236354 pg 0.876866 d8 0.221647 pc 0.836866 x6 0.95 x7 0.95 x4 0.95 x11 0.95 sx 1.2 s6 1.19393 s7 1.19393 s4 1.19393 s11 1.19393 sb 1.19393 iout 0.320626} low_nodes {pg 0.656603 d8 0.221593 drop 0.0177998}}
 }
 
 # The trim map, read by the schematic, the layout and the calibration: the units MT bridge the
@@ -48,97 +53,105 @@ set predictions {
 set trim {
     device   M2
     fixed    2
-    bridge   3
-    unit     5
+    bridge   2
+    unit     4
     tap      M2_2
     source   N2
-    nominal  10
+    nominal  13
     sense    1
-    rounds   3
+    rounds   2
     bits     {TRIM3 MT3 TRIM2 MT2 TRIM1 MT1 TRIM0 MT0}
-    scale    {tt 1.377 ss_cold 1.715 ff_hot 1.257 fs_cold 1.727 sf_hot 1.252}
+    scale    {tt 1.338 ss_cold 1.687 ff_hot 1.219 fs_cold 1.696 sf_hot 1.220}
     corners {
         tt {
-            vref               {0.47236 0.48193 0.49053 0.49814 0.50523 0.51155 0.51743 0.52280 0.52791 0.53253 0.53690 0.54096 0.54483 0.54841 0.55183 0.55504}
-            iref_na            {1.001 1.216 1.441 1.667 1.903 2.135 2.37 2.601 2.837 3.064 3.291 3.512 3.733 3.947 4.159 4.366}
-            calibrated         {10}
-            step_pct           {1.789}
-            leverage_mv        {211.4}
-            used_step_pct      {1.002}
-            uncovered_mv       {0.0 2.0 4.7}
-            worst_supply_na    {18.96}
-            calibrated_iref_na {3.291}
-            calibrated_t99_us  {565}
-            end_supply_na      {4.35 18.96}
-            end_t99_us         {1857 426}
-            switch_kohm        {11.9}
-            switch_leak_pa     {0.063}
+            vref               {0.48376 0.48992 0.49556 0.50067 0.50542 0.50974 0.51377 0.51749 0.52100 0.52424 0.52730 0.53015 0.53287 0.53541 0.53783 0.54011}
+            iref_na            {0.8122 0.9147 1.017 1.118 1.219 1.316 1.413 1.506 1.599 1.689 1.777 1.862 1.946 2.027 2.106 2.183}
+            calibrated         {13}
+            step_pct           {1.152}
+            leverage_mv        {202.7}
+            used_step_pct      {0.695}
+            uncovered_mv       {0.0 13.3 0.0}
+            worst_supply_na    {15.98}
+            calibrated_iref_na {2.027}
+            calibrated_t99_us  {493}
+            end_supply_na      {5.94 15.98}
+            end_t99_us         {1230 458}
+            switch_kohm        {11.8}
+            switch_leak_pa     {0.0636}
         }
         ss_cold {
-            vref               {0.49956 0.50837 0.51672 0.52421 0.53121 0.53739 0.54317 0.54844 0.55347 0.55798 0.56227 0.56620 0.56995 0.57340 0.57668 0.57973}
-            iref_na            {0.3592 0.457 0.5702 0.6903 0.8221 0.9552 1.096 1.237 1.386 1.531 1.68 1.827 1.976 2.121 2.267 2.409}
+            vref               {0.51119 0.51728 0.52292 0.52807 0.53275 0.53704 0.54107 0.54474 0.54818 0.55136 0.55436 0.55714 0.55979 0.56225 0.56459 0.56678}
+            iref_na            {0.3283 0.3838 0.4419 0.5007 0.5603 0.6195 0.6796 0.7383 0.7971 0.8546 0.912 0.9679 1.024 1.077 1.131 1.183}
             calibrated         {5}
-            step_pct           {1.647}
-            leverage_mv        {205.1}
-            used_step_pct      {1.561}
-            uncovered_mv       {0.0 0.0 27.8}
-            worst_supply_na    {10.46}
-            calibrated_iref_na {0.955}
-            calibrated_t99_us  {1143}
-            end_supply_na      {1.56 10.46}
-            end_t99_us         {3039 453}
-            switch_kohm        {25.6}
-            switch_leak_pa     {0.000127}
+            step_pct           {1.139}
+            leverage_mv        {195.6}
+            used_step_pct      {1.054}
+            uncovered_mv       {0.0 0.0 1.4}
+            worst_supply_na    {8.66}
+            calibrated_iref_na {0.619}
+            calibrated_t99_us  {1076}
+            end_supply_na      {2.40 8.66}
+            end_t99_us         {2031 564}
+            switch_kohm        {25.3}
+            switch_leak_pa     {0.000128}
         }
         ff_hot {
-            vref               {0.44493 0.45497 0.46413 0.47227 0.47996 0.48677 0.49316 0.49898 0.50462 0.50965 0.51441 0.51884 0.52309 0.52702 0.53077 0.53428}
-            iref_na            {1.771 2.09 2.421 2.748 3.088 3.415 3.745 4.066 4.397 4.707 5.016 5.315 5.615 5.902 6.185 6.46}
+            vref               {0.45648 0.46293 0.46892 0.47435 0.47948 0.48412 0.48849 0.49251 0.49640 0.49992 0.50327 0.50639 0.50938 0.51217 0.51483 0.51733}
+            iref_na            {1.343 1.488 1.633 1.774 1.916 2.051 2.185 2.314 2.444 2.567 2.687 2.804 2.919 3.029 3.136 3.24}
             calibrated         {15}
-            step_pct           {1.877}
-            leverage_mv        {232.2}
-            used_step_pct      {0.828}
-            uncovered_mv       {0.0 20.4 0.0}
-            worst_supply_na    {28.05}
-            calibrated_iref_na {6.460}
-            calibrated_t99_us  {389}
-            end_supply_na      {7.69 28.05}
-            end_t99_us         {1419 389}
+            step_pct           {1.205}
+            leverage_mv        {223.2}
+            used_step_pct      {0.000}
+            uncovered_mv       {0.0 35.9 0.0}
+            worst_supply_na    {23.72}
+            calibrated_iref_na {3.240}
+            calibrated_t99_us  {396}
+            end_supply_na      {9.83 23.72}
+            end_t99_us         {957 396}
             switch_kohm        {5.6}
-            switch_leak_pa     {2.45}
+            switch_leak_pa     {2.47}
         }
         fs_cold {
-            vref               {0.50792 0.51675 0.52512 0.53257 0.53969 0.54586 0.55176 0.55703 0.56205 0.56663 0.57094 0.57491 0.57870 0.58219 0.58552 0.58862}
-            iref_na            {0.3941 0.502 0.6267 0.7589 0.9059 1.053 1.211 1.368 1.532 1.695 1.861 2.025 2.192 2.355 2.519 2.679}
+            vref               {0.51966 0.52577 0.53142 0.53660 0.54134 0.54563 0.54961 0.55331 0.55679 0.55998 0.56300 0.56580 0.56846 0.57094 0.57329 0.57550}
+            iref_na            {0.3585 0.4191 0.4825 0.5471 0.6128 0.6779 0.7433 0.8083 0.8735 0.9373 1.001 1.063 1.125 1.185 1.245 1.303}
             calibrated         {3}
-            step_pct           {1.651}
-            leverage_mv        {207.0}
-            used_step_pct      {1.564}
-            uncovered_mv       {4.3 0.5 23.1}
-            worst_supply_na    {11.63}
-            calibrated_iref_na {0.759}
-            calibrated_t99_us  {1644}
-            end_supply_na      {1.71 11.63}
-            end_t99_us         {3165 466}
-            switch_kohm        {23.7}
-            switch_leak_pa     {9.84e-05}
+            step_pct           {1.142}
+            leverage_mv        {197.4}
+            used_step_pct      {1.056}
+            uncovered_mv       {8.4 0.0 1.5}
+            worst_supply_na    {9.53}
+            calibrated_iref_na {0.547}
+            calibrated_t99_us  {1260}
+            end_supply_na      {2.62 9.53}
+            end_t99_us         {1923 529}
+            switch_kohm        {23.3}
+            switch_leak_pa     {9.93e-05}
         }
         sf_hot {
-            vref               {0.43280 0.44271 0.45184 0.45999 0.46767 0.47445 0.48081 0.48661 0.49221 0.49722 0.50197 0.50636 0.51059 0.51446 0.51816 0.52160}
-            iref_na            {1.532 1.808 2.097 2.383 2.681 2.967 3.256 3.537 3.826 4.099 4.371 4.633 4.896 5.146 5.394 5.632}
+            vref               {0.44439 0.45088 0.45691 0.46236 0.46751 0.47215 0.47651 0.48054 0.48440 0.48790 0.49124 0.49435 0.49734 0.50011 0.50276 0.50525}
+            iref_na            {1.176 1.304 1.433 1.557 1.682 1.802 1.92 2.034 2.148 2.256 2.363 2.465 2.567 2.664 2.759 2.851}
             calibrated         {15}
-            step_pct           {1.852}
-            leverage_mv        {230.2}
-            used_step_pct      {0.691}
-            uncovered_mv       {0.0 34.8 0.0}
-            worst_supply_na    {24.46}
-            calibrated_iref_na {5.632}
-            calibrated_t99_us  {401}
-            end_supply_na      {6.65 24.46}
-            end_t99_us         {1474 401}
-            switch_kohm        {15.5}
-            switch_leak_pa     {2.82}
+            step_pct           {1.214}
+            leverage_mv        {222.3}
+            used_step_pct      {0.000}
+            uncovered_mv       {0.0 34.2 0.0}
+            worst_supply_na    {20.87}
+            calibrated_iref_na {2.851}
+            calibrated_t99_us  {485}
+            end_supply_na      {8.61 20.87}
+            end_t99_us         {1177 485}
+            switch_kohm        {15.2}
+            switch_leak_pa     {2.85}
         }
     }
 }
 
-set choice {k 4.5 k_real 4.5 margin 0.013755 worst {startup_time fs_cold}}
+# predicted PG, D8 and the degeneration's drop in V at 1.0 V
+set headroom {
+    ss_cold  {pg 0.317245 d8 0.150194 drop 0.00807927}
+    fs_cold  {pg 0.568214 d8 0.149318 drop 0.00497905}
+    sf_hot   {pg 0.411019 d8 0.222767 drop 0.0243252}
+    ff_hot   {pg 0.656603 d8 0.221593 drop 0.0177998}
+}
+
+set choice {k 3.5 k_real 3.5 mirror_series 2 mirror_width 1 degeneration_segments 2 output_ratio 2 bias_series 2 m8c {w 4 l 4} margin 0.139845 worst {startup_time ff_hot}}

@@ -43,11 +43,11 @@ set spec {
     }
 
     sizing {
-        k {2 8 25}
+        k {3.5 5.5 5}
         corners {tt ss_cold ff_hot}
         iref_window {2e-9 3e-9}
         max_segments 40
-        max_units {M8 48 M9 8}
+        max_units {M8 108 M9 24}
         q_range {0.04 0.06}
         pair_levels {0 0.04}
         stack_levels {2 20}
@@ -57,16 +57,25 @@ set spec {
         temp_step 5
         batch 8
         startup_points 20000
-        startup_candidates 8
+        startup_candidates 6
         # the start-up row's slowest corner is often fs_cold, which the predictions leave out
         startup_corners {fs_cold sf_hot}
         load {w 1 l 20}
         load_capacitance 1e-12
-        mirror_series {2 4 8}
+        mirror_series {2}
         pair_scale {1 2}
         budgets {sigma_vref 1.3 sigma_lniref 0.10 startup_corner ss_cold t99_us 2000 samples_z 2.25 startup_guard 0.2}
         mirror_drop 0.25
         cascode_offset 0.04
+
+        degeneration {model pfet_01v8_lvt w 0.42 l 20 vsd 0.05 vdd {1.0 1.8 0.1} temps {-40 27 85}}
+        mirror_width {1 2}
+        degeneration_segments {2 4 8}
+        output_ratio {1 2}
+        cascode_sizes {{w 4 l 4} {w 1 l 4}}
+        bias_series {2}
+        headroom {corners {ss_cold fs_cold sf_hot ff_hot} vdd 1.0 margin 4}
+        simulated_candidates 24
 
         models {
             stack  {device stack  fit gmid}

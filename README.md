@@ -26,9 +26,10 @@ The first sizing was worked by hand in doc/first_sizing.rst. The sizing tool, ru
 |---|---|---|
 | `extract` | `make acm` | ACM parameters of every device at every corner and temperature (doc/acm_extraction.rst, results in doc/acm_parameters.rst) |
 | `timing` | `make acm-timing` | the extraction once per corner against once per device and temperature |
-| `size --k K` | | one point of the K sweep, printed |
+| `size --k K` | | one point of the K sweep, printed; exits non-zero when the point is infeasible |
 | `mismatch` | `make acm` | the kit's V_T mismatch coefficients from seeded samples, gate capacitance per area and the pair's source coefficient (build/acm/mismatch.tcl) |
-| `sweep` | `make sweep` | K from 2 to 8 with three mirror lengths and two pair sizes, predicted (with VREF sigma and the loop's slow time constant), the feasible ones simulated, the best written as build/sweep/sizes.tcl (doc/sizing.rst); `make sizes` copies it to design/olive_ref/sizes.tcl |
+| `degeneration` | `make acm` | the resistance of one degeneration segment at every process, temperature and supply (build/acm/degeneration.tcl) |
+| `sweep` | `make sweep` | K with the mirrors' length and width, the pair's size, the degeneration, the output ratio, M8C and MBP, predicted (with VREF sigma and the loop's slow time constant), the headroom of the best predicted from a batched op at 1.0 V, the best of those simulated, the best written as build/sweep/sizes.tcl with the front in build/sweep/front.rst (doc/sizing.rst); `make sizes` copies it to design/olive_ref/sizes.tcl |
 | `sweep-timing` | `make sweep-timing` | the sweep's batched runs against one run per candidate and corner |
 | `agree` | `make agree` | the predictions in sizes.tcl against the op bench on the schematic netlist |
 | `mc --bench B --corner C --samples N` | `make mc` | seeded mismatch samples of a bench through `signoff sim`, with their statistics in build/mc/ |
@@ -48,7 +49,16 @@ The trim (doc/trim.rst) has two benches and a run of its own:
 |---|---|---|
 | benches/trim.sp | sign-off bench | the calibration of every mismatch sample, with the supply current and IREF at the chosen code |
 | `tclsh benches/calibrated.tcl` | sign-off bench | the line and start-up benches at the code that calibration picks for the corner's own sample |
+| `tclsh benches/calibrated_temp.tcl` | sign-off bench | the temperature bench at the code that calibration picks at 27 C, for every mismatch sample |
 | `tclsh review/best_code.tcl NETLIST` | `make best-code` | the chosen code against all 16 codes on 8 seeded samples at tt, ss_cold and ff_hot, and the code table of doc/trim.rst |
+
+The mirrors' degeneration (doc/sizing.rst) has two review runs in `make review`:
+
+| Command | What it does |
+|---|---|
+| review/headroom.sp | node voltages, V_DS of M8, M8C, the mirrors and cascodes and the drop of each degeneration stack at sf_hot, 1.0 V; at ss_cold and sf_hot it feeds the agreement test of PG and D8 |
+| `tclsh review/rdb_shorted.tcl` | the block with MBP's degeneration shorted, whose PC, V_SD of M6 at ss_cold and line sensitivity at ff_hot `make review` prints beside the block's own |
+| `tclsh review/mirror_draw.tcl` | a degenerated mirror pair alone in 200 seeded samples, its sigma and g_m/I against the tool's prediction |
 
 The design review table is doc/design_review.rst.
 
