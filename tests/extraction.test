@@ -133,6 +133,15 @@ test extract-usage {an unknown option is refused} -body {
        tclsh tool/olive.tcl calibrate --corner C [--seed N] [--netlist schematic|extracted] | calibrate --write FILE
 child process exited abnormally}}
 
+test size-infeasible {a point that no counts fit exits non-zero with its reason} -body {
+    lassign [olive size --k 40] code output
+    list $code [string match "*infeasible: *" $output] [string match "*K = 40 is infeasible*" $output]
+} -result {1 1 1}
+
+test size-garbled-k {a K that is not a number exits non-zero} -body {
+    lindex [olive size --k four] 0
+} -result 1
+
 test run-jobs {a job count that is not a positive count is refused} -body {
     list [catch {run::ngspice {} 0} message] $message
 } -result {1 {jobs must be a positive count, not "0"}}
