@@ -661,6 +661,6 @@ built, by the sweep's own headroom check, its start-up runs and the sign-off.
      - high
      - The mirrors' series count is held at two in spec.tcl, which leaves the point of R50
        (K = 3.5, r = 2) as the sweep's choice. Judging a point by its rows with the trim in
-       place, and moving on to the next point when they miss, is not built yet and is listed
-       in signoff/pending.
+       place, and moving on to the next point when they miss, is not built yet. The trimmed
+       VREF error row in signoff/pending gives this as part of its reason.
      - The sign-off of the chosen point.

@@ -482,7 +482,7 @@ ngspice run per candidate and corner (the naive flow), at most eight runs at a t
 on this machine's eight cores. The figures below are from the sweep of the previous
 sizes, K alone from 2 to 6, before the mirror lengths, the pair sizes and the
 simulated shifts were added. It was not run on the present sweep, with its headroom op,
-because it runs the whole sweep twice; that is listed in signoff/pending. Both modes simulated
+because it runs the whole sweep twice. Both modes simulated
 the same 42 candidates, the first points and their siblings:
 
 =======  ==========================================  ==========================  =======
