@@ -21,7 +21,7 @@ SWEEP := $(BUILD)/sweep/sizes.tcl
 AGREE := $(BUILD)/agree/results.tcl
 TOOL := $(wildcard tool/*.tcl)
 
-.PHONY: all acm acm-doc acm-timing sweep sizes sweep-timing agree mc startup-matrix calibration best-code trim-table schematic netlist layout test check review ramps clean
+.PHONY: all acm acm-doc acm-timing sweep sizes sweep-timing agree mc yield-doc startup-matrix calibration best-code trim-table schematic netlist layout test check review ramps clean
 
 all: acm sweep schematic netlist layout calibration
 
@@ -77,7 +77,20 @@ MC_EXTRACTED := $(BUILD)/mc/op-tt-extracted.tcl $(BUILD)/mc/op-ss_cold-extracted
 $(BUILD)/mc/op-%-extracted.tcl: $(EXTRACTED) $(TRIM_CODE) signoff/olive_ref.toml
 	tclsh tool/olive.tcl mc --bench op --corner $* --samples 40 --netlist extracted
 
-mc: $(MC_EXTRACTED)
+# a mismatch campaign on the extracted layout, for example
+#   make mc BENCHES="op line temp startup" CORNERS="tt ss_cold" SAMPLES=200 SEED=1
+# every bench of the sign-off and every corner when BENCHES or CORNERS is empty
+BENCHES ?=
+CORNERS ?=
+SAMPLES ?= 200
+SEED ?= 1
+
+mc: $(LAYOUT) $(TRIM_CODE)
+	tclsh tool/olive.tcl campaign --benches "$(BENCHES)" --corners "$(CORNERS)" --samples $(SAMPLES) --seed $(SEED)
+
+# doc/mismatch_yield.rst and its csv from the last campaign's build/mc/summary.csv
+yield-doc:
+	tclsh tool/olive.tcl yield-doc
 
 # the schematic's op at 1.0 V at the headroom corners, which the agreement test holds the
 # predicted PG and D8 against
@@ -88,6 +101,17 @@ HEADROOM_sf_hot := sf 1.0 85
 $(BUILD)/review/headroom-%.out: $(NETLIST) $(TRIM_CODE) review/headroom.sp benches/run.sh
 	mkdir -p $(dir $@)
 	benches/run.sh $(NETLIST) review/headroom.sp $(HEADROOM_$*) > $@.part
+	mv $@.part $@
+
+# the supply rejection at tt on the extracted layout three ways: the AC bench, a transient with 10 mV
+# of 100 Hz ripple, and the line slopes that bound it at DC
+PSRR := $(BUILD)/review/psrr-tt.out
+
+$(PSRR): $(EXTRACTED) $(TRIM_CODE) benches/psrr.sp review/psrr_tran.sp benches/line.sp review/line_slope.sp benches/run.sh
+	mkdir -p $(dir $@)
+	for bench in benches/psrr.sp review/psrr_tran.sp benches/line.sp review/line_slope.sp; do \
+	    benches/run.sh $(EXTRACTED) $$bench tt 1.2 27 || exit 1; \
+	done > $@.part
 	mv $@.part $@
 
 # start-up after every supply event at every process, temperature and supply, on the extracted layout
@@ -140,17 +164,17 @@ $(EXTRACTED): $(NETLIST) $(LAYOUT) $(TRIM_CODE)
 	signoff extract signoff/olive_ref.toml olive_ref
 	test -s $@
 
-test: $(ACM) $(MISMATCH) $(DEGENERATION) $(SWEEP) $(SCHEMATIC) $(TRIM_CODE) $(CALIBRATION) $(NETLIST) $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP) $(BEST_CODE) $(HEADROOM)
+test: $(ACM) $(MISMATCH) $(DEGENERATION) $(SWEEP) $(SCHEMATIC) $(TRIM_CODE) $(CALIBRATION) $(NETLIST) $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP) $(BEST_CODE) $(HEADROOM) $(PSRR)
 	tclsh tests/all.tcl
 
 # the sign-off runs even when a test fails, and either one fails the target
-check: all $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP) $(BEST_CODE) $(HEADROOM)
+check: all $(EXTRACTED) $(AGREE) $(MC_SCHEMATIC) $(MC_EXTRACTED) $(STARTUP) $(BEST_CODE) $(HEADROOM) $(PSRR)
 	tclsh tests/all.tcl; tests=$$?; \
 	signoff run signoff/olive_ref.toml; signoff=$$?; \
 	test $$tests -eq 0 && test $$signoff -eq 0
 
 # design review runs on the schematic netlist
-review: $(NETLIST) $(ACM)
+review: $(NETLIST) $(ACM) $(PSRR)
 	mkdir -p $(BUILD)/review
 	tclsh review/uncascoded.tcl > $(BUILD)/review/uncascoded.spice
 	for corner in "tt 1.2 27" "ff 1.8 85"; do \
@@ -174,6 +198,7 @@ review: $(NETLIST) $(ACM)
 	tclsh review/acm_window.tcl tt
 	review/leakage_uncompensated.sh
 	tclsh review/mirror_draw.tcl
+	cat $(PSRR)
 
 # start-up from ramps between the bench's two, on the extracted layout
 ramps: $(EXTRACTED)

@@ -162,29 +162,34 @@ proc mc::close_to {text value} {
     expr {[string is double -strict $text] && abs($text - $value) <= 1e-9 * max(1.0, abs($value))}
 }
 
-# Reads samples 1 to count of a corner from OUT/spec/BENCH/CORNER_sample_K/run.log, and returns
-# {K {figure value}}. The folders must be exactly those, every sample must print the same figures,
-# and the same value of each setting.
-proc mc::samples {out bench corner entry count} {
+# Reads samples first to first + count - 1 of a corner from OUT/spec/BENCH/PREFIX_sample_K/run.log,
+# and returns {K {figure value}}. PREFIX is the corner unless a run sets more (ss_cold_vdd_1.2).
+# The folders must be exactly those, every sample must print the same figures, and the same value
+# of each setting.
+proc mc::samples {out bench corner entry count {prefix ""} {first 1}} {
     variable settings
+    if {$prefix eq ""} {
+        set prefix $corner
+    }
     set folder [file join $out spec $bench]
     if {![file isdirectory $folder]} {
         error "$folder: no runs of $bench"
     }
-    set found [lsort -dictionary [glob -nocomplain -tails -directory $folder ${corner}_sample_*]]
-    for {set k 1} {$k <= $count} {incr k} {
-        if {![file isdirectory [file join $folder ${corner}_sample_$k]]} {
-            error "$folder: no folder ${corner}_sample_$k"
+    set found [lsort -dictionary [glob -nocomplain -tails -directory $folder ${prefix}_sample_*]]
+    set last [expr {$first + $count - 1}]
+    for {set k $first} {$k <= $last} {incr k} {
+        if {![file isdirectory [file join $folder ${prefix}_sample_$k]]} {
+            error "$folder: no folder ${prefix}_sample_$k"
         }
     }
     if {[llength $found] != $count} {
-        error "$folder holds [llength $found] samples of $corner ([join $found {, }]), not $count"
+        error "$folder holds [llength $found] samples of $prefix ([join $found {, }]), not $count"
     }
 
     set samples [dict create]
     set names {}
-    for {set k 1} {$k <= $count} {incr k} {
-        set figures [log [file join $folder ${corner}_sample_$k run.log] $entry]
+    for {set k $first} {$k <= $last} {incr k} {
+        set figures [log [file join $folder ${prefix}_sample_$k run.log] $entry]
         dict set samples $k $figures
         foreach name [dict keys $figures] {
             if {$name ni $names} {
@@ -195,11 +200,11 @@ proc mc::samples {out bench corner entry count} {
     dict for {k figures} $samples {
         foreach name $names {
             if {![dict exists $figures $name]} {
-                error "[file join $folder ${corner}_sample_$k run.log]: no figure $name"
+                error "[file join $folder ${prefix}_sample_$k run.log]: no figure $name"
             }
-            if {$name in $settings && [dict get $figures $name] != [dict get $samples 1 $name]} {
-                error "[file join $folder ${corner}_sample_$k run.log]: $name is [dict get $figures $name],\
-                    not [dict get $samples 1 $name] as in sample 1"
+            if {$name in $settings && [dict get $figures $name] != [dict get $samples $first $name]} {
+                error "[file join $folder ${prefix}_sample_$k run.log]: $name is [dict get $figures $name],\
+                    not [dict get $samples $first $name] as in sample $first"
             }
         }
     }
@@ -210,7 +215,7 @@ proc mc::samples {out bench corner entry count} {
 proc mc::figures {samples} {
     variable settings
     set figures [dict create]
-    foreach figure [dict keys [dict get $samples 1]] {
+    foreach figure [dict keys [dict get $samples [lindex [dict keys $samples] 0]]] {
         if {$figure in $settings} {
             continue
         }
@@ -249,6 +254,40 @@ proc mc::write {path result} {
 # line (with "on the schematic" or not) and the closing "Not a sign-off." line
 proc mc::missed_rows {code output} {
     expr {$code == 1 && [regexp -line {^row \S+, missed[ :]} $output] && [regexp -line {^Not a sign-off\.} $output]}
+}
+
+# Runs a signoff sim command line from the project's root, keeps its output in OUT/signoff.txt and
+# returns {output seconds}. kind is the start of the closing line that names the netlists.
+proc mc::simulate {command out kind netlist} {
+    variable root
+    set started [clock milliseconds]
+    set code [catch {exec sh -c {cd "$1" && shift && exec env OMP_NUM_THREADS=1 "$@" 2>&1} sh $root {*}$command} output options]
+    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
+    regsub {\nchild process exited abnormally$} $output {} output
+    file mkdir $out
+    set channel [open [file join $out signoff.txt] w]
+    puts $channel $output
+    close $channel
+    # signoff sim also exits 1 when a row misses, which is a result and not a failed run; every
+    # other exit, and an exit 1 without a missed row and the closing line, fails
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS" && [mc::missed_rows [lindex $status 2] $output]} {
+            set code 0
+        }
+    }
+    if {$code} {
+        set status [dict get $options -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS"} {
+            error "signoff sim exited with code [lindex $status 2], see [file join $out signoff.txt]"
+        }
+        error "signoff sim did not run: $output"
+    }
+    # with no layout signoff falls back to the schematic, which an extracted run must not
+    if {![regexp -line "^Not a sign-off\\. $kind" $output]} {
+        error "signoff sim did not run on the $netlist netlist, see [file join $out signoff.txt]"
+    }
+    return [list $output $seconds]
 }
 
 proc mc::run {limits build jobs bench corner count netlist} {
@@ -297,33 +336,7 @@ proc mc::run {limits build jobs bench corner count netlist} {
     file mkdir [file dirname $out]
 
     set command [list signoff sim $config $bench --corner $corner --samples $count {*}$flags -j $jobs --out $out]
-    set started [clock milliseconds]
-    set code [catch {exec sh -c {cd "$1" && shift && exec env OMP_NUM_THREADS=1 "$@" 2>&1} sh $root {*}$command} output options]
-    set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
-    regsub {\nchild process exited abnormally$} $output {} output
-    file mkdir $out
-    set channel [open [file join $out signoff.txt] w]
-    puts $channel $output
-    close $channel
-    # signoff sim also exits 1 when a row misses, which is a result and not a failed run; every
-    # other exit, and an exit 1 without a missed row and the closing line, fails
-    if {$code} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] eq "CHILDSTATUS" && [mc::missed_rows [lindex $status 2] $output]} {
-            set code 0
-        }
-    }
-    if {$code} {
-        set status [dict get $options -errorcode]
-        if {[lindex $status 0] eq "CHILDSTATUS"} {
-            error "signoff sim exited with code [lindex $status 2], see [file join $out signoff.txt]"
-        }
-        error "signoff sim did not run: $output"
-    }
-    # with no layout signoff falls back to the schematic, which an extracted run must not
-    if {![regexp -line "^Not a sign-off\\. $kind" $output]} {
-        error "signoff sim did not run on the $netlist netlist, see [file join $out signoff.txt]"
-    }
+    lassign [simulate $command $out $kind $netlist] output seconds
 
     set samples [samples $out $bench $corner $entry $count]
     set figures [figures $samples]

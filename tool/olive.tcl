@@ -2,7 +2,7 @@
 
 set tool [file dirname [file normalize [info script]]]
 set root [file dirname $tool]
-foreach module {acm deck parse run report extract limits core size trim calibrate sweep agree mc loop mismatch degeneration headroom} {
+foreach module {acm deck parse run report extract limits core size trim calibrate sweep agree mc campaign loop mismatch degeneration headroom} {
     source [file join $tool $module.tcl]
 }
 source [file join $root design olive_ref schematic.tcl]
@@ -10,6 +10,7 @@ source [file join $root design olive_ref schematic.tcl]
 proc usage {} {
     puts stderr "usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree|mismatch|degeneration \[--jobs N\] \[--spec FILE\] \[--build DIR\] \[--limits FILE\] \[--k K\]"
     puts stderr "       tclsh tool/olive.tcl mc --bench B --corner C --samples N \[--netlist schematic|extracted\] \[--jobs N\] \[--build DIR\] \[--limits FILE\]"
+    puts stderr "       tclsh tool/olive.tcl campaign \[--benches \"B ...\"\] \[--corners \"C ...\"\] \[--samples N\] \[--seed S\] \[--jobs N\] | yield-doc"
     puts stderr "       tclsh tool/olive.tcl calibrate --corner C \[--seed N\] \[--netlist schematic|extracted\] | calibrate --write FILE"
     exit 2
 }
@@ -74,7 +75,7 @@ proc cores {} {
 set arguments [lassign $argv command]
 set options [dict create --jobs "" --spec [file join $root design olive_ref spec.tcl] --build [file join $root build] \
     --limits [file join $root signoff olive_ref.limits.toml] --k "" \
-    --bench "" --corner "" --samples "" --netlist schematic --seed "" --write ""]
+    --bench "" --corner "" --samples "" --netlist schematic --seed "" --write "" --benches "" --corners ""]
 if {[llength $arguments] % 2} {
     usage
 }
@@ -103,6 +104,22 @@ if {[catch {
         degeneration {degeneration::run $spec $build $jobs}
         mc {mc::run [limits::read [dict get $options --limits]] $build $jobs [dict get $options --bench] \
             [dict get $options --corner] [dict get $options --samples] [dict get $options --netlist]}
+        campaign {
+            if {[dict get $options --jobs] eq ""} {
+                set jobs [cores]
+            }
+            foreach {option default} {--samples 200 --seed 1} {
+                if {[dict get $options $option] eq ""} {
+                    dict set options $option $default
+                }
+            }
+            campaign::run $root $build [dict get $options --benches] [dict get $options --corners] \
+                [dict get $options --samples] [dict get $options --seed] $jobs
+        }
+        yield-doc {
+            campaign::yield_doc [file join $build mc summary.csv] [file join $root doc mismatch_yield.rst] \
+                [file join $root doc mismatch_yield.csv]
+        }
         calibrate {
             if {[dict get $options --write] ne ""} {
                 set channel [open [dict get $options --write] w]

@@ -32,7 +32,9 @@ The first sizing was worked by hand in doc/first_sizing.rst. The sizing tool, ru
 | `sweep` | `make sweep` | K with the mirrors' length and width, the pair's size, the degeneration, the output ratio, M8C and MBP, predicted (with VREF sigma and the loop's slow time constant), the headroom of the best predicted from a batched op at 1.0 V, the best of those simulated, the best written as build/sweep/sizes.tcl with the front in build/sweep/front.rst (doc/sizing.rst); `make sizes` copies it to design/olive_ref/sizes.tcl |
 | `sweep-timing` | `make sweep-timing` | the sweep's batched runs against one run per candidate and corner |
 | `agree` | `make agree` | the predictions in sizes.tcl against the op bench on the schematic netlist |
-| `mc --bench B --corner C --samples N` | `make mc` | seeded mismatch samples of a bench through `signoff sim`, with their statistics in build/mc/ |
+| `mc --bench B --corner C --samples N` | | seeded mismatch samples of one bench through `signoff sim`, with their statistics in build/mc/, which the matching tests read |
+| `campaign` | `make mc` | a mismatch campaign on the extracted layout: any benches, corners and sample count (`make mc BENCHES="op line temp startup" CORNERS="tt ss_cold" SAMPLES=200 SEED=1`; every bench, all five corners, 200 samples and seed 1 by default), with the statistics of every figure and the yield of every row in build/mc/summary.csv |
+| `yield-doc` | `make yield-doc` | doc/mismatch_yield.rst and doc/mismatch_yield.csv from the last campaign's summary |
 | `calibrate --corner C [--seed N]` | | the trim's calibration on one sample of the schematic or extracted netlist, with the code it chose |
 | `calibrate --write FILE` | `make calibration` | the trim bench, benches/trim.sp, from the sense of the trim law in sizes.tcl |
 
@@ -59,6 +61,15 @@ The mirrors' degeneration (doc/sizing.rst) has two review runs in `make review`:
 | review/headroom.sp | node voltages, V_DS of M8, M8C, the mirrors and cascodes and the drop of each degeneration stack at sf_hot, 1.0 V; at ss_cold and sf_hot it feeds the agreement test of PG and D8 |
 | `tclsh review/rdb_shorted.tcl` | the block with MBP's degeneration shorted, whose PC, V_SD of M6 at ss_cold and line sensitivity at ff_hot `make review` prints beside the block's own |
 | `tclsh review/mirror_draw.tcl` | a degenerated mirror pair alone in 200 seeded samples, its sigma and g_m/I against the tool's prediction |
+
+The supply rejection (doc/psrr.rst) has a bench and a run of its own:
+
+| Command | Make target | What it does |
+|---|---|---|
+| benches/psrr.sp | sign-off bench | AC rejection of VREF at 1 Hz, 100 Hz, 1 kHz and 10 kHz and of IREF at 100 Hz |
+| review/psrr_tran.sp, review/line_slope.sp | `make review` | at tt, VREF's 100 Hz ripple from a transient with 10 mV on VDD, and the DC slopes around 1.2 V, beside the AC bench in build/review/psrr-tt.out |
+
+The mismatch yield of every row, from a campaign of `make mc`, is in doc/mismatch_yield.rst.
 
 The design review table is doc/design_review.rst.
 
