@@ -39,20 +39,18 @@ proc limits::value {path number text} {
     fail $path $number "cannot read the value \"$text\""
 }
 
-# The sign-off configuration with its included files: {corners {NAME ..} specs {NAME ..} benches {NAME ..}}.
-# Included paths are taken from root, as signoff takes them from the project's root. Tables other
-# than corners, rows and benches, and [name] sections, are passed over.
-proc limits::config {path root} {
+# The tables of a TOML file in order, as {KIND LINE ENTRY}: KIND is top for the keys before the first
+# table, the name of an array table ([[spec]]) or the name of a table in brackets ([spice])
+proc limits::tables {path} {
     if {![file readable $path]} {
-        error "no configuration $path"
+        error "no file $path"
     }
     set channel [open $path]
     set lines [split [::read $channel] \n]
     close $channel
 
-    set result [dict create corners {} specs {} benches {}]
-    set includes {}
-    set section top
+    set tables {}
+    set kind top
     set entry {}
     set start 0
     set number 0
@@ -62,19 +60,10 @@ proc limits::config {path root} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> table] || [regexp {^\[(\w+)\]$} $line -> table]} {
-            if {$section in {corner spec bench}} {
-                if {![dict exists $entry name]} {
-                    fail $path $start "a \[\[$section\]\] has no name"
-                }
-                set name [dict get $entry name]
-                set kind [dict get {corner corners spec specs bench benches} $section]
-                if {[dict exists $result $kind $name]} {
-                    fail $path $start "$section $name is given twice"
-                }
-                dict set result $kind $name $entry
-            }
-            set section $table
+        if {[regexp {^\[\[(\w+)\]\]$} $line -> table] || [regexp {^\[(\w+)\]$} $line -> single]} {
+            lappend tables [list $kind $start $entry]
+            set kind [expr {[info exists table] ? $table : "\[$single\]"}]
+            unset -nocomplain table single
             set entry {}
             set start $number
             continue
@@ -83,11 +72,39 @@ proc limits::config {path root} {
             fail $path $number "cannot read \"$line\""
         }
         set text [regsub {\s+#[^"\]\}]*$} $text {}]
-        set parsed [value $path $number $text]
-        if {$section eq "top" && $key eq "include"} {
-            lappend includes $parsed
-        } elseif {$section in {corner spec bench}} {
-            dict set entry $key $parsed
+        dict set entry $key [value $path $number $text]
+    }
+    return $tables
+}
+
+# Adds a named [[corner]], [[spec]] or [[bench]] entry to result under corners, specs or benches
+proc limits::add {path result kind start entry} {
+    if {![dict exists $entry name]} {
+        fail $path $start "a \[\[$kind\]\] has no name"
+    }
+    set name [dict get $entry name]
+    set key [dict get {corner corners spec specs bench benches} $kind]
+    if {[dict exists $result $key $name]} {
+        fail $path $start "$kind $name is given twice"
+    }
+    dict set result $key $name $entry
+}
+
+# The sign-off configuration with its included files: {corners {NAME ..} specs {NAME ..} benches {NAME ..}}.
+# Included paths are taken from root, as signoff takes them from the project's root. Tables other
+# than corners, rows and benches are passed over.
+proc limits::config {path root} {
+    if {![file readable $path]} {
+        error "no configuration $path"
+    }
+    set result [dict create corners {} specs {} benches {}]
+    set includes {}
+    foreach table [tables $path] {
+        lassign $table kind start entry
+        if {$kind eq "top" && [dict exists $entry include]} {
+            lappend includes [dict get $entry include]
+        } elseif {$kind in {corner spec bench}} {
+            set result [add $path $result $kind $start $entry]
         }
     }
 
@@ -113,48 +130,15 @@ proc limits::read {path} {
     if {![file readable $path]} {
         error "no limits file $path"
     }
-    set channel [open $path]
-    set lines [split [::read $channel] \n]
-    close $channel
     set result [dict create top {} corners {} specs {}]
-    set section top
-    set entry {}
-    set start 0
-    set number 0
-    foreach line [concat $lines {{[[end]]}}] {
-        incr number
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        if {[regexp {^\[\[(\w+)\]\]$} $line -> table]} {
-            if {$section in {corner spec}} {
-                if {![dict exists $entry name]} {
-                    fail $path $start "a \[\[$section\]\] has no name"
-                }
-                set name [dict get $entry name]
-                if {[dict exists $result ${section}s $name]} {
-                    fail $path $start "$section $name is given twice"
-                }
-                dict set result ${section}s $name $entry
-            }
-            if {$table ni {corner spec end}} {
-                fail $path $number "unknown table \[\[$table\]\]"
-            }
-            set section $table
-            set entry {}
-            set start $number
-            continue
-        }
-        if {![regexp {^([A-Za-z0-9_]+)\s*=\s*(.+)$} $line -> key text]} {
-            fail $path $number "cannot read \"$line\""
-        }
-        set text [regsub {\s+#[^"\]\}]*$} $text {}]
-        set parsed [value $path $number $text]
-        if {$section eq "top"} {
-            dict set result top $key $parsed
+    foreach table [tables $path] {
+        lassign $table kind start entry
+        if {$kind eq "top"} {
+            dict set result top $entry
+        } elseif {$kind in {corner spec}} {
+            set result [add $path $result $kind $start $entry]
         } else {
-            dict set entry $key $parsed
+            fail $path $start "unknown table [expr {[string index $kind 0] eq "\[" ? $kind : "\[\[$kind\]\]"}]"
         }
     }
     if {[dict size [dict get $result corners]] == 0 || [dict size [dict get $result specs]] == 0} {
