@@ -79,7 +79,7 @@ $(BUILD)/mc/op-%-extracted.tcl: $(EXTRACTED) $(TRIM_CODE) signoff/olive_ref.toml
 
 # a mismatch campaign on the extracted layout, for example
 #   make mc BENCHES="op line temp startup" CORNERS="tt ss_cold" SAMPLES=200 SEED=1
-# every bench of the sign-off and every corner when BENCHES or CORNERS is empty
+# every bench of the sign-off that takes samples, and every corner, when BENCHES or CORNERS is empty
 BENCHES ?=
 CORNERS ?=
 SAMPLES ?= 200

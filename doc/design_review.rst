@@ -28,6 +28,11 @@ section "Third round", D1 to D5), which reviewed the degenerated mirrors and the
 current apart from IREF before they were built. R48 to R51 were found while the change was
 built, by the sweep's own headroom check, its start-up runs and the sign-off.
 
+R52 to R54 come from the first mismatch campaign (doc/mismatch_yield.rst, 200 samples at tt and
+ss_cold) and from the PSRR bench (doc/psrr.rst). The cause in R52 was found by a probe of the
+campaign's own sample decks, which replayed each sample's V_T shifts one device at a time on the
+nominal deck; its decks were not kept in the project.
+
 .. list-table::
    :header-rows: 1
    :widths: 5 35 8 27 25
@@ -664,3 +669,45 @@ built, by the sweep's own headroom check, its start-up runs and the sign-off.
        place, and moving on to the next point when they miss, is not built yet. The trimmed
        VREF error row in signoff/pending gives this as part of its reason.
      - The sign-off of the chosen point.
+   * - R52
+     - Under mismatch the line sensitivity spreads far past its nominal figure: at ss_cold the
+       IREF line sensitivity is above 10 %/V on 18 of 200 samples (15.96 %/V at worst, 4.71 %/V
+       nominal) and the VREF line sensitivity above 1 %/V on 7 (1.61 %/V); at tt 2 of 200 are
+       above 1 %/V. Every segment of a degeneration stack has its gate on VSS, so its V_SG is
+       VDD and a stack's resistance falls about fivefold from 1.0 V to 1.8 V (2.42 MOhm to
+       0.49 MOhm per segment at ss, -40 C in build/acm/degeneration.tcl). The stacks' damping
+       of the mirrors' V_T mismatch, 1 + g_ms R, weakens by the same amount, so a mismatched
+       M6 and M7 makes the mirror ratios, and the loop's current, drift with VDD. In the worst
+       sample M6 and M7 are 3.5 mV and 3.6 mV off, and their shifts alone give 15.05 %/V of
+       its 15.96 %/V; with the stacks' gates held at a fixed VDD - 1.2 V the same sample gives
+       2.66 %/V. Over the 200 samples the shifts of M6 and M7 explain 79 % of the variance.
+     - high
+     - Not built yet. On the same 200 samples, one segment per stack leaves 1 sample above
+       10 %/V (10.72 %/V), and no degeneration leaves none (8.62 %/V at worst) at a cost of 7 %
+       in the sigma of ln IREF (0.261 to 0.279). A degeneration whose resistance does not follow
+       VDD keeps both, but its gate bias cannot be made from 1.0 V. The loop model does not
+       predict the spread yet, and none of these variants was run at the other corners or at
+       start-up.
+     - Tests yield-iref_line_sensitivity-ss_cold, yield-vref_line_sensitivity-ss_cold and
+       yield-vref_line_sensitivity-tt, listed as misses.
+   * - R53
+     - The PSRR of VREF at 100 Hz is 42.3 dB at ss_cold against the stretch row's 40 dB. At tt
+       it is 4.5 dB under its DC value, and at ss_cold IREF moves 18 % per volt of 100 Hz
+       ripple (14.8 dB). The loss between DC and 100 Hz comes from the layout's coupling between the
+       nodes that follow VDD (PG, PC, SX) and NG and VREF: the schematic netlist gives 52.7 dB at
+       tt against 48.6 dB extracted.
+     - low
+     - None: the stretch row holds at every corner and no row limits IREF's rejection. Shielding
+       NG and VREF from PG is the first step if the margin must grow (doc/psrr.rst).
+     - The psrr bench in the sign-off; tests psrr-ac-transient and psrr-dc-slope.
+   * - R54
+     - The campaign finds rows met at the nominal sample that mismatch breaks: the VREF TC
+       holds on 143 of 200 samples at tt (236 ppm/C at worst) and 161 at ss_cold, the start-up
+       on 129 of 200 at ss_cold (6 not settled when the run ends at 6000 us), and IREF at
+       1.2 V at ss_cold on 190 of 200 (0.430 nA at worst).
+     - high
+     - None yet. The VREF TC spreads with a sigma of about 50 ppm/C at the nominal code, as
+       design_calibrated_vref_tc does after the trim; the start-up and IREF follow from the
+       sigma of ln IREF of about 0.25 at ss_cold (R25, R26, R29).
+     - Tests yield-vref_temperature_coefficient-tt and -ss_cold, yield-startup_time-ss_cold
+       and yield-reference_current-ss_cold-vdd1.2, listed as misses.

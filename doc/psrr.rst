@@ -43,45 +43,52 @@ psrr_100hz asks for at least 40 dB at 100 Hz and is a stretch row, so it gates n
 Results
 -------
 
-The figures below come from
-``OMP_NUM_THREADS=1 signoff sim signoff/olive_ref.toml psrr -j 2 --out /tmp/psrr/ac``.
+The figures below come from the sign-off run (``signoff run signoff/olive_ref.toml``) that
+``.ci/run`` made on a clean clone of commit 6948c3f. The 100 Hz column is the one in its
+report.json and spec/values.csv, and the others are read from the same runs' logs.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 24 15 15 15 15
+   :widths: 16 24 12 12 12 12 12
 
    * - Corner
      - Process, VDD, temperature
+     - VREF 1 Hz (dB)
      - VREF 100 Hz (dB)
      - VREF 1 kHz (dB)
      - VREF 10 kHz (dB)
      - IREF 100 Hz (dB)
    * - tt
      - tt, 1.2 V, 27 C
+     - 53.1
      - 48.6
      - 34.3
      - 36.3
      - 24.5
    * - ss_cold
      - ss, 1.0 V, -40 C
+     - 50.4
      - 42.3
      - 30.9
      - 35.7
      - 14.8
    * - ff_hot
      - ff, 1.8 V, 85 C
+     - 55.4
      - 52.2
      - 37.2
      - 36.8
      - 30.8
    * - fs_cold
      - fs, 1.0 V, -40 C
+     - 47.9
      - 43.8
      - 33.2
      - 37.5
      - 17.3
    * - sf_hot
      - sf, 1.0 V, 85 C
+     - 50.4
      - 46.4
      - 31.3
      - 32.4

@@ -265,3 +265,29 @@ test campaign-against-signoff {the campaign's sigma of VREF at tt is the one sig
     set step [expr {10 ** (floor(log10(abs($theirs))) - 2)}]
     expr {abs($ours - $theirs) <= 0.5 * $step * (1 + 1e-9) ? "equal" : "$ours against $theirs"}
 } -result equal
+
+test benches-default {a default campaign takes every bench but those that refuse samples} -body {
+    campaign::choose_benches $campaign_config {}
+} -match glob -output {campaign: calibrated is left out, *campaign: leakage is left out, *} \
+    -result {op line temp startup trim calibrated_temp psrr}
+
+test benches-unsampled {a bench that refuses samples, asked for by name, fails} -body {
+    campaign::choose_benches $campaign_config {op leakage}
+} -returnCodes error -match glob -result {bench leakage runs without mismatch samples: *}
+
+# a command bench's sample log
+test command-log-good {a command bench's figures, one a line} -body {
+    mc::command_log [campaign_write command_good.log "vref_tc_ppm_per_c = 101.477\niref_tc_ppm_per_c = 5778.64\ncode = 13\n"] {}
+} -result {vref_tc_ppm_per_c 101.477 iref_tc_ppm_per_c 5778.64 code 13}
+
+test command-log-garbled {a line that is not a figure fails with its line} -body {
+    mc::command_log [campaign_write command_garbled.log "vref_tc_ppm_per_c = 101.477\ncalibration failed\n"] {}
+} -returnCodes error -match glob -result {*command_garbled.log:2: unrecognised line "calibration failed"}
+
+test command-log-twice {a figure printed twice fails} -body {
+    mc::command_log [campaign_write command_twice.log "code = 13\ncode = 14\n"] {}
+} -returnCodes error -match glob -result {*command_twice.log:2: figure code comes twice}
+
+test command-log-missing {a sample without its command log fails} -body {
+    mc::command_log [file join $campaign_scratch none.log] {}
+} -returnCodes error -match glob -result {*none.log: no command log}

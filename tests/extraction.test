@@ -128,8 +128,9 @@ test extract-ngspice-fails {a failed ngspice run fails the command and names its
 
 test extract-usage {an unknown option is refused} -body {
     olive extract --fast 1
-} -result {1 {usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree|mismatch|degeneration [--jobs N] [--spec FILE] [--build DIR] [--limits FILE] [--k K]
+} -result {1 {usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree|mismatch|degeneration|yield-doc [--jobs N] [--spec FILE] [--build DIR] [--limits FILE] [--k K]
        tclsh tool/olive.tcl mc --bench B --corner C --samples N [--netlist schematic|extracted] [--jobs N] [--build DIR] [--limits FILE]
+       tclsh tool/olive.tcl campaign [--benches "B ..."] [--corners "C ..."] [--samples N] [--seed S] [--jobs N] [--build DIR]
        tclsh tool/olive.tcl calibrate --corner C [--seed N] [--netlist schematic|extracted] | calibrate --write FILE
 child process exited abnormally}}
 

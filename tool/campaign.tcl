@@ -4,6 +4,12 @@ namespace eval campaign {
     variable config signoff/olive_ref.toml
     variable columns {bench corner at figure samples mean sigma minimum maximum row stretch kind limit value held fraction}
     variable statistics {sigma/mean sigma mean}
+
+    # benches that refuse mismatch samples, and why; a default campaign leaves them out
+    variable unsampled {
+        leakage {a mismatch sample draws other values once the four start-up devices are removed}
+        calibrated {it calibrates the corner's own sample only}
+    }
 }
 
 # rows
@@ -313,6 +319,27 @@ proc campaign::prefix {corner at} {
     return $prefix
 }
 
+# The benches asked for, or every bench of the configuration that runs under mismatch
+proc campaign::choose_benches {configuration benches} {
+    variable unsampled
+    foreach bench $benches {
+        if {[dict exists $unsampled $bench]} {
+            error "bench $bench runs without mismatch samples: [dict get $unsampled $bench]"
+        }
+    }
+    if {[llength $benches] > 0} {
+        return $benches
+    }
+    foreach bench [dict keys [dict get $configuration benches]] {
+        if {[dict exists $unsampled $bench]} {
+            puts "campaign: $bench is left out, because [dict get $unsampled $bench]"
+        } else {
+            lappend benches $bench
+        }
+    }
+    return $benches
+}
+
 proc campaign::run_name {run} {
     join [list [dict get $run bench] [dict get $run corner] {*}[lmap {key value} [dict get $run at] {string cat $key $value}]] -
 }
@@ -323,8 +350,9 @@ proc campaign::collect {configuration run folder count seed} {
     set at [dict get $run at]
     set entry [dict merge [dict get $configuration corners $corner] $at]
     # signoff sim numbers the samples of seed S from 10000 S + 1
+    set reader [expr {[dict exists $configuration benches [dict get $run bench] command] ? "command_log" : "log"}]
     set samples [mc::samples [file join $folder campaign [run_name $run]] [dict get $run bench] $corner $entry $count \
-        [prefix $corner $at] [expr {10000 * $seed + 1}]]
+        [prefix $corner $at] [expr {10000 * $seed + 1}] $reader]
     records $configuration $run $samples
 }
 
@@ -364,9 +392,7 @@ proc campaign::run {root build benches corners count seed jobs} {
     variable config
     check_counts $count $seed $jobs
     set configuration [limits::config [file join $root $config] $root]
-    if {[llength $benches] == 0} {
-        set benches [dict keys [dict get $configuration benches]]
-    }
+    set benches [choose_benches $configuration $benches]
     if {[llength $corners] == 0} {
         set corners [dict keys [dict get $configuration corners]]
     }

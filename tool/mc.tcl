@@ -158,6 +158,35 @@ proc mc::log {path corner} {
     return $figures
 }
 
+# Reads the command.log of a command bench's sample: every line is a figure, "name = number"
+proc mc::command_log {path corner} {
+    if {![file readable $path]} {
+        error "$path: no command log"
+    }
+    set figures [dict create]
+    set number 0
+    foreach line [parse::lines $path command] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {![regexp {^([A-Za-z_]\w*)\s*=\s*(\S+)$} $line -> name value]} {
+            fail $path $number "unrecognised line \"$line\""
+        }
+        if {[dict exists $figures $name]} {
+            fail $path $number "figure $name comes twice"
+        }
+        if {[catch {numbers [list $value]}]} {
+            fail $path $number "figure $name: \"$value\" is not a number"
+        }
+        dict set figures $name $value
+    }
+    if {[dict size $figures] == 0} {
+        error "$path: no figures"
+    }
+    return $figures
+}
+
 proc mc::close_to {text value} {
     expr {[string is double -strict $text] && abs($text - $value) <= 1e-9 * max(1.0, abs($value))}
 }
@@ -165,8 +194,8 @@ proc mc::close_to {text value} {
 # Reads samples first to first + count - 1 of a corner from OUT/spec/BENCH/PREFIX_sample_K/run.log,
 # and returns {K {figure value}}. PREFIX is the corner unless a run sets more (ss_cold_vdd_1.2).
 # The folders must be exactly those, every sample must print the same figures, and the same value
-# of each setting.
-proc mc::samples {out bench corner entry count {prefix ""} {first 1}} {
+# of each setting. reader is log for a deck's run.log, or command_log for a command bench.
+proc mc::samples {out bench corner entry count {prefix ""} {first 1} {reader log}} {
     variable settings
     if {$prefix eq ""} {
         set prefix $corner
@@ -189,7 +218,8 @@ proc mc::samples {out bench corner entry count {prefix ""} {first 1}} {
     set samples [dict create]
     set names {}
     for {set k $first} {$k <= $last} {incr k} {
-        set figures [log [file join $folder ${prefix}_sample_$k run.log] $entry]
+        set log [expr {$reader eq "command_log" ? "command.log" : "run.log"}]
+        set figures [$reader [file join $folder ${prefix}_sample_$k $log] $entry]
         dict set samples $k $figures
         foreach name [dict keys $figures] {
             if {$name ni $names} {
@@ -200,10 +230,10 @@ proc mc::samples {out bench corner entry count {prefix ""} {first 1}} {
     dict for {k figures} $samples {
         foreach name $names {
             if {![dict exists $figures $name]} {
-                error "[file join $folder ${prefix}_sample_$k run.log]: no figure $name"
+                error "[file join $folder ${prefix}_sample_$k $log]: no figure $name"
             }
             if {$name in $settings && [dict get $figures $name] != [dict get $samples $first $name]} {
-                error "[file join $folder ${prefix}_sample_$k run.log]: $name is [dict get $figures $name],\
+                error "[file join $folder ${prefix}_sample_$k $log]: $name is [dict get $figures $name],\
                     not [dict get $samples $first $name] as in sample $first"
             }
         }

@@ -8,9 +8,9 @@ foreach module {acm deck parse run report extract limits core size trim calibrat
 source [file join $root design olive_ref schematic.tcl]
 
 proc usage {} {
-    puts stderr "usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree|mismatch|degeneration \[--jobs N\] \[--spec FILE\] \[--build DIR\] \[--limits FILE\] \[--k K\]"
+    puts stderr "usage: tclsh tool/olive.tcl extract|timing|size|sweep|sweep-timing|agree|mismatch|degeneration|yield-doc \[--jobs N\] \[--spec FILE\] \[--build DIR\] \[--limits FILE\] \[--k K\]"
     puts stderr "       tclsh tool/olive.tcl mc --bench B --corner C --samples N \[--netlist schematic|extracted\] \[--jobs N\] \[--build DIR\] \[--limits FILE\]"
-    puts stderr "       tclsh tool/olive.tcl campaign \[--benches \"B ...\"\] \[--corners \"C ...\"\] \[--samples N\] \[--seed S\] \[--jobs N\] | yield-doc"
+    puts stderr "       tclsh tool/olive.tcl campaign \[--benches \"B ...\"\] \[--corners \"C ...\"\] \[--samples N\] \[--seed S\] \[--jobs N\] \[--build DIR\]"
     puts stderr "       tclsh tool/olive.tcl calibrate --corner C \[--seed N\] \[--netlist schematic|extracted\] | calibrate --write FILE"
     exit 2
 }

@@ -33,7 +33,7 @@ The first sizing was worked by hand in doc/first_sizing.rst. The sizing tool, ru
 | `sweep-timing` | `make sweep-timing` | the sweep's batched runs against one run per candidate and corner |
 | `agree` | `make agree` | the predictions in sizes.tcl against the op bench on the schematic netlist |
 | `mc --bench B --corner C --samples N` | | seeded mismatch samples of one bench through `signoff sim`, with their statistics in build/mc/, which the matching tests read |
-| `campaign` | `make mc` | a mismatch campaign on the extracted layout: any benches, corners and sample count (`make mc BENCHES="op line temp startup" CORNERS="tt ss_cold" SAMPLES=200 SEED=1`; every bench, all five corners, 200 samples and seed 1 by default), with the statistics of every figure and the yield of every row in build/mc/summary.csv |
+| `campaign` | `make mc` | a mismatch campaign on the extracted layout: any benches, corners and sample count (`make mc BENCHES="op line temp startup" CORNERS="tt ss_cold" SAMPLES=200 SEED=1`; by default every bench that takes mismatch samples, all five corners, 200 samples and seed 1; the leakage and calibrated benches refuse samples and are left out), with the statistics of every figure and the yield of every row in build/mc/summary.csv |
 | `yield-doc` | `make yield-doc` | doc/mismatch_yield.rst and doc/mismatch_yield.csv from the last campaign's summary |
 | `calibrate --corner C [--seed N]` | | the trim's calibration on one sample of the schematic or extracted netlist, with the code it chose |
 | `calibrate --write FILE` | `make calibration` | the trim bench, benches/trim.sp, from the sense of the trim law in sizes.tcl |
