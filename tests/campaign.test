@@ -2,7 +2,7 @@
 # summary on stand-in runs (tests/cases/campaign) and one small campaign against signoff sim
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {parse mc limits campaign} {
+foreach module {parse report mc limits campaign} {
     source [file join $root tool $module.tcl]
 }
 

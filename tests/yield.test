@@ -3,7 +3,7 @@
 # Rows that signoff/pending lists as rows of the specification are judged there, and get no test.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach module {parse mc limits campaign} {
+foreach module {parse report mc limits campaign} {
     source [file join $root tool $module.tcl]
 }
 

@@ -363,8 +363,8 @@ proc campaign::write {path meta records} {
     file rename -force $path.part $path
 }
 
-# The summary of runs already in FOLDER/campaign, as the campaign writes it at its end. Any run that
-# cannot be read fails, and no summary is left.
+# The summary of runs already in FOLDER/campaign. Any run that cannot be read fails, and no summary
+# is left.
 proc campaign::summarize {configuration runs folder count seed meta} {
     set summary [file join $folder summary.csv]
     file delete $summary
@@ -413,6 +413,7 @@ proc campaign::run {root build benches corners count seed jobs} {
 
     # each run is read as soon as it ends, so that a bad log stops the campaign early
     set started [clock milliseconds]
+    set records {}
     set done 0
     foreach run $runs {
         set at [dict get $run at]
@@ -423,7 +424,7 @@ proc campaign::run {root build benches corners count seed jobs} {
             lappend command --at $key=$value
         }
         lassign [mc::simulate $command $out {Extracted netlists} extracted] output seconds
-        collect $configuration $run $folder $count $seed
+        lappend records {*}[collect $configuration $run $folder $count $seed]
         incr done
         puts [format "campaign: %s at %s%s, %d samples in %.0f s; %d of %d runs done, %.0f s elapsed" \
             [dict get $run bench] [dict get $run corner] [expr {$at eq "" ? "" : " ([at_text $at])"}] $count $seconds \
@@ -433,7 +434,8 @@ proc campaign::run {root build benches corners count seed jobs} {
 
     set meta [dict create seed $seed samples $count commit $commit \
         seconds [format %.0f [expr {([clock milliseconds] - $started) / 1000.0}]]]
-    puts "campaign: [summarize $configuration $runs $folder $count $seed $meta]"
+    write $summary $meta $records
+    puts "campaign: $summary"
 }
 
 # doc/mismatch_yield.rst
@@ -443,23 +445,6 @@ proc campaign::number {value} {
         return ""
     }
     format %.4g $value
-}
-
-proc campaign::table {header rows} {
-    set widths [lmap cell $header {string length $cell}]
-    foreach row $rows {
-        set widths [lmap width $widths cell $row {expr {max($width, [string length $cell])}}]
-    }
-    set rule [join [lmap width $widths {string repeat = $width}] "  "]
-    set line {{widths row} {
-        string trimright [join [lmap width $widths cell $row {format %-*s $width $cell}] "  "]
-    }}
-    set lines [list $rule [apply $line $widths $header] $rule]
-    foreach row $rows {
-        lappend lines [apply $line $widths [lmap cell $row {expr {$cell eq "" ? ".." : $cell}}]]
-    }
-    lappend lines $rule
-    join $lines \n
 }
 
 proc campaign::document {summary} {
@@ -531,14 +516,14 @@ proc campaign::document {summary} {
         "The worst sample is the one past its limit by the most, or nearest to it when all hold. A condition of" \
         "\"corner\" means the corner's own supply and temperature." \
         "" \
-        [table {Row Corner Condition Figure Limit Worst Held Yield} $yields] \
+        [report::table {Row Corner Condition Figure Limit Worst Held Yield} $yields] \
         "" \
         "Statistics" \
         "----------" \
         "" \
         "Sample mean, sigma (with N - 1), least and greatest value of every figure that the benches print." \
         "" \
-        [table {Bench Corner Condition Figure Mean Sigma Least Greatest} $statistics] \
+        [report::table {Bench Corner Condition Figure Mean Sigma Least Greatest} $statistics] \
         ""]
     join $text \n
 }

@@ -215,10 +215,10 @@ proc mc::samples {out bench corner entry count {prefix ""} {first 1} {reader log
         error "$folder holds [llength $found] samples of $prefix ([join $found {, }]), not $count"
     }
 
+    set log [expr {$reader eq "command_log" ? "command.log" : "run.log"}]
     set samples [dict create]
     set names {}
     for {set k $first} {$k <= $last} {incr k} {
-        set log [expr {$reader eq "command_log" ? "command.log" : "run.log"}]
         set figures [$reader [file join $folder ${prefix}_sample_$k $log] $entry]
         dict set samples $k $figures
         foreach name [dict keys $figures] {
