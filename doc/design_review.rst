@@ -711,3 +711,9 @@ nominal deck; its decks were not kept in the project.
        sigma of ln IREF of about 0.25 at ss_cold (R25, R26, R29).
      - Tests yield-vref_temperature_coefficient-tt and -ss_cold, yield-startup_time-ss_cold
        and yield-reference_current-ss_cold-vdd1.2, listed as misses.
+   * - R55
+     - The README gave IREF as 2.5 nA at tt (mean 2.06 nA in the mismatch campaign) and no
+       bound on VREF's load, which slows the start-up.
+     - low
+     - Port table corrected, VREF held to 1 pF.
+     - Op and startup benches.

@@ -10,8 +10,8 @@ the place of the resistor, and VREF is taken from its gate.
 |---|---|---|
 | VDD | supply | 1.0 V to 1.8 V |
 | VSS | ground | substrate and NMOS bulks |
-| VREF | output | reference voltage, about 0.53 V at tt, drives gates only |
-| IOUT | output | reference current IREF, about 2.5 nA at tt, sourced from VDD |
+| VREF | output | reference voltage, about 0.53 V at tt. It drives gates only, at most the 1 pF of gate load that the benches put on it. The start-up slows as the load grows, and a larger load can take it past the specification's row at the cold corners |
+| IOUT | output | reference current IREF, about 2.0 nA at tt, sourced from VDD |
 | TRIM3 to TRIM0 | input | 4-bit trim code, TRIM3 the most significant bit, digital at VDD level (high is the block's VDD, low is 0 V) |
 
 The benches apply the nominal trim code, which the schematic build writes as four parameters
